@@ -1,0 +1,64 @@
+# kisrampcolumn build and test
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+SHELL := /bin/bash
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CODE ?=
+
+.PHONY: all netlists top-check unit-tests signoff test convert code-check pending
+all: netlists top-check cosim logic-spice
+
+netlists: $(NETLISTS)
+
+# netlist one leaf cell
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# check the top level against its generator
+top-check:
+	@python3 scripts/gen_top.py | cmp -s - spice/kisrampcolumn.spice || \
+		{ echo "spice/kisrampcolumn.spice differs from scripts/gen_top.py; run python3 scripts/gen_top.py spice/kisrampcolumn.spice" >&2; exit 1; }
+	@echo "top-check: spice/kisrampcolumn.spice matches its generator"
+
+# run the project's own tests
+unit-tests:
+	python3 -m pytest -q tests
+
+# print the open items
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'
+
+# sign off every configuration, whole
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; $(MAKE) --no-print-directory pending; exit $$status
+
+test: all unit-tests signoff
+
+# check CODE before anything is built
+code-check:
+	@case "$(CODE)" in ''|*[!0-9]*) echo "convert: give CODE=N with N a whole number from 0 to 4095" >&2; exit 2;; esac
+	@if [ "$(CODE)" -gt 4095 ]; then echo "convert: CODE=$(CODE) is outside 0 to 4095" >&2; exit 2; fi
+
+# convert one code at tt
+convert: code-check all
+	signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=$(CODE) -j 1 --out build/work/convert | tee build/convert.log
+	@python3 scripts/conversion_error.py build/work/convert/spec/conversion/*/run.log > build/convert.txt
+	@echo "convert: input $(CODE) LSB, $$(cat build/convert.txt | tr '\n' ' ')"
+
+-include mk/*.mk
+
+# compute VREFP once from the typical netlist
+vrefp: all
+	signoff sim signoff/kisrampcolumn.toml full_scale --corner tt -j 1 --out build/work/vrefp
+	python3 scripts/vrefp.py build/work/vrefp/spec/full_scale/tt/run.log benches/vrefp.inc

@@ -1,0 +1,76 @@
+* Comparator input-referred noise in the hold state
+
+.param vrefp=1.02 vhold=1.4
+
+* supplies and bias
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+iref vdda iref 2u
+xbias vdda vssa iref icol ibp vbc bias
+vcolsink icol 0 1.5
+
+* column parked, sample switch open
+vcol col 0 {vhold}
+vsh sh 0 0
+vshb shb 0 {vdd}
+vcolrst colrst 0 0
+xsw vdda vssa col a sh shb colrst sample_switch
+
+* bank stand-in; A is held near its level by a noiseless resistor
+vrefp vrefps 0 dc {vrefp} ac 1
+xbank1 a vrefps cap_cmim w=26.1u l=26.1u
+xbank2 a vrefps cap_cmim w=26.1u l=26.1u
+xbank3 a vrefps cap_cmim w=26.1u l=26.1u
+xbank4 a vrefps cap_cmim w=26.1u l=26.1u
+xbank5 a vrefps cap_cmim w=26.1u l=26.1u
+vhold hold 0 {vhold}
+rhold hold a 1e11 noisy=0
+
+* comparator holding, strobe idle
+vrefn vrefn 0 0
+vaz az 0 0
+vazb azb 0 {vdd}
+vstrobe strobe 0 0
+xdut vdda vssa ibp vbc a vrefn az azb strobe dec comparator_core
+
+* inputs held at their auto-zero levels by noiseless resistors
+rinp xdut.out1 xdut.inp 1e11 noisy=0
+rinn xdut.out2 xdut.inn 1e11 noisy=0
+
+* decision buffer to the 1.2 V logic
+vddd vddd 0 {vddd}
+xbuffer vddd vssa dec dec_l decision_buffer
+
+.options sparse
+.control
+set num_threads=1
+
+* gain from A to the differential output
+ac dec 20 100 10G
+let outd = v(xdut.out1) - v(xdut.out2)
+let gain = mag(outd / v(a))
+let gain_db = db(outd / v(a))
+meas ac preamp_gain find gain at=1k
+meas ac gain_1k find gain_db at=1k
+let corner_db = gain_1k - 3
+let corner_hz = -1
+meas ac corner_hz when gain_db=corner_db fall=1
+if corner_hz <= 0
+  echo "error: preamp corner not found"
+  quit 1
+end
+let output_tau_ns = 1e9 / (2 * pi * corner_hz)
+print preamp_gain output_tau_ns
+
+* output noise from 1 kHz to 1 GHz; onoise_total is already in volts rms
+noise v(xdut.out1, xdut.out2) vrefp dec 50 1k 1G
+setplot noise2
+let total = onoise_total
+if total <= 0
+  echo "error: no output noise"
+  quit 1
+end
+let noise_uv = total / ac1.preamp_gain * 1e6
+print noise_uv
+.endc
+.end

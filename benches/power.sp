@@ -1,0 +1,33 @@
+kisrampcolumn power of one conversion on transistors
+
+.include $ROOT/benches/conversion_circuit.inc
+
+.option klu
+
+.control
+save dec vdda vddd vrefp_source vdda#branch vddd#branch vrefp_source#branch vrefn_source#branch
+tran 0.5n 11.45u 0 2n uic
+
+* average supply currents over the judged conversion, 5.75 us to 11.35 us
+let current_vdda = 0
+let current_vddd = 0
+let current_vrefp = 0
+meas tran current_vdda avg i(vdda) from=5.75u to=11.35u
+meas tran current_vddd avg i(vddd) from=5.75u to=11.35u
+meas tran current_vrefp avg i(vrefp_source) from=5.75u to=11.35u
+let last = length(time) - 1
+let level = v(vdda)[last]
+echo "volts_vdda = $&level"
+let level = v(vddd)[last]
+echo "volts_vddd = $&level"
+let level = v(vrefp_source)[last]
+echo "volts_vrefp = $&level"
+echo "amps_vdda = $&current_vdda"
+echo "amps_vddd = $&current_vddd"
+echo "amps_vrefp = $&current_vrefp"
+
+* keep the decisions for the logic run
+wrdata decisions.txt v(dec)
+.endc
+
+.end

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan added cases R1 and R2. The table keeps each failing case, its severity, the fix, and the run that covers it with its outcome. Outcomes are from schematic simulations unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and outcome
+   * - 1
+     - AZ opened on the edge that starts the pixel reset stores about 4 LSB of the reset edge for every 50 ps of AZ delay.
+     - Blocks both conversion rows
+     - AZ opens at 200 ns and PIXRST at 250 ns. STROBE is idle while AZ is closed.
+     - ``make review-az``: conversion at code 4070 with 2 ns added on the az line. Not run yet.
+   * - 2
+     - SH opened on the edge that deselects the pixel and switches step 1 loses about 11 LSB per 0.5 ns of overlap.
+     - Blocks both conversion rows
+     - SH opens at 400 ns, PIXSEL falls at 450 ns and step 1 is at 500 ns.
+     - ``make review-sh``: the same run with 2 ns added on the sh line. Not run yet.
+   * - 3
+     - The signal sample cannot settle from the previous conversion's state, and a bench that judges against the column at the sampling instants hides it.
+     - Risks use case 1
+     - COLRST discharges COL and A before the pixel is selected. Codes are judged against the settled levels of replica pixels.
+     - The conversion bench converts 4095 - code first and judges the second conversion.
+   * - 4
+     - About 106 fF of MOS capacitance on A does not follow the MIM corner, which moves code 3150 by -5.6 and +6.8 LSB.
+     - Blocks conversion_corners
+     - MOS capacitance on A is held low and VREFP is computed once from the typical netlist.
+     - ``make bank-corners``: full-scale step at A of 996.40 mV (tt), 997.42 mV (cap wcs) and 995.15 mV (cap bcs), that is +4.2 and -5.1 LSB with 55 fF of stand-in comparator load on A.
+   * - 5
+     - A PMOS bleed lowers gm/Id of the loads, so gain 15 leaves no tail headroom at 3.0 V.
+     - Blocks comparator_offset
+     - NMOS bleed sinks, gain at least 12, 40 uA tail.
+     - ``make preamp-op``: gain 12.1 and 13.2, auto-zero level 0.881 V and 0.866 V, tail source-drain 1.21 V and 1.30 V at ss_cold and ss_hot.
+   * - 6
+     - Preamplifier thermal noise needed an impossible gm at 20 uA, and width for gm costs code offset.
+     - Risks comparator_noise and conversion_typ
+     - 40 uA tail, cascoded input pair of 5 to 8 um2.
+     - comparator_noise at ss_hot: 138.5 uV, missed (limit 120).
+   * - 7
+     - The gate charge of a large input pair bends the transfer by about 4.6 LSB.
+     - Risks conversion_typ and model_agreement
+     - Input pair of 7 um2, bend carried by the model.
+     - ``make inp-bend``: 0.43 LSB at tt, 0.24 at ss_hot, 0.41 at ss_cold, 0.58 at ff_cold.
+   * - 8
+     - A coarse step is still on the preamplifier output at the strobe when the output time constant is 8 ns.
+     - Risks codes just below multiples of 256
+     - Output time constant at most 6 ns at ss_hot.
+     - Output time constant 7.0 ns at ss_hot, missed. Conversion of 1023.7 LSB at ss_hot not run yet.
+   * - 9
+     - The decision path may not fit the half cycle at ss_cold.
+     - Risks conversion_corners
+     - Decision within 25 ns at 100 uV and the rest within 15 ns.
+     - comparator_decision: 3.1 to 3.3 ns at every corner. ``make decision-path`` not run yet.
+   * - 10
+     - Level shifters power up at random and short VREFP to VREFN through a group switch.
+     - Minor
+     - Two control bits for each bottom plate, decoded in the 3.3 V domain with break-before-make.
+     - ``make power-up`` at tt: peak I(VREFP) 27.7 uA with the ladder's 12.9 uA, so no short.
+   * - 11
+     - The CPU budget left out the longest bench.
+     - Risks the 30 minute CI aim
+     - The power bench simulates the logic alone, driven by its own conversion's decisions.
+     - Run times recorded in the README.
+   * - R1
+     - A late DEC read by many flops at one edge can leave the count one group ahead of the ramp, 256 LSB near code 2048.
+     - Risks use case 1 in the field, invisible to co-simulation
+     - DEC is registered in exactly one flop, and the step-back acts one cycle later, undoing the crossing step and one speculative step.
+     - Logic testbench with late decisions. Not recorded yet.
+   * - R2
+     - The preamplifier common mode settles too slowly in auto-zero, so AZ stores an error of about 8 LSB after COLRST.
+     - Blocks conversion_typ
+     - A settles within 150 ns through a low-resistance sample switch, and the held error is a row of the project's own configuration.
+     - autozero_settling: 7.0 LSB at tt and 14.5 at ss_hot, missed (limit 0.5).

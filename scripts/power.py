@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Power of one conversion: the converter on transistors, then its logic alone."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONVERSION_START = 5.75e-6
+CONVERSION_SHIFT = 5.6e-6
+LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ANALOG = ["volts_vdda", "volts_vddd", "volts_vrefp", "amps_vdda", "amps_vddd", "amps_vrefp"]
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
+
+
+class PowerError(Exception):
+    pass
+
+
+def values_of(text, names):
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PowerError("missing from the run: " + ", ".join(missing))
+    return found
+
+
+def analog_power_uw(values):
+    """Power delivered by the converter's supplies. A source that delivers power carries a negative current."""
+    parts = {}
+    for supply in ("vdda", "vddd", "vrefp"):
+        volts, amps = values[f"volts_{supply}"], values[f"amps_{supply}"]
+        if volts <= 0:
+            raise PowerError(f"{supply} is at {volts} V")
+        if amps >= 0:
+            raise PowerError(f"{supply} delivers no power (current {amps} A)")
+        parts[supply] = -volts * amps * 1e6
+    return parts
+
+
+def shifted_decisions(text):
+    """The judged conversion's decisions, moved back to the first conversion of a run that starts at reset."""
+    start = CONVERSION_START - 50e-9
+    rows, before = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 2:
+            raise PowerError(f"decision line {line!r} has no value")
+        try:
+            time, volts = float(words[0]), float(words[1])
+        except ValueError:
+            raise PowerError(f"decision line {line!r} is not numbers") from None
+        if time < start:
+            before = volts
+        else:
+            rows.append((time - CONVERSION_SHIFT, volts))
+    if before is None or len(rows) < 2:
+        raise PowerError("the decisions do not cover the judged conversion")
+    return [(0.0, before)] + rows
+
+
+def run_ngspice(deck, log):
+    print(f"power: running {deck.name}", file=sys.stderr)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or ERROR.search(text):
+        raise PowerError(f"ngspice failed on {deck.name}, see {log}")
+    return text
+
+
+def deck_text(path, root, folder, header, netlist, replace=()):
+    """A bench file made runnable: models and cells first, the project's paths filled in."""
+    body = path.read_text().split("\n", 1)[1].replace("$ROOT", str(root))
+    for old, new in replace:
+        if old not in body:
+            raise PowerError(f"{path} has no {old!r}")
+        body = body.replace(old, new)
+    cosim = root / "build" / "cosim" / "adc_ctrl.vvp"
+    if str(cosim) in body:
+        link = folder / "adc_ctrl.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(cosim)
+        body = body.replace(str(cosim), "./adc_ctrl.vvp")
+    lines = [f"* {path.name} at {os.environ.get('SIGNOFF_CORNER', 'tt')}", f'.include "{header}"']
+    lines += [f'.include "{netlist}"'] if netlist else []
+    return "\n".join(lines) + "\n" + body
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # run the converter
+    deck = folder / "conversion.sp"
+    deck.write_text(deck_text(root / "benches" / "power.sp", root, folder, header, netlist))
+    analog = analog_power_uw(values_of(run_ngspice(deck, folder / "conversion.log"), ANALOG))
+    for supply, power in analog.items():
+        print(f"{supply}_power_uw = {power:.3f}")
+
+    # run the logic alone on the same decisions
+    decisions = shifted_decisions((folder / "decisions.txt").read_text())
+    (folder / "decisions_logic.txt").write_text("".join(f"{time:.6e} {volts:.6f}\n" for time, volts in decisions))
+    logic_deck = folder / "logic.sp"
+    logic_deck.write_text(deck_text(root / "benches" / "logic_power.sp", root, folder, header, None,
+                                    [(str(root / "tests" / "cases" / "logic_dec_2630.txt"), str(folder / "decisions_logic.txt"))]))
+    logic = values_of(run_ngspice(logic_deck, folder / "logic.log"), ["logic_power_uw"])["logic_power_uw"]
+    if logic <= 0:
+        raise PowerError(f"logic power is {logic} uW")
+    print(f"logic_power_uw = {logic:.3f}")
+
+    total = sum(analog.values()) + logic
+    print(f"power_mw = {total / 1000:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PowerError, OSError, KeyError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,360 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Tail, 10 units of 4 uA from IBP} -40 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDA}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBP}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MT2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=VDDA}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IBP}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=TAIL}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MT3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VDDA}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=IBP}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=TAIL}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MT4 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=VDDA}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=IBP}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MT5 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=VDDA}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=IBP}
+C {lab_pin.sym} 820 30 0 0 {name=l19 lab=TAIL}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MT6 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=VDDA}
+C {lab_pin.sym} 980 0 0 0 {name=l22 lab=IBP}
+C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=TAIL}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MT7 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=VDDA}
+C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=IBP}
+C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=TAIL}
+C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MT8 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=VDDA}
+C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=IBP}
+C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=TAIL}
+C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MT9 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l33 lab=VDDA}
+C {lab_pin.sym} 1580 0 0 0 {name=l34 lab=IBP}
+C {lab_pin.sym} 1620 30 0 0 {name=l35 lab=TAIL}
+C {lab_pin.sym} 1620 0 0 0 {name=l36 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MT10 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l37 lab=VDDA}
+C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=IBP}
+C {lab_pin.sym} 1820 30 0 0 {name=l39 lab=TAIL}
+C {lab_pin.sym} 1820 0 0 0 {name=l40 lab=VDDA}
+T {Input pair, 9 um2 each, sized for the noise at ss_hot while the INP bend stays near 0.5 LSB} -40 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MI1 l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l41 lab=TAIL}
+C {lab_pin.sym} -20 200 0 0 {name=l42 lab=INP}
+C {lab_pin.sym} 20 230 0 0 {name=l43 lab=D1}
+C {lab_pin.sym} 20 200 0 0 {name=l44 lab=TAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MI2 l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l45 lab=TAIL}
+C {lab_pin.sym} 180 200 0 0 {name=l46 lab=INN}
+C {lab_pin.sym} 220 230 0 0 {name=l47 lab=D2}
+C {lab_pin.sym} 220 200 0 0 {name=l48 lab=TAIL}
+T {Cascodes keep the Miller multiple of the pair overlap off INP} -40 310 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MC1 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l49 lab=D1}
+C {lab_pin.sym} -20 400 0 0 {name=l50 lab=VBC}
+C {lab_pin.sym} 20 430 0 0 {name=l51 lab=OUT1}
+C {lab_pin.sym} 20 400 0 0 {name=l52 lab=D1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=MC2 l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 370 0 0 {name=l53 lab=D2}
+C {lab_pin.sym} 180 400 0 0 {name=l54 lab=VBC}
+C {lab_pin.sym} 220 430 0 0 {name=l55 lab=OUT2}
+C {lab_pin.sym} 220 400 0 0 {name=l56 lab=D2}
+T {Loads, 0.3 um wide so the outputs sit near 1.3 V and the units make little current noise. 4 diode units against 3 longer cross-gated units leave about 1/8 of the common-mode conductance as differential load, for a gain near 15} -40 510 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=ML1 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l57 lab=OUT1}
+C {lab_pin.sym} -20 600 0 0 {name=l58 lab=OUT1}
+C {lab_pin.sym} 20 630 0 0 {name=l59 lab=VSSA}
+C {lab_pin.sym} 20 600 0 0 {name=l60 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MB1A1 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 0 {name=l61 lab=OUT1}
+C {lab_pin.sym} 180 600 0 0 {name=l62 lab=OUT1}
+C {lab_pin.sym} 220 630 0 0 {name=l63 lab=VSSA}
+C {lab_pin.sym} 220 600 0 0 {name=l64 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MB1A2 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l65 lab=OUT1}
+C {lab_pin.sym} 380 600 0 0 {name=l66 lab=OUT1}
+C {lab_pin.sym} 420 630 0 0 {name=l67 lab=VSSA}
+C {lab_pin.sym} 420 600 0 0 {name=l68 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MB1A3 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l69 lab=OUT1}
+C {lab_pin.sym} 580 600 0 0 {name=l70 lab=OUT1}
+C {lab_pin.sym} 620 630 0 0 {name=l71 lab=VSSA}
+C {lab_pin.sym} 620 600 0 0 {name=l72 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MB1B1 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l73 lab=OUT1}
+C {lab_pin.sym} 780 600 0 0 {name=l74 lab=OUT2}
+C {lab_pin.sym} 820 630 0 0 {name=l75 lab=VSSA}
+C {lab_pin.sym} 820 600 0 0 {name=l76 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MB1B2 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 0 {name=l77 lab=OUT1}
+C {lab_pin.sym} 980 600 0 0 {name=l78 lab=OUT2}
+C {lab_pin.sym} 1020 630 0 0 {name=l79 lab=VSSA}
+C {lab_pin.sym} 1020 600 0 0 {name=l80 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MB1B3 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l81 lab=OUT1}
+C {lab_pin.sym} 1180 600 0 0 {name=l82 lab=OUT2}
+C {lab_pin.sym} 1220 630 0 0 {name=l83 lab=VSSA}
+C {lab_pin.sym} 1220 600 0 0 {name=l84 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=ML2 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 0 {name=l85 lab=OUT2}
+C {lab_pin.sym} 1380 600 0 0 {name=l86 lab=OUT2}
+C {lab_pin.sym} 1420 630 0 0 {name=l87 lab=VSSA}
+C {lab_pin.sym} 1420 600 0 0 {name=l88 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MB2A1 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 0 {name=l89 lab=OUT2}
+C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=OUT2}
+C {lab_pin.sym} 1620 630 0 0 {name=l91 lab=VSSA}
+C {lab_pin.sym} 1620 600 0 0 {name=l92 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 600 0 0 {name=MB2A2 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 0 {name=l93 lab=OUT2}
+C {lab_pin.sym} 1780 600 0 0 {name=l94 lab=OUT2}
+C {lab_pin.sym} 1820 630 0 0 {name=l95 lab=VSSA}
+C {lab_pin.sym} 1820 600 0 0 {name=l96 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MB2A3 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 0 {name=l97 lab=OUT2}
+C {lab_pin.sym} 1980 600 0 0 {name=l98 lab=OUT2}
+C {lab_pin.sym} 2020 630 0 0 {name=l99 lab=VSSA}
+C {lab_pin.sym} 2020 600 0 0 {name=l100 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 600 0 0 {name=MB2B1 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 570 0 0 {name=l101 lab=OUT2}
+C {lab_pin.sym} 2180 600 0 0 {name=l102 lab=OUT1}
+C {lab_pin.sym} 2220 630 0 0 {name=l103 lab=VSSA}
+C {lab_pin.sym} 2220 600 0 0 {name=l104 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MB2B2 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l105 lab=OUT2}
+C {lab_pin.sym} -20 800 0 0 {name=l106 lab=OUT1}
+C {lab_pin.sym} 20 830 0 0 {name=l107 lab=VSSA}
+C {lab_pin.sym} 20 800 0 0 {name=l108 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MB2B3 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 770 0 0 {name=l109 lab=OUT2}
+C {lab_pin.sym} 180 800 0 0 {name=l110 lab=OUT1}
+C {lab_pin.sym} 220 830 0 0 {name=l111 lab=VSSA}
+C {lab_pin.sym} 220 800 0 0 {name=l112 lab=VSSA}
+T {Auto-zero switches with half-size dummies} -40 910 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MZ1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l113 lab=INP}
+C {lab_pin.sym} -20 1000 0 0 {name=l114 lab=AZ}
+C {lab_pin.sym} 20 1030 0 0 {name=l115 lab=OUT1}
+C {lab_pin.sym} 20 1000 0 0 {name=l116 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=MZ2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 0 {name=l117 lab=INN}
+C {lab_pin.sym} 180 1000 0 0 {name=l118 lab=AZ}
+C {lab_pin.sym} 220 1030 0 0 {name=l119 lab=OUT2}
+C {lab_pin.sym} 220 1000 0 0 {name=l120 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1000 0 0 {name=MZD1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=l121 lab=INP}
+C {lab_pin.sym} 380 1000 0 0 {name=l122 lab=AZB}
+C {lab_pin.sym} 420 1030 0 0 {name=l123 lab=INP}
+C {lab_pin.sym} 420 1000 0 0 {name=l124 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=MZD2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 0 {name=l125 lab=INN}
+C {lab_pin.sym} 580 1000 0 0 {name=l126 lab=AZB}
+C {lab_pin.sym} 620 1030 0 0 {name=l127 lab=INN}
+C {lab_pin.sym} 620 1000 0 0 {name=l128 lab=VSSA}
+T {C2 from A and its twin C1 from VREFN, 4 x 0.5 pF each} -40 1110 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C2a model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l129 lab=INP}
+C {lab_pin.sym} 0 1230 0 0 {name=l130 lab=A}
+C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=C2b model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1170 0 0 {name=l131 lab=INP}
+C {lab_pin.sym} 200 1230 0 0 {name=l132 lab=A}
+C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=C2c model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1170 0 0 {name=l133 lab=INP}
+C {lab_pin.sym} 400 1230 0 0 {name=l134 lab=A}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C2d model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l135 lab=INP}
+C {lab_pin.sym} 600 1230 0 0 {name=l136 lab=A}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C1a model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l137 lab=INN}
+C {lab_pin.sym} 800 1230 0 0 {name=l138 lab=VREFN}
+C {sg13g2_pr/cap_cmim.sym} 1000 1200 0 0 {name=C1b model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1170 0 0 {name=l139 lab=INN}
+C {lab_pin.sym} 1000 1230 0 0 {name=l140 lab=VREFN}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=C1c model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l141 lab=INN}
+C {lab_pin.sym} 1200 1230 0 0 {name=l142 lab=VREFN}
+C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=C1d model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1170 0 0 {name=l143 lab=INN}
+C {lab_pin.sym} 1400 1230 0 0 {name=l144 lab=VREFN}
+T {StrongARM latch, 20 um2 inputs so the latch offset over the preamp gain stays near 190 uV} -40 1310 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MS0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=XT}
+C {lab_pin.sym} -20 1400 0 0 {name=l146 lab=STROBE}
+C {lab_pin.sym} 20 1430 0 0 {name=l147 lab=VSSA}
+C {lab_pin.sym} 20 1400 0 0 {name=l148 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=MS1 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 0 {name=l149 lab=X1}
+C {lab_pin.sym} 180 1400 0 0 {name=l150 lab=OUT1}
+C {lab_pin.sym} 220 1430 0 0 {name=l151 lab=XT}
+C {lab_pin.sym} 220 1400 0 0 {name=l152 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1400 0 0 {name=MS2 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l153 lab=X2}
+C {lab_pin.sym} 380 1400 0 0 {name=l154 lab=OUT2}
+C {lab_pin.sym} 420 1430 0 0 {name=l155 lab=XT}
+C {lab_pin.sym} 420 1400 0 0 {name=l156 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MS3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=l157 lab=LP}
+C {lab_pin.sym} 580 1400 0 0 {name=l158 lab=LN}
+C {lab_pin.sym} 620 1430 0 0 {name=l159 lab=X1}
+C {lab_pin.sym} 620 1400 0 0 {name=l160 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1400 0 0 {name=MS4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 0 {name=l161 lab=LN}
+C {lab_pin.sym} 780 1400 0 0 {name=l162 lab=LP}
+C {lab_pin.sym} 820 1430 0 0 {name=l163 lab=X2}
+C {lab_pin.sym} 820 1400 0 0 {name=l164 lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=MS5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 0 {name=l165 lab=VDDA}
+C {lab_pin.sym} 980 1400 0 0 {name=l166 lab=LN}
+C {lab_pin.sym} 1020 1430 0 0 {name=l167 lab=LP}
+C {lab_pin.sym} 1020 1400 0 0 {name=l168 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=MS6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l169 lab=VDDA}
+C {lab_pin.sym} 1180 1400 0 0 {name=l170 lab=LP}
+C {lab_pin.sym} 1220 1430 0 0 {name=l171 lab=LN}
+C {lab_pin.sym} 1220 1400 0 0 {name=l172 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1400 0 0 {name=MS7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1370 0 0 {name=l173 lab=VDDA}
+C {lab_pin.sym} 1380 1400 0 0 {name=l174 lab=STROBE}
+C {lab_pin.sym} 1420 1430 0 0 {name=l175 lab=LP}
+C {lab_pin.sym} 1420 1400 0 0 {name=l176 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1400 0 0 {name=MS8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 0 {name=l177 lab=VDDA}
+C {lab_pin.sym} 1580 1400 0 0 {name=l178 lab=STROBE}
+C {lab_pin.sym} 1620 1430 0 0 {name=l179 lab=LN}
+C {lab_pin.sym} 1620 1400 0 0 {name=l180 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1400 0 0 {name=MS9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 0 {name=l181 lab=VDDA}
+C {lab_pin.sym} 1780 1400 0 0 {name=l182 lab=STROBE}
+C {lab_pin.sym} 1820 1430 0 0 {name=l183 lab=X1}
+C {lab_pin.sym} 1820 1400 0 0 {name=l184 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1400 0 0 {name=MS10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 0 {name=l185 lab=VDDA}
+C {lab_pin.sym} 1980 1400 0 0 {name=l186 lab=STROBE}
+C {lab_pin.sym} 2020 1430 0 0 {name=l187 lab=X2}
+C {lab_pin.sym} 2020 1400 0 0 {name=l188 lab=VDDA}
+T {Matched inverters on LP and LN, because an uneven SR latch load gave about 10 mV of latch offset} -40 1510 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MV1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l189 lab=VDDA}
+C {lab_pin.sym} -20 1600 0 0 {name=l190 lab=LP}
+C {lab_pin.sym} 20 1630 0 0 {name=l191 lab=SET}
+C {lab_pin.sym} 20 1600 0 0 {name=l192 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1600 0 0 {name=MV2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 0 {name=l193 lab=SET}
+C {lab_pin.sym} 180 1600 0 0 {name=l194 lab=LP}
+C {lab_pin.sym} 220 1630 0 0 {name=l195 lab=VSSA}
+C {lab_pin.sym} 220 1600 0 0 {name=l196 lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1600 0 0 {name=MV3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l197 lab=VDDA}
+C {lab_pin.sym} 380 1600 0 0 {name=l198 lab=LN}
+C {lab_pin.sym} 420 1630 0 0 {name=l199 lab=RST}
+C {lab_pin.sym} 420 1600 0 0 {name=l200 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1600 0 0 {name=MV4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 0 {name=l201 lab=RST}
+C {lab_pin.sym} 580 1600 0 0 {name=l202 lab=LN}
+C {lab_pin.sym} 620 1630 0 0 {name=l203 lab=VSSA}
+C {lab_pin.sym} 620 1600 0 0 {name=l204 lab=VSSA}
+T {NOR latch. DEC holds the last resolved decision while STROBE is low, and AZ clears it to not crossed} -40 1710 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MR1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l205 lab=VDDA}
+C {lab_pin.sym} -20 1800 0 0 {name=l206 lab=RST}
+C {lab_pin.sym} 20 1830 0 0 {name=l207 lab=NR1}
+C {lab_pin.sym} 20 1800 0 0 {name=l208 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1800 0 0 {name=MR2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1770 0 0 {name=l209 lab=NR1}
+C {lab_pin.sym} 180 1800 0 0 {name=l210 lab=DECB}
+C {lab_pin.sym} 220 1830 0 0 {name=l211 lab=NR2}
+C {lab_pin.sym} 220 1800 0 0 {name=l212 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1800 0 0 {name=MR3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 0 {name=l213 lab=NR2}
+C {lab_pin.sym} 380 1800 0 0 {name=l214 lab=AZ}
+C {lab_pin.sym} 420 1830 0 0 {name=l215 lab=DEC}
+C {lab_pin.sym} 420 1800 0 0 {name=l216 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=MR4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l217 lab=DEC}
+C {lab_pin.sym} 580 1800 0 0 {name=l218 lab=RST}
+C {lab_pin.sym} 620 1830 0 0 {name=l219 lab=VSSA}
+C {lab_pin.sym} 620 1800 0 0 {name=l220 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MR5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 0 {name=l221 lab=DEC}
+C {lab_pin.sym} 780 1800 0 0 {name=l222 lab=DECB}
+C {lab_pin.sym} 820 1830 0 0 {name=l223 lab=VSSA}
+C {lab_pin.sym} 820 1800 0 0 {name=l224 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1800 0 0 {name=MR6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1770 0 0 {name=l225 lab=DEC}
+C {lab_pin.sym} 980 1800 0 0 {name=l226 lab=AZ}
+C {lab_pin.sym} 1020 1830 0 0 {name=l227 lab=VSSA}
+C {lab_pin.sym} 1020 1800 0 0 {name=l228 lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=MR7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l229 lab=VDDA}
+C {lab_pin.sym} 1180 1800 0 0 {name=l230 lab=SET}
+C {lab_pin.sym} 1220 1830 0 0 {name=l231 lab=NR3}
+C {lab_pin.sym} 1220 1800 0 0 {name=l232 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MR8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 0 {name=l233 lab=NR3}
+C {lab_pin.sym} 1380 1800 0 0 {name=l234 lab=DEC}
+C {lab_pin.sym} 1420 1830 0 0 {name=l235 lab=DECB}
+C {lab_pin.sym} 1420 1800 0 0 {name=l236 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MR9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 0 {name=l237 lab=DECB}
+C {lab_pin.sym} 1580 1800 0 0 {name=l238 lab=SET}
+C {lab_pin.sym} 1620 1830 0 0 {name=l239 lab=VSSA}
+C {lab_pin.sym} 1620 1800 0 0 {name=l240 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1800 0 0 {name=MR10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1770 0 0 {name=l241 lab=DECB}
+C {lab_pin.sym} 1780 1800 0 0 {name=l242 lab=DEC}
+C {lab_pin.sym} 1820 1830 0 0 {name=l243 lab=VSSA}
+C {lab_pin.sym} 1820 1800 0 0 {name=l244 lab=VSSA}
+T {Estimated wire loads} -40 1910 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=CW_INP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 0 {name=l245 lab=INP}
+C {lab_pin.sym} 0 2030 0 0 {name=l246 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 200 2000 0 0 {name=CW_INN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 200 1970 0 0 {name=l247 lab=INN}
+C {lab_pin.sym} 200 2030 0 0 {name=l248 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 400 2000 0 0 {name=CW_OUT1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 400 1970 0 0 {name=l249 lab=OUT1}
+C {lab_pin.sym} 400 2030 0 0 {name=l250 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 600 2000 0 0 {name=CW_OUT2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 1970 0 0 {name=l251 lab=OUT2}
+C {lab_pin.sym} 600 2030 0 0 {name=l252 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 800 2000 0 0 {name=CW_LP model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 1970 0 0 {name=l253 lab=LP}
+C {lab_pin.sym} 800 2030 0 0 {name=l254 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1000 2000 0 0 {name=CW_LN model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1000 1970 0 0 {name=l255 lab=LN}
+C {lab_pin.sym} 1000 2030 0 0 {name=l256 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1200 2000 0 0 {name=CW_DEC model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 1970 0 0 {name=l257 lab=DEC}
+C {lab_pin.sym} 1200 2030 0 0 {name=l258 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1400 2000 0 0 {name=CW_A model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1400 1970 0 0 {name=l259 lab=A}
+C {lab_pin.sym} 1400 2030 0 0 {name=l260 lab=VSSA}
+T {The control logic registers DEC in one flop and acts on it a cycle later. A compare that is still unresolved at that edge reads as the previous decision of its scan. This only happens within microvolts of the threshold, so it costs no more than that overdrive.} -40 2110 0 0 0.25 0.25 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSSA}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=IBP}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=VBC}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=A}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=VREFN}
+C {ipin.sym} -400 -160 0 0 {name=p7 lab=AZ}
+C {ipin.sym} -400 -120 0 0 {name=p8 lab=AZB}
+C {ipin.sym} -400 -80 0 0 {name=p9 lab=STROBE}
+C {opin.sym} -400 -40 0 0 {name=p10 lab=DEC}
