@@ -63,7 +63,7 @@ repeat 14
   set middle = "$&middle"
   alterparam vr2 = $middle
   reset
-  tran 0.5n 700n
+  tran 0.5n 700n 0 0.2n
   let crossed = -1
   let ratio = v(dec_l) / v(vddd)
   meas tran crossed find ratio at=698n
@@ -114,7 +114,7 @@ repeat 14
   set middle = "$&middle"
   alterparam vr2 = $middle
   reset
-  tran 0.5n 700n
+  tran 0.5n 700n 0 0.2n
   let crossed = -1
   let ratio = v(dec_l) / v(vddd)
   meas tran crossed find ratio at=698n
