@@ -55,6 +55,9 @@ ii2 0 x2 dc 0 ac {1-u} 180
 xz1 x1 vdda xdut.inp vssa sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 xz2 x2 vdda xdut.inn vssa sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 
+* closed copy of the tail hold switch, because the held gate has no DC path with AZ open
+xhold xdut.tailgate vssa xdut.cmout vdda sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+
 .options sparse
 .control
 set num_threads=1

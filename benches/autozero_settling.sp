@@ -26,12 +26,12 @@ iref_reset vdda iref_reset 2u
 * pixel gate, 10 kOhm with 5 ns edges
 * The run starts 100 ns early with the column at the previous reset level, so every event
 * of the conversion comes 100 ns later here. With prev=0 the gate sits at the signal level
-* throughout. A 5 mV step at 500 ns gives the gain from A, and a 1 us ramp from 700 ns
+* throughout. A 5 mV step at 560 ns gives the gain from A, and a 1 us ramp from 760 ns
 * sweeps A for the bend of INP.
 vdeselect deselect 0 pwl(0 0 100n 0 105n 1)
 vselect select 0 pwl(0 0 150n 0 155n 1)
-vnudge nudge 0 pwl(0 0 500n 0 505n 1)
-vramp ramp 0 pwl(0 0 700n 0 1700n 1)
+vnudge nudge 0 pwl(0 0 560n 0 565n 1)
+vramp ramp 0 pwl(0 0 760n 0 1760n 1)
 bgate drive 0 v = {prev}*(v(gate_reset)*(1 - v(deselect)) + v(gate_signal)*v(select))
 + + (1 - {prev})*v(gate_signal) - 5m*v(nudge) + {sweep}*v(ramp)
 rgate drive gate 10k
@@ -73,11 +73,11 @@ xc2_copy2 a_copy fixed cap_cmim w=18.2u l=18.2u
 xc2_copy3 a_copy fixed cap_cmim w=18.2u l=18.2u
 xc2_copy4 a_copy fixed cap_cmim w=18.2u l=18.2u
 
-* comparator, auto-zero opens at 300 ns, strobe idle
+* comparator, auto-zero opens at 350 ns, strobe idle
 vrefn vrefn 0 0
-vaz azs 0 pwl(0 {vdd} 300n {vdd} 301n 0)
+vaz azs 0 pwl(0 {vdd} 350n {vdd} 351n 0)
 raz azs az 100
-vazb azbs 0 pwl(0 0 300n 0 301n {vdd})
+vazb azbs 0 pwl(0 0 350n 0 351n {vdd})
 razb azbs azb 100
 vstrobe strobes 0 0
 rstrobe strobes strobe 100
@@ -97,14 +97,14 @@ foreach signal 1.6 0.6
   alterparam prev = 1
   alterparam sweep = 0
   reset
-  tran 0.2n 500n
+  tran 0.2n 560n
   let outd = v(xdut.out1) - v(xdut.out2)
   let out_step = 1e3
   let a_step = 1e3
   let az_step = 1e3
-  meas tran out_step find outd at=480n
-  meas tran a_step find v(a) at=480n
-  meas tran az_step find v(a_copy) at=300n
+  meas tran out_step find outd at=540n
+  meas tran a_step find v(a) at=540n
+  meas tran az_step find v(a_copy) at=350n
   if out_step > 10 or a_step > 10 or az_step > 10
     echo "error: settling run not measured"
     quit 1
@@ -119,18 +119,18 @@ foreach signal 1.6 0.6
     alterparam sweep = 1.2
   end
   reset
-  tran 1n 1700n
+  tran 1n 1760n
   let outd = v(xdut.out1) - v(xdut.out2)
   let out_ref = 1e3
   let a_ref = 1e3
   let az_ref = 1e3
   let out_moved = 1e3
   let a_moved = 1e3
-  meas tran out_ref find outd at=480n
-  meas tran a_ref find v(a) at=480n
-  meas tran az_ref find v(a_copy) at=300n
-  meas tran out_moved find outd at=680n
-  meas tran a_moved find v(a) at=680n
+  meas tran out_ref find outd at=540n
+  meas tran a_ref find v(a) at=540n
+  meas tran az_ref find v(a_copy) at=350n
+  meas tran out_moved find outd at=740n
+  meas tran a_moved find v(a) at=740n
   if out_ref > 10 or a_ref > 10 or az_ref > 10 or out_moved > 10 or a_moved > 10
     echo "error: reference run not measured"
     quit 1
@@ -158,8 +158,8 @@ foreach signal 1.6 0.6
   * gate-charge bend of INP over the 1 V sweep, end-point line, at A through C2 over C_A
   if $signal < 1
     linearize a xdut.inp
-    let va = a[750,1650]
-    let vin = xdut.inp[750,1650]
+    let va = a[810,1710]
+    let vin = xdut.inp[810,1710]
     let last = length(va) - 1
     let slope = (vin[last] - vin[0]) / (va[last] - va[0])
     let bend = vin - vin[0] - slope * (va - va[0])

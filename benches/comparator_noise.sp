@@ -37,6 +37,11 @@ xdut vdda vssa ibp vbc a vrefn az azb strobe dec comparator_core
 rinp xdut.out1 xdut.inp 1e11 noisy=0
 rinn xdut.out2 xdut.inn 1e11 noisy=0
 
+* The tail gate has no DC path while AZ is open, so it is tied to CMOUT as during
+* auto-zero. A large resistor here let the operating point settle with the preamp
+* latched, and the common-mode loop it closes adds no differential noise.
+rtail xdut.cmout xdut.tailgate 1k noisy=0
+
 * decision buffer to the 1.2 V logic
 vddd vddd 0 {vddd}
 xbuffer vddd vssa dec dec_l decision_buffer

@@ -9,20 +9,20 @@ iref vdda iref 2u
 xbias vdda vssa iref icol ibp vbc bias
 vcolsink icol 0 1.5
 
-* column source, signal level until 250 ns, then the reset level
-vcols cols 0 pwl(0 {vsig} 250n {vsig} 255n {vrst})
+* column source, signal level until 300 ns, then the reset level
+vcols cols 0 pwl(0 {vsig} 300n {vsig} 305n {vrst})
 rcol cols col 2k
 xccol col vssa cap_cmim w=36.5u l=36.5u
 
 * control lines, 3.3 V edges of 1 ns through 100 ohm
-vsh shs 0 pwl(0 {vdd} 400n {vdd} 401n 0)
+vsh shs 0 pwl(0 {vdd} 450n {vdd} 451n 0)
 rsh shs sh 100
-vshb shbs 0 pwl(0 0 400n 0 401n {vdd})
+vshb shbs 0 pwl(0 0 450n 0 451n {vdd})
 rshb shbs shb 100
 vcolrst colrst 0 0
-vaz azs 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+vaz azs 0 pwl(0 {vdd} 250n {vdd} 251n 0)
 raz azs az 100
-vazb azbs 0 pwl(0 0 200n 0 201n {vdd})
+vazb azbs 0 pwl(0 0 250n 0 251n {vdd})
 razb azbs azb 100
 
 * strobe request at 1.2 V, rising at the falling clock edge, through the real level shifter

@@ -17,7 +17,37 @@ ngspice already reports onoise_total in volts rms, and the first bench took its 
 
 Held error after the column discharge
 -------------------------------------
-Splitting the bleed sinks between the two outputs, so that they follow the output average, did not remove the error that auto-zero stores after COLRST. It was 7.0 LSB at tt and 14.5 LSB at ss_hot, and it follows the slope of A when AZ opens: the stored error is about R_cm * C2 * dA/dt. The cause is that A had not settled by 200 ns, because the sample switch (a few kOhm into the 5.25 pF bank) set a time constant above 20 ns.
+Splitting the bleed sinks between the two outputs, so that they follow the output average, did not remove the error that auto-zero stores after COLRST. It was 7.0 LSB at tt and 14.5 LSB at ss_hot, and it follows the slope of A when AZ opens: the stored error is about R_cm * C2 * dA/dt. A part of the cause was the sample switch (a few kOhm into the 5.25 pF bank), which set a time constant above 20 ns. The NMOS of the switch is now 10 um wide (at most 948 Ohm from 0.5 V to 1.7 V at ss_hot).
+
+With the larger switch the error grew to 15.3 LSB at tt and 40.5 LSB at ss_hot, after the auto-zero level was raised for noise. The rise of A from 0 V kicks INP by about 0.45 V through C2 on one side only. The differential part of the kick is restored by the pair's gm, but the common-mode part only by the load units (about 74 uS per side on 2 pF), and the recovering INP pulls charge out of A through C2 while the follower is still settling it. An auto-zero switch twice as wide and ideal extra common-mode conductance in simulation did not cure it on their own. The sampling instants were moved by half a cycle (AZ opens at 250 ns, SH at 450 ns), and the common-mode conductance of the preamplifier in auto-zero is being raised.
+
+Whole conversion 13 LSB high
+----------------------------
+The first whole conversion at code 2048 at tt gave code 2061 against an input of 2048.5 LSB. The held error above accounts for nearly all of it.
+
+Cascodes squeezed at the higher auto-zero level
+-----------------------------------------------
+Moving the preamplifier outputs from 0.86 V to 1.3 V left the PMOS cascodes with almost no drain voltage at a VBC of 0.26 V. The VBC resistor string grew from 4 to 12 segments, so VBC is about 0.8 V and every device keeps at least 0.32 V.
+
+Load units made half the noise
+------------------------------
+The load and bleed units ran at a low overdrive and made about half of the preamplifier's noise (138.5 uV at ss_hot). Narrow 0.3 um units at a 1.3 V output level cut their share to about a quarter and raised the gain. The cross-gated units are slightly longer than the diode units, which brings the output time constant back under 6 ns. The noise is now 114.5 uV at ss_hot.
+
+Ramp errors rounded to 1 uV
+---------------------------
+ngspice measures keep seven digits, so levels near 1.1 V came out in 1 uV steps (0.004 LSB), and two different settling errors read exactly equal. Each node is now measured against its own first point.
+
+Power-up run stopped early
+--------------------------
+The power-up transient stopped with a time step too small when all 66 identical level shifters flipped together as VDDD rose, and the measures printed values from the partial run. A 1 ns maximum step, Gear integration and reltol 1e-4 fixed it, and the decks now fail when a run ends early.
+
+Floating A drifts in the ramp bench
+-----------------------------------
+A drifts up by about 8 uV/us in the ramp settling bench, which read the unit step 1 to 4 % low over a 400 ns window. The model shows no gate leakage, and the cause is not confirmed. Step sizes are read 150 ns after each edge, and the settling error is still taken against the level at 399 ns.
+
+Decision-path bench stalled
+---------------------------
+The decision-path bench stopped with a time step too small at a latch event at ff_cold. A 0.2 ns step limit on its search runs fixed it. In an ngspice B-source, a brace expression of the form {1 - prev} evaluated wrongly, so it is written (1 - {prev}).
 
 Operating point of the whole converter
 --------------------------------------

@@ -42,6 +42,7 @@ module adc_ctrl (
 
   // Half-cycle helpers
   logic first_cycle, first_cycle_late, search;
+  logic az_window, az_late, sh_window, sh_late, pixsel_window, pixsel_armed;
 
   // Next state
   logic        end_conversion, begin_conversion, running_next;
@@ -140,8 +141,10 @@ module adc_ctrl (
       unit_done   <= 1'b0;
       first_cycle <= 1'b0;
       search      <= 1'b0;
-      sh          <= 1'b0;
-      az          <= 1'b0;
+      az_window   <= 1'b0;
+      sh_window   <= 1'b0;
+      pixsel_window <= 1'b0;
+      pixrst      <= 1'b0;
       sel_n       <= '0;
       sel_t       <= '0;
       tap_g       <= TAP_IDLE;
@@ -159,8 +162,10 @@ module adc_ctrl (
       unit_done   <= unit_done_next;
       first_cycle <= running_next && cycle_next == 6'd0;
       search      <= running_next && cycle_next >= 6'd5;
-      sh          <= running_next && cycle_next < 6'd4;
-      az          <= running_next && cycle_next < 6'd2;
+      az_window   <= running_next && cycle_next < 6'd3;
+      sh_window   <= running_next && cycle_next < 6'd5;
+      pixsel_window <= running_next && cycle_next < 6'd5;
+      pixrst      <= running_next && cycle_next >= 6'd3 && cycle_next < 6'd5;
       sel_n       <= sel_n_next;
       sel_t       <= sel_t_next;
       tap_g       <= tap_g_next;
@@ -170,23 +175,29 @@ module adc_ctrl (
     end
   end
 
-  // Registers on the falling edge. pixrst is released together with pixsel
-  // at 450 ns and stays off until cycle 2 of the next conversion.
+  // Registers on the falling edge
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       first_cycle_late <= 1'b0;
-      pixsel           <= 1'b0;
-      pixrst           <= 1'b0;
+      az_late          <= 1'b0;
+      sh_late          <= 1'b0;
+      pixsel_armed      <= 1'b0;
     end else begin
       first_cycle_late <= first_cycle;
-      pixsel           <= running && cycle < 6'd4;
-      pixrst           <= running && cycle >= 6'd2 && cycle < 6'd4;
+      az_late          <= running && cycle == 6'd2;
+      sh_late          <= running && cycle == 6'd4;
+      pixsel_armed      <= running && cycle < 6'd5;
     end
   end
 
   // Gate the half-cycle outputs. Each AND sees only one input move at a
   // time, half a cycle apart, so neither line can glitch.
+  // AZ opens at 250 ns and SH at 450 ns, half a cycle after the last edge
+  // that moves A, so that the signal level gets 200 ns to settle.
   assign colrst = first_cycle && !first_cycle_late;
+  assign az     = az_window && !az_late;
+  assign sh     = sh_window && !sh_late;
+  assign pixsel = pixsel_window && pixsel_armed;
   assign strobe = search && !clk;
 
 endmodule

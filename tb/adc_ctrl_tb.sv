@@ -124,11 +124,11 @@ module adc_ctrl_tb;
     bit exp_sh, exp_az, exp_colrst, exp_pixsel, exp_pixrst, exp_strobe;
     int c;
     c = cycle_now;
-    exp_sh     = c <= 3;
-    exp_az     = c <= 1;
+    exp_sh     = c <= 3 || (c == 4 && !low_half);
+    exp_az     = c <= 1 || (c == 2 && !low_half);
     exp_colrst = c == 0 && !low_half;
-    exp_pixsel = (c == 0 && low_half) || (c >= 1 && c <= 3) || (c == 4 && !low_half);
-    exp_pixrst = (c == 2 && low_half) || c == 3 || (c == 4 && !low_half);
+    exp_pixsel = (c == 0 && low_half) || (c >= 1 && c <= 4);
+    exp_pixrst = c == 3 || c == 4;
     exp_strobe = low_half && c >= 5;
     if ({sh, az, colrst, pixsel, pixrst, strobe} !==
         {exp_sh, exp_az, exp_colrst, exp_pixsel, exp_pixrst, exp_strobe})

@@ -4,55 +4,55 @@ K {}
 V {}
 S {}
 E {}
-T {Tail, 10 units of 4 uA from IBP} -40 -90 0 0 0.25 0.25 {}
+T {Tail, 10 units of 4 uA mirrored from CMOUT. The gate is held on its own capacitance while AZ is open, so the tail current stays at its auto-zero value} -40 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDA}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TAILGATE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MT2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=VDDA}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IBP}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=TAILGATE}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MT3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VDDA}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=IBP}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=TAILGATE}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MT4 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=VDDA}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=IBP}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=TAILGATE}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MT5 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=VDDA}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=IBP}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=TAILGATE}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MT6 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=VDDA}
-C {lab_pin.sym} 980 0 0 0 {name=l22 lab=IBP}
+C {lab_pin.sym} 980 0 0 0 {name=l22 lab=TAILGATE}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MT7 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=VDDA}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=IBP}
+C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=TAILGATE}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=TAIL}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MT8 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=VDDA}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=IBP}
+C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=TAILGATE}
 C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=TAIL}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MT9 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l33 lab=VDDA}
-C {lab_pin.sym} 1580 0 0 0 {name=l34 lab=IBP}
+C {lab_pin.sym} 1580 0 0 0 {name=l34 lab=TAILGATE}
 C {lab_pin.sym} 1620 30 0 0 {name=l35 lab=TAIL}
 C {lab_pin.sym} 1620 0 0 0 {name=l36 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MT10 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l37 lab=VDDA}
-C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=IBP}
+C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=TAILGATE}
 C {lab_pin.sym} 1820 30 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 1820 0 0 0 {name=l40 lab=VDDA}
 T {Input pair, 9 um2 each, sized for the noise at ss_hot while the INP bend stays near 0.5 LSB} -40 110 0 0 0.25 0.25 {}
@@ -348,6 +348,73 @@ C {sg13g2_pr/cap_cpara.sym} 1400 2000 0 0 {name=CW_A model=cparasitic C=10f spic
 C {lab_pin.sym} 1400 1970 0 0 {name=l259 lab=A}
 C {lab_pin.sym} 1400 2030 0 0 {name=l260 lab=VSSA}
 T {The control logic registers DEC in one flop and acts on it a cycle later. A compare that is still unresolved at that edge reads as the previous decision of its scan. This only happens within microvolts of the threshold, so it costs no more than that overdrive.} -40 2110 0 0 0.25 0.25 {}
+T {Common-mode reference, one load unit at about the current density of the loads} -40 2210 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2300 0 0 {name=MRB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 0 {name=l301 lab=VDDA}
+C {lab_pin.sym} -20 2300 0 0 {name=l302 lab=IBP}
+C {lab_pin.sym} 20 2330 0 0 {name=l303 lab=CMREF}
+C {lab_pin.sym} 20 2300 0 0 {name=l304 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2300 0 0 {name=MRR l=2.6u w=0.42u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2270 0 0 {name=l305 lab=CMREF}
+C {lab_pin.sym} 180 2300 0 0 {name=l306 lab=CMREF}
+C {lab_pin.sym} 220 2330 0 0 {name=l307 lab=VSSA}
+C {lab_pin.sym} 220 2300 0 0 {name=l308 lab=VSSA}
+T {Sink bias for the common-mode sense pair, wide so that CMTAIL keeps its headroom} 360 2210 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2300 0 0 {name=MBB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2270 0 0 {name=l309 lab=VDDA}
+C {lab_pin.sym} 380 2300 0 0 {name=l310 lab=IBP}
+C {lab_pin.sym} 420 2330 0 0 {name=l311 lab=CMBIAS}
+C {lab_pin.sym} 420 2300 0 0 {name=l312 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2300 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2270 0 0 {name=l313 lab=CMBIAS}
+C {lab_pin.sym} 580 2300 0 0 {name=l314 lab=CMBIAS}
+C {lab_pin.sym} 620 2330 0 0 {name=l315 lab=VSSA}
+C {lab_pin.sym} 620 2300 0 0 {name=l316 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2300 0 0 {name=MXS1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2270 0 0 {name=l317 lab=CMTAIL}
+C {lab_pin.sym} 780 2300 0 0 {name=l318 lab=CMBIAS}
+C {lab_pin.sym} 820 2330 0 0 {name=l319 lab=VSSA}
+C {lab_pin.sym} 820 2300 0 0 {name=l320 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2300 0 0 {name=MXS2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2270 0 0 {name=l321 lab=CMTAIL}
+C {lab_pin.sym} 980 2300 0 0 {name=l322 lab=CMBIAS}
+C {lab_pin.sym} 1020 2330 0 0 {name=l323 lab=VSSA}
+C {lab_pin.sym} 1020 2300 0 0 {name=l324 lab=VSSA}
+T {Common-mode sense. OUT1 and OUT2 share one drain, so a differential output cancels, and 1 um gates keep the output time constant within 6 ns. A rise of the outputs takes current from CMOUT and so from the tail} -40 2410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=MXA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 0 {name=l325 lab=VDDA}
+C {lab_pin.sym} -20 2500 0 0 {name=l326 lab=OUT1}
+C {lab_pin.sym} 20 2530 0 0 {name=l327 lab=CMTAIL}
+C {lab_pin.sym} 20 2500 0 0 {name=l328 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2500 0 0 {name=MXB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2470 0 0 {name=l329 lab=VDDA}
+C {lab_pin.sym} 180 2500 0 0 {name=l330 lab=OUT2}
+C {lab_pin.sym} 220 2530 0 0 {name=l331 lab=CMTAIL}
+C {lab_pin.sym} 220 2500 0 0 {name=l332 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2500 0 0 {name=MXR1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2470 0 0 {name=l333 lab=CMOUT}
+C {lab_pin.sym} 380 2500 0 0 {name=l334 lab=CMREF}
+C {lab_pin.sym} 420 2530 0 0 {name=l335 lab=CMTAIL}
+C {lab_pin.sym} 420 2500 0 0 {name=l336 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2500 0 0 {name=MXR2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2470 0 0 {name=l337 lab=CMOUT}
+C {lab_pin.sym} 580 2500 0 0 {name=l338 lab=CMREF}
+C {lab_pin.sym} 620 2530 0 0 {name=l339 lab=CMTAIL}
+C {lab_pin.sym} 620 2500 0 0 {name=l340 lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2500 0 0 {name=MF0 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2470 0 0 {name=l341 lab=VDDA}
+C {lab_pin.sym} 780 2500 0 0 {name=l342 lab=CMOUT}
+C {lab_pin.sym} 820 2530 0 0 {name=l343 lab=CMOUT}
+C {lab_pin.sym} 820 2500 0 0 {name=l344 lab=VDDA}
+T {Tail hold switch, PMOS because CMOUT sits near 2 V} 960 2410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2500 0 0 {name=MH l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2470 0 0 {name=l345 lab=CMOUT}
+C {lab_pin.sym} 980 2500 0 0 {name=l346 lab=AZB}
+C {lab_pin.sym} 1020 2530 0 0 {name=l347 lab=TAILGATE}
+C {lab_pin.sym} 1020 2500 0 0 {name=l348 lab=VDDA}
+C {sg13g2_pr/cap_cpara.sym} 1200 2500 0 0 {name=CW_TAILGATE model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 2470 0 0 {name=l349 lab=TAILGATE}
+C {lab_pin.sym} 1200 2530 0 0 {name=l350 lab=VSSA}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=IBP}

@@ -29,15 +29,17 @@ RESULTS_TABLE
 | Time | Clock edge | Event |
 |---|---|---|
 | 0 ns | rising, cycle 0 | SH, AZ and COLRST on, every bottom plate to VREFP |
-| 50 ns | falling, cycle 0 | COLRST off, PIXSEL on |
-| 200 ns | rising, cycle 2 | AZ off, signal level and offset held on C2 |
-| 250 ns | falling, cycle 2 | PIXRST, the pixel moves to its reset level |
-| 400 ns | rising, cycle 4 | SH off, reset level held on A |
-| 450 ns | falling, cycle 4 | PIXSEL off |
+| 50 ns | falling, cycle 0 | COLRST off, PIXSEL on, the follower drives COL and A up to the signal level |
+| 250 ns | falling, cycle 2 | AZ off, signal level and offset held on C2 |
+| 300 ns | rising, cycle 3 | PIXRST, the pixel moves to its reset level |
+| 450 ns | falling, cycle 4 | SH off, reset level held on A |
+| 500 ns | rising, cycle 5 | PIXSEL off, scan 1 step 1 |
 | 500 ns to 2.1 us | cycles 5 to 20 | scan 1 |
 | 2.2 us to 3.8 us | cycles 22 to 37 | scan 2 |
 | 3.9 us to 5.5 us | cycles 39 to 54 | scan 3 |
 | 5.6 us | end of cycle 55 | CODE and VALID load |
+
+Each sampling instant falls half a cycle away from every edge that moves COL, A or a bottom plate. The signal level has 200 ns to settle and the reset level 150 ns.
 
 A step is switched at the rising clock edge and decided at the falling edge, and DEC is registered in exactly one flop at the next rising edge. The logic acts on that flop one cycle later, so after a crossing it undoes the crossing step and the one speculative step made after it. The spare cycles 21, 38 and 55 take the step-back of step 16.
 
