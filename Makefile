@@ -62,3 +62,17 @@ convert: code-check all
 vrefp: all
 	signoff sim signoff/kisrampcolumn.toml full_scale --corner tt -j 1 --out build/work/vrefp
 	python3 scripts/vrefp.py build/work/vrefp/spec/full_scale/tt/run.log benches/vrefp.inc
+
+# design review: 2 ns more on the az line, then on the sh line, at code 4070
+REVIEW_CODE := 4070
+review-az review-sh: review-%: all
+	signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=$(REVIEW_CODE) -j 1 --out build/work/review-plain
+	signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=$(REVIEW_CODE) --at $*_delay=2e-9 -j 1 --out build/work/review-$*
+	python3 scripts/conversion_error.py build/work/review-plain/spec/conversion/*/run.log > build/review-plain.txt
+	python3 scripts/conversion_error.py build/work/review-$*/spec/conversion/*/run.log > build/review-$*.txt
+	@python3 scripts/code_shift.py build/review-plain.txt build/review-$*.txt "$* line 2 ns late"
+
+# design review: 1023.7 LSB at ss_hot must give 1023
+review-1023:
+	signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot --at code=1023.2 -j 1 --out build/work/review-1023
+	python3 scripts/conversion_error.py build/work/review-1023/spec/conversion/*/run.log

@@ -33,13 +33,14 @@ vazb azb 0 {vdd}
 vstrobe strobe 0 0
 xdut vdda vssa ibp vbc a vrefn az azb strobe dec comparator_core
 
-* inputs held at their auto-zero levels by noiseless resistors
-rinp xdut.out1 xdut.inp 1e11 noisy=0
-rinn xdut.out2 xdut.inn 1e11 noisy=0
+* inputs held at their auto-zero levels by inductors, which are shorts at DC and
+* open from 1 kHz up. Resistors of 1e11 ohm let pA of leakage move INP enough for
+* the operating point to settle with the preamp latched.
+linp xdut.out1 xdut.inp 1e9
+linn xdut.out2 xdut.inn 1e9
 
 * The tail gate has no DC path while AZ is open, so it is tied to CMOUT as during
-* auto-zero. A large resistor here let the operating point settle with the preamp
-* latched, and the common-mode loop it closes adds no differential noise.
+* auto-zero. The common-mode loop this closes adds no differential noise.
 rtail xdut.cmout xdut.tailgate 1k noisy=0
 
 * decision buffer to the 1.2 V logic

@@ -107,7 +107,7 @@ aout [
 + d_code3 d_code2 d_code1 d_code0 d_valid
 + ]
 + [
-+ colrst sh az strobe pixrst_fast pixsel sel_n16 sel_n15
++ colrst sh_prompt az_prompt strobe pixrst_fast pixsel sel_n16 sel_n15
 + sel_n14 sel_n13 sel_n12 sel_n11 sel_n10 sel_n9 sel_n8 sel_n7
 + sel_n6 sel_n5 sel_n4 sel_n3 sel_n2 sel_n1 sel_n0 sel_t16
 + sel_t15 sel_t14 sel_t13 sel_t12 sel_t11 sel_t10 sel_t9 sel_t8
@@ -123,3 +123,11 @@ aout [
 
 apixrst [d_pixrst] [pixrst] slow_edge
 .model slow_edge dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
+
+* az and sh through their own bridges, so that a run can delay them
+.param az_delay=1p sh_delay=1p
+adelay_az [d_az] [d_az_late] late_az
+.model late_az d_buffer rise_delay={az_delay} fall_delay={az_delay}
+adelay_sh [d_sh] [d_sh_late] late_sh
+.model late_sh d_buffer rise_delay={sh_delay} fall_delay={sh_delay}
+aaz_sh [d_az_late d_sh_late] [az sh] to_analog

@@ -120,11 +120,13 @@ cl_code1 code1 0 5f
 cl_code0 code0 0 5f
 cl_valid valid 0 5f
 
-.option noinit
+* Use Gear with steps of at most 2 ns. Steps of 5 to 10 ns stopped the run
+* on a clock edge with a timestep too small, with either integration method.
+.option noinit method=gear
 
 .control
 save vddd#branch vddd clk code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
-tran 10n 5.8u
+tran 2n 5.8u
 
 * Average supply power over the 56 cycles from 150 ns
 let supply_current = 0

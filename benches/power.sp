@@ -5,7 +5,8 @@ kisrampcolumn power of one conversion on transistors
 .option klu
 
 .control
-save dec vdda vddd vrefp_source vdda#branch vddd#branch vrefp_source#branch vrefn_source#branch
+save dec vdda vddd vrefp_source vdda#branch vddd#branch vrefp_source#branch vrefn_source#branch valid
++ code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 tran 0.5n 11.45u 0 2n uic
 
 * average supply currents over the judged conversion, 5.75 us to 11.35 us
@@ -25,6 +26,14 @@ echo "volts_vrefp = $&level"
 echo "amps_vdda = $&current_vdda"
 echo "amps_vddd = $&current_vddd"
 echo "amps_vrefp = $&current_vrefp"
+
+* read the code of the judged conversion
+let level = v(valid)[last]
+echo "valid = $&level"
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
+  let level = v(code$bit)[last]
+  echo "code_bit$bit = $&level"
+end
 
 * keep the decisions for the logic run
 wrdata decisions.txt v(dec)

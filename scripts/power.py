@@ -7,10 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import conversion_error
+import logic_pwl
+
 CONVERSION_START = 5.75e-6
 CONVERSION_SHIFT = 5.6e-6
 LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ANALOG = ["volts_vdda", "volts_vddd", "volts_vrefp", "amps_vdda", "amps_vddd", "amps_vrefp"]
+CODE = ["valid"] + [f"code_bit{bit}" for bit in range(12)]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
 
 
@@ -66,6 +70,14 @@ def shifted_decisions(text):
     return [(0.0, before)] + rows
 
 
+def code_of(values):
+    """The converter's code, read as the conversion bench reads it."""
+    try:
+        return conversion_error.code_of(values | {"vddd": values["volts_vddd"]})
+    except conversion_error.MeasurementError as error:
+        raise PowerError(str(error)) from None
+
+
 def run_ngspice(deck, log):
     print(f"power: running {deck.name}", file=sys.stderr)
     with open(log, "w") as handle:
@@ -78,7 +90,7 @@ def run_ngspice(deck, log):
 
 def deck_text(path, root, folder, header, netlist, replace=()):
     """A bench file made runnable: models and cells first, the project's paths filled in."""
-    body = path.read_text().split("\n", 1)[1].replace("$ROOT", str(root))
+    body = os.path.expandvars(path.read_text().split("\n", 1)[1].replace("$ROOT", str(root)))
     for old, new in replace:
         if old not in body:
             raise PowerError(f"{path} has no {old!r}")
@@ -103,16 +115,21 @@ def main():
     # run the converter
     deck = folder / "conversion.sp"
     deck.write_text(deck_text(root / "benches" / "power.sp", root, folder, header, netlist))
-    analog = analog_power_uw(values_of(run_ngspice(deck, folder / "conversion.log"), ANALOG))
+    values = values_of(run_ngspice(deck, folder / "conversion.log"), ANALOG + CODE)
+    analog = analog_power_uw(values)
     for supply, power in analog.items():
         print(f"{supply}_power_uw = {power:.3f}")
 
     # run the logic alone on the same decisions
+    code = code_of(values)
+    print(f"code = {code}")
     decisions = shifted_decisions((folder / "decisions.txt").read_text())
-    (folder / "decisions_logic.txt").write_text("".join(f"{time:.6e} {volts:.6f}\n" for time, volts in decisions))
+    (folder / "decisions.inc").write_text(logic_pwl.pwl_source("vdec_wave", "dec_src", decisions, values["volts_vddd"]))
     logic_deck = folder / "logic.sp"
-    logic_deck.write_text(deck_text(root / "benches" / "logic_power.sp", root, folder, header, None,
-                                    [(str(root / "tests" / "cases" / "logic_dec_2630.txt"), str(folder / "decisions_logic.txt"))]))
+    logic_deck.write_text(deck_text(root / "benches" / "logic_power.sp", root, folder, header, None, [
+        (f".include {root}/build/logic/logic_dec.inc", f'.include "{folder / "decisions.inc"}"'),
+        ("if number <> 2630", f"if number <> {code}"),
+    ]))
     logic = values_of(run_ngspice(logic_deck, folder / "logic.log"), ["logic_power_uw"])["logic_power_uw"]
     if logic <= 0:
         raise PowerError(f"logic power is {logic} uW")
