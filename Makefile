@@ -10,7 +10,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODE ?=
 
-.PHONY: all netlists top-check unit-tests signoff test convert code-check pending
+.PHONY: all netlists top-check unit-tests signoff test convert code-check pending vrefp review-az review-sh review-1023
 all: netlists top-check cosim logic-spice
 
 netlists: $(NETLISTS)
@@ -65,14 +65,17 @@ vrefp: all
 
 # design review: 2 ns more on the az line, then on the sh line, at code 4070
 REVIEW_CODE := 4070
-review-az review-sh: review-%: all
-	signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=$(REVIEW_CODE) -j 1 --out build/work/review-plain
-	signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=$(REVIEW_CODE) --at $*_delay=2e-9 -j 1 --out build/work/review-$*
-	python3 scripts/conversion_error.py build/work/review-plain/spec/conversion/*/run.log > build/review-plain.txt
+build/review-plain.txt: all
+	-signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=$(REVIEW_CODE) -j 1 --out build/work/review-plain
+	python3 scripts/conversion_error.py build/work/review-plain/spec/conversion/*/run.log > $@
+
+review-az review-sh: review-%: build/review-plain.txt
+	-signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=$(REVIEW_CODE) --at $*_delay=2e-9 -j 1 --out build/work/review-$*
 	python3 scripts/conversion_error.py build/work/review-$*/spec/conversion/*/run.log > build/review-$*.txt
 	@python3 scripts/code_shift.py build/review-plain.txt build/review-$*.txt "$* line 2 ns late"
 
 # design review: 1023.7 LSB at ss_hot must give 1023
 review-1023:
-	signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot --at code=1023.2 -j 1 --out build/work/review-1023
-	python3 scripts/conversion_error.py build/work/review-1023/spec/conversion/*/run.log
+	-signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot --at code=1023.2 -j 1 --out build/work/review-1023
+	python3 scripts/conversion_error.py build/work/review-1023/spec/conversion/*/run.log | tee build/review-1023.txt
+	@grep -qx 'code = 1023' build/review-1023.txt && echo "review-1023: 1023.7 LSB gave 1023" || { echo "review-1023: 1023.7 LSB did not give 1023" >&2; exit 1; }

@@ -126,8 +126,8 @@ apixrst [d_pixrst] [pixrst] slow_edge
 
 * az and sh through their own bridges, so that a run can delay them
 .param az_delay=1p sh_delay=1p
-adelay_az [d_az] [d_az_late] late_az
+adelay_az d_az d_az_late late_az
 .model late_az d_buffer rise_delay={az_delay} fall_delay={az_delay}
-adelay_sh [d_sh] [d_sh_late] late_sh
+adelay_sh d_sh d_sh_late late_sh
 .model late_sh d_buffer rise_delay={sh_delay} fall_delay={sh_delay}
 aaz_sh [d_az_late d_sh_late] [az sh] to_analog

@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - AZ opened on the edge that starts the pixel reset stores about 4 LSB of the reset edge for every 50 ps of AZ delay.
      - Blocks both conversion rows
      - AZ opens at 200 ns and PIXRST at 250 ns. STROBE is idle while AZ is closed.
-     - ``make review-az``: conversion at code 4070 with 2 ns added on the az line. Not run yet.
+     - AZ now opens at 250 ns and PIXRST at 300 ns (see R2). ``make review-az``: conversion at code 4070 with 2 ns added on the az line. RESULT_AZ
    * - 2
      - SH opened on the edge that deselects the pixel and switches step 1 loses about 11 LSB per 0.5 ns of overlap.
      - Blocks both conversion rows
      - SH opens at 400 ns, PIXSEL falls at 450 ns and step 1 is at 500 ns.
-     - ``make review-sh``: the same run with 2 ns added on the sh line. Not run yet.
+     - SH now opens at 450 ns and PIXSEL falls with step 1 at 500 ns, while SH is open. ``make review-sh``: the same run with 2 ns added on the sh line. RESULT_SH
    * - 3
      - The signal sample cannot settle from the previous conversion's state, and a bench that judges against the column at the sampling instants hides it.
      - Risks use case 1
@@ -36,27 +36,27 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A PMOS bleed lowers gm/Id of the loads, so gain 15 leaves no tail headroom at 3.0 V.
      - Blocks comparator_offset
      - NMOS bleed sinks, gain at least 12, 40 uA tail.
-     - ``make preamp-op``: gain 12.1 and 13.2, auto-zero level 0.881 V and 0.866 V, tail source-drain 1.21 V and 1.30 V at ss_cold and ss_hot.
+     - ``make preamp-op``: gain 15.06 and 16.34, auto-zero level 1.275 V and 1.360 V, tail source-drain 0.880 V and 0.867 V at ss_cold and ss_hot.
    * - 6
      - Preamplifier thermal noise needed an impossible gm at 20 uA, and width for gm costs code offset.
      - Risks comparator_noise and conversion_typ
      - 40 uA tail, cascoded input pair of 5 to 8 um2.
-     - comparator_noise at ss_hot: 138.5 uV, missed (limit 120).
+     - comparator_noise at ss_hot: 113.2 uV, met (limit 120, stretch 90 missed). Input pair of 9 um2 each, above the plan's 8 um2.
    * - 7
      - The gate charge of a large input pair bends the transfer by about 4.6 LSB.
      - Risks conversion_typ and model_agreement
-     - Input pair of 7 um2, bend carried by the model.
-     - ``make inp-bend``: 0.43 LSB at tt, 0.24 at ss_hot, 0.41 at ss_cold, 0.58 at ff_cold.
+     - Input pair of 9 um2, bend to be carried by the model.
+     - ``make inp-bend`` at tt: INP gain 0.9857, bend 0.513 LSB.
    * - 8
      - A coarse step is still on the preamplifier output at the strobe when the output time constant is 8 ns.
      - Risks codes just below multiples of 256
      - Output time constant at most 6 ns at ss_hot.
-     - Output time constant 7.0 ns at ss_hot, missed. Conversion of 1023.7 LSB at ss_hot not run yet.
+     - Output time constant 5.87 ns at ss_hot. ``make review-1023``: RESULT_1023
    * - 9
      - The decision path may not fit the half cycle at ss_cold.
      - Risks conversion_corners
      - Decision within 25 ns at 100 uV and the rest within 15 ns.
-     - comparator_decision: 3.1 to 3.3 ns at every corner. ``make decision-path`` not run yet.
+     - comparator_decision: 1.47 to 1.73 ns at every corner. ``make decision-path``: 2.05 to 3.10 ns from the strobe request to DEC_L at 0.5 LSB, within 45 ns at every corner.
    * - 10
      - Level shifters power up at random and short VREFP to VREFN through a group switch.
      - Minor
@@ -71,9 +71,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A late DEC read by many flops at one edge can leave the count one group ahead of the ramp, 256 LSB near code 2048.
      - Risks use case 1 in the field, invisible to co-simulation
      - DEC is registered in exactly one flop, and the step-back acts one cycle later, undoing the crossing step and one speculative step.
-     - Logic testbench with late decisions. Not recorded yet.
+     - logic_bench: 226 codes, 14 with late decisions, no failure in Icarus or Verilator. A late decision at the first step of a scan can read as the previous scan's crossing, one code low, which the testbench accepts for late cases only.
    * - R2
      - The preamplifier common mode settles too slowly in auto-zero, so AZ stores an error of about 8 LSB after COLRST.
      - Blocks conversion_typ
-     - A settles within 150 ns through a low-resistance sample switch, and the held error is a row of the project's own configuration.
-     - autozero_settling: 7.0 LSB at tt and 14.5 at ss_hot, missed (limit 0.5).
+     - Sample switch below 1 kOhm, signal level given 200 ns (AZ opens at 250 ns), and a common-mode loop on the tail during auto-zero. The held error is a row of the project's own configuration.
+     - autozero_settling: 1.84 LSB at tt, 7.04 at ss_hot, 3.05 at ss_cold, 0.15 at ff_cold, missed (limit 0.5) after three recorded attempts.

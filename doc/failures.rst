@@ -19,11 +19,33 @@ Held error after the column discharge
 -------------------------------------
 Splitting the bleed sinks between the two outputs, so that they follow the output average, did not remove the error that auto-zero stores after COLRST. It was 7.0 LSB at tt and 14.5 LSB at ss_hot, and it follows the slope of A when AZ opens: the stored error is about R_cm * C2 * dA/dt. A part of the cause was the sample switch (a few kOhm into the 5.25 pF bank), which set a time constant above 20 ns. The NMOS of the switch is now 10 um wide (at most 948 Ohm from 0.5 V to 1.7 V at ss_hot).
 
-With the larger switch the error grew to 15.3 LSB at tt and 40.5 LSB at ss_hot, after the auto-zero level was raised for noise. The rise of A from 0 V kicks INP by about 0.45 V through C2 on one side only. The differential part of the kick is restored by the pair's gm, but the common-mode part only by the load units (about 74 uS per side on 2 pF), and the recovering INP pulls charge out of A through C2 while the follower is still settling it. An auto-zero switch twice as wide and ideal extra common-mode conductance in simulation did not cure it on their own. The sampling instants were moved by half a cycle (AZ opens at 250 ns, SH at 450 ns), and the common-mode conductance of the preamplifier in auto-zero is being raised.
+With the larger switch the error grew to 15.3 LSB at tt and 40.5 LSB at ss_hot, after the auto-zero level was raised for noise. The rise of A from 0 V kicks INP by about 0.45 V through C2 on one side only. The differential part of the kick is restored by the pair's gm, but the common-mode part only by the load units (about 74 uS per side on 2 pF), and the recovering INP pulls charge out of A through C2 while the follower is still settling it. An auto-zero switch twice as wide and ideal extra common-mode conductance in simulation did not cure it on their own. The sampling instants were moved by half a cycle (AZ opens at 250 ns, SH at 450 ns), which gave the signal level 200 ns. That alone left 5.0 LSB at tt and 18.6 LSB at ss_hot, because the common-mode restoring conductance at ss_hot was only 46 uS per side (53 ns).
+
+A common-mode loop now senses OUT1 and OUT2 and drives the tail during auto-zero (125 uS per side at ss_hot, 10 ns). Left running after AZ opened, the loop made the tail current follow the output common mode and raised the INP bend from 0.48 to 1.2 LSB, so a PMOS switch on AZB now holds the tail gate on its own capacitance once AZ opens. Output clamps that conduct only during auto-zero cut the held error further but leaked 0.5 uA (tt) to 2.4 uA (ss_hot) at balance, which would change the stored offset when AZ opens, so they were not kept. The remaining error (1.84 LSB at tt, 7.04 LSB at ss_hot) is a large-signal recovery: the body-affected NMOS auto-zero switch and the 20 to 30 uA of the load units return the charge of the INP kick 50 to 90 ns late.
 
 Whole conversion 13 LSB high
 ----------------------------
-The first whole conversion at code 2048 at tt gave code 2061 against an input of 2048.5 LSB. The held error above accounts for nearly all of it.
+The first whole conversion at code 2048 at tt gave code 2061 against an input of 2048.5 LSB. The held error above accounts for nearly all of it. With the sampling instants moved by half a cycle, the same input gave 2049.
+
+Common-mode loop slowed the output
+----------------------------------
+Sense gates of 2 um on OUT1 and OUT2 raised the output time constant at ss_hot to 6.01 ns (limit 6 ns). Gates of 1 um gave 5.87 ns.
+
+Noise bench lost its operating point
+------------------------------------
+With AZ open the held tail gate has no DC path. A 1e11 Ohm bias let a few pA of hold-switch leakage turn the tail off at ss_cold (gain 0.002), and a 1 MOhm bias let the preamplifier latch. INP and INN are now held by 1e9 H inductors, which are open from 1 kHz, and the tail gate is tied to the common-mode sense through 1 kOhm.
+
+d_cosim hang with one wide output vector
+----------------------------------------
+A wrapper with one 85-bit output vector hung ngspice, and any output bit between 24 and 31 at 1 looped forever. The Icarus shim keeps one 32-bit word for each port. adc_ctrl is now loaded with its own ports, none wider than 17 bits, most significant bit first.
+
+Unknown outputs in the reset test
+---------------------------------
+The reset test counted 85 unknown bits because rst_n started at 0, so no falling edge reached the asynchronous-reset flops before the first clock. The testbench starts rst_n high and asserts it at 5 ns.
+
+Slow logic power run
+--------------------
+An XSPICE file source for the decisions set trtol to 1, made about 1.5 times more time points and stopped with a time step too small. The decisions are now a plain PWL source. The cell netlist of adc_ctrl (about 4000 PSP devices) costs about 0.27 s per time point, so the run uses Gear integration with a 2 ns maximum step (17.4 CPU-minutes at tt).
 
 Cascodes squeezed at the higher auto-zero level
 -----------------------------------------------
