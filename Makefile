@@ -1,7 +1,7 @@
 # kisrampcolumn build and test
 
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
 SCHEMATICS := $(wildcard xschem/*.sch)

@@ -88,13 +88,25 @@ def run_ngspice(deck, log):
     return text
 
 
+def inlined(text, root, depth=0):
+    """The project's own includes read in, so that every $ROOT path is filled in."""
+    if depth > 5:
+        raise PowerError("includes nest deeper than five files")
+
+    def expand(match):
+        return inlined((root / match[1]).read_text(), root, depth + 1)
+
+    return re.sub(r"(?m)^\.include\s+\$ROOT/(\S+)\s*$", expand, text).replace("$ROOT", str(root))
+
+
 def deck_text(path, root, folder, header, netlist, replace=()):
     """A bench file made runnable: models and cells first, the project's paths filled in."""
-    body = os.path.expandvars(path.read_text().split("\n", 1)[1].replace("$ROOT", str(root)))
+    body = path.read_text().split("\n", 1)[1]
     for old, new in replace:
         if old not in body:
             raise PowerError(f"{path} has no {old!r}")
         body = body.replace(old, new)
+    body = os.path.expandvars(inlined(body, root))
     cosim = root / "build" / "cosim" / "adc_ctrl.vvp"
     if str(cosim) in body:
         link = folder / "adc_ctrl.vvp"
@@ -127,7 +139,7 @@ def main():
     (folder / "decisions.inc").write_text(logic_pwl.pwl_source("vdec_wave", "dec_src", decisions, values["volts_vddd"]))
     logic_deck = folder / "logic.sp"
     logic_deck.write_text(deck_text(root / "benches" / "logic_power.sp", root, folder, header, None, [
-        (f".include {root}/build/logic/logic_dec.inc", f'.include "{folder / "decisions.inc"}"'),
+        (".include $ROOT/build/logic/logic_dec.inc", f'.include "{folder / "decisions.inc"}"'),
         ("if number <> 2630", f"if number <> {code}"),
     ]))
     logic = values_of(run_ngspice(logic_deck, folder / "logic.log"), ["logic_power_uw"])["logic_power_uw"]

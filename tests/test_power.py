@@ -43,3 +43,19 @@ def test_decisions_move_to_first_conversion():
 def test_garbled_decisions_fail():
     with pytest.raises(power.PowerError):
         power.shifted_decisions(read("power_decisions_garbled.txt"))
+
+
+def test_includes_are_read_in(tmp_path):
+    (tmp_path / "inner.inc").write_text("* inner\nr1 a b 1k\n")
+    (tmp_path / "outer.inc").write_text("* outer\n.include $ROOT/inner.inc\nc1 a 0 1p\n")
+    text = power.inlined("x\n.include $ROOT/outer.inc\nsim_args=[\"$ROOT/model.vvp\"]\n", tmp_path)
+    assert "r1 a b 1k" in text
+    assert "c1 a 0 1p" in text
+    assert ".include" not in text
+    assert f'"{tmp_path}/model.vvp"' in text
+
+
+def test_include_that_holds_itself_fails(tmp_path):
+    (tmp_path / "loop.inc").write_text(".include $ROOT/loop.inc\n")
+    with pytest.raises(power.PowerError):
+        power.inlined(".include $ROOT/loop.inc\n", tmp_path)
