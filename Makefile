@@ -79,3 +79,8 @@ review-1023:
 	-signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot --at code=1023.2 -j 1 --out build/work/review-1023
 	python3 scripts/conversion_error.py build/work/review-1023/spec/conversion/*/run.log | tee build/review-1023.txt
 	@grep -qx 'code = 1023' build/review-1023.txt && echo "review-1023: 1023.7 LSB gave 1023" || { echo "review-1023: 1023.7 LSB did not give 1023" >&2; exit 1; }
+
+# plot the code error of the eight conversions at tt
+plot-conversion: all
+	-signoff sim signoff/kisrampcolumn.toml conversion --corner tt --out build/work/conversion-tt
+	PYTHONPATH=scripts python3 scripts/plot_conversion.py 'build/work/conversion-tt/spec/conversion/tt_code_*/run.log' doc/conversion_error_tt.png

@@ -84,4 +84,63 @@ Ports
 Performance
 -----------
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+     - Source
+   * - Code error, eight inputs across full scale
+     - 4 LSB
+     - 2.01 LSB worst (code 1075)
+     - tt
+     - schematic, ``conversion`` bench
+   * - Code error at 1075 and 3150 LSB
+     - 4 LSB
+     - 2.01 and 1.96 LSB (ss_cold), 0.01 and 2.04 LSB (ff_cold), SS_HOT_FIGURE
+     - ss_cold, ff_cold, ss_hot
+     - schematic, ``conversion`` bench
+   * - Power of one conversion
+     - 0.4 mW
+     - POWER_FIGURE
+     - tt
+     - schematic, ``power`` bench
+   * - Ramp step error at 50 ns
+     - 0.5 LSB
+     - 0.216 LSB worst
+     - ss_hot
+     - schematic, ``ramp_settling`` bench
+   * - Comparator input-referred noise
+     - 120 uV (stretch 90 uV)
+     - 113.2 uV
+     - ss_hot
+     - schematic, ``comparator_noise`` bench (.noise estimate)
+   * - Residual offset, mismatch sigma
+     - 400 uV
+     - 245.7 uV over 30 samples
+     - tt
+     - schematic, ``comparator_offset`` bench
+   * - Decision time at 100 uV
+     - 40 ns
+     - 1.73 ns worst
+     - ss_hot
+     - schematic, ``comparator_decision`` bench
+   * - Auto-zero phase margin
+     - 60 deg
+     - 94.9 deg worst
+     - ss_hot
+     - schematic, ``autozero_loop`` bench
+   * - Error stored at auto-zero
+     - 0.5 LSB (project row)
+     - 1.84 LSB (tt), 7.04 LSB (ss_hot)
+     - tt, ss_hot
+     - schematic, ``autozero_settling`` bench
+   * - DNL and INL, worst of 200 columns
+     - 0.8 and 2 LSB
+     - not measured, the model is not built yet
+     -
+     - model
+
+The noise is an estimate from .noise of the preamplifier output, integrated from 1 kHz to 1 GHz and divided by its DC gain, because ngspice has no periodic noise analysis and its devices are silent in transient.

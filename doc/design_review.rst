@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - AZ opened on the edge that starts the pixel reset stores about 4 LSB of the reset edge for every 50 ps of AZ delay.
      - Blocks both conversion rows
      - AZ opens at 200 ns and PIXRST at 250 ns. STROBE is idle while AZ is closed.
-     - AZ now opens at 250 ns and PIXRST at 300 ns (see R2). ``make review-az``: conversion at code 4070 with 2 ns added on the az line. RESULT_AZ
+     - AZ now opens at 250 ns and PIXRST at 300 ns (see R2). ``make review-az``: conversion at code 4070 with 2 ns added on the az line. Code 4070 in both runs at tt (input 4070.45 LSB), so no shift. The check resolves whole codes only.
    * - 2
      - SH opened on the edge that deselects the pixel and switches step 1 loses about 11 LSB per 0.5 ns of overlap.
      - Blocks both conversion rows
      - SH opens at 400 ns, PIXSEL falls at 450 ns and step 1 is at 500 ns.
-     - SH now opens at 450 ns and PIXSEL falls with step 1 at 500 ns, while SH is open. ``make review-sh``: the same run with 2 ns added on the sh line. RESULT_SH
+     - SH now opens at 450 ns and PIXSEL falls with step 1 at 500 ns, while SH is open. ``make review-sh``: the same run with 2 ns added on the sh line. Code 4070 in both runs at tt, so no shift. The check resolves whole codes only.
    * - 3
      - The signal sample cannot settle from the previous conversion's state, and a bench that judges against the column at the sampling instants hides it.
      - Risks use case 1
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The CPU budget left out the longest bench.
      - Risks the 30 minute CI aim
      - The power bench simulates the logic alone, driven by its own conversion's decisions.
-     - Run times recorded in the README.
+     - One conversion run took 894 s of CPU at tt in its first form and 10 to 15 minutes for the final design, and two ss_hot runs did not finish within 30 minutes on a loaded machine. The logic alone took 17.4 CPU-minutes. Both are far above the plan's 5 CPU-minutes, and the conversion bench allows 60 minutes.
    * - R1
      - A late DEC read by many flops at one edge can leave the count one group ahead of the ramp, 256 LSB near code 2048.
      - Risks use case 1 in the field, invisible to co-simulation

@@ -17,16 +17,17 @@ class MeasurementError(Exception):
     pass
 
 
-def read_values(text):
+def read_values(text, needed=NEEDED):
+    """The run's 'name = number' lines. A missing or non-finite value fails."""
     values = {}
     for line in text.splitlines():
         match = LINE.match(line)
         if match:
             values[match[1].lower()] = float(match[2])
-    missing = [name for name in NEEDED if name not in values]
+    missing = [name for name in needed if name not in values]
     if missing:
         raise MeasurementError("missing from the run: " + ", ".join(missing))
-    bad = [name for name in NEEDED if not math.isfinite(values[name])]
+    bad = [name for name in needed if not math.isfinite(values[name])]
     if bad:
         raise MeasurementError("not a number: " + ", ".join(bad))
     return values

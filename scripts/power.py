@@ -12,7 +12,6 @@ import logic_pwl
 
 CONVERSION_START = 5.75e-6
 CONVERSION_SHIFT = 5.6e-6
-LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ANALOG = ["volts_vdda", "volts_vddd", "volts_vrefp", "amps_vdda", "amps_vddd", "amps_vrefp"]
 CODE = ["valid"] + [f"code_bit{bit}" for bit in range(12)]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
@@ -23,15 +22,10 @@ class PowerError(Exception):
 
 
 def values_of(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            found[match[1].lower()] = float(match[2])
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PowerError("missing from the run: " + ", ".join(missing))
-    return found
+    try:
+        return conversion_error.read_values(text, names)
+    except conversion_error.MeasurementError as error:
+        raise PowerError(str(error)) from None
 
 
 def analog_power_uw(values):

@@ -22,7 +22,30 @@ The bank is both the hold capacitor of the reset sample and the ramp generator. 
 
 Every figure below comes from the schematic (no block is drawn yet). Each names the run that made it.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run | Status |
+|---|---|---|---|---|---|
+| conversion_typ | 4 LSB | worst 2.01 LSB of the eight codes (21: 2.00, 555: 2.00, 1075: 2.01, 1590: 1.02, 2110: 1.04, 2630: 1.03, 3150: 0.04, 4070: 0.05) | tt | `signoff sim signoff/kisrampcolumn.toml conversion --corner tt` | met |
+| conversion_corners | 4 LSB | 1075: 2.01, 3150: 1.96 (ss_cold); 1075: 0.01, 3150: 2.04 (ff_cold); ss_hot see below | ss_cold, ff_cold, ss_hot | `signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot,ss_cold,ff_cold --at code=1075,3150` | open at ss_hot |
+| power | 0.4 mW | POWER_FIGURE | tt | `signoff sim signoff/kisrampcolumn.toml power --corner tt` | POWER_STATUS |
+| ramp_settling | 0.5 LSB | 0.087, 0.216, 0.204, 0.038 LSB | tt, ss_hot, ss_cold, ff_cold | `signoff sim signoff/kisrampcolumn.toml ramp_settling --corner X` | met |
+| comparator_noise | 120 uV | 113.2 uV (stretch 90 uV missed) | ss_hot | `signoff sim signoff/kisrampcolumn.toml comparator_noise --corner ss_hot` | met |
+| comparator_offset | 400 uV sigma | 245.7 uV sigma, 30 samples | tt | `signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 30` | met |
+| decision_time | 40 ns | 1.53, 1.73, 1.68, 1.47 ns | tt, ss_hot, ss_cold, ff_cold | `signoff sim signoff/kisrampcolumn.toml comparator_decision --corner X` | met |
+| autozero_stability | 60 deg | 95.3, 94.9, 95.5, 95.4 deg | tt, ss_hot, ss_cold, ff_cold | `signoff sim signoff/kisrampcolumn.toml autozero_loop --corner X` | met |
+| autozero_settling (project row) | 0.5 LSB | 1.84, 7.04, 3.05, 0.15 LSB | tt, ss_hot, ss_cold, ff_cold | `signoff sim signoff/kisrampcolumn.toml autozero_settling --corner X` | open |
+| logic_bench_icarus, logic_bench_verilator, logic_reset | 0 | 0 failures in each, 0 unknown outputs, 226 codes checked | tt | `signoff sim signoff/kisrampcolumn.toml logic_bench` | met |
+| dnl, inl, model_agreement | 0.8, 2, 2 LSB | the real-number model is not built yet | | | open |
+| flow rows | 0 | the OpenROAD flow of adc_ctrl is not built yet | | | open |
+
+![Code error of the eight conversions at tt, schematic](doc/conversion_error_tt.png)
+
+The plot is made by `make plot-conversion` (scripts/plot_conversion.py) from the conversion runs at tt.
+
+The conversion error at ss_hot comes from the error that auto-zero stores while the pixel drives A up from the column discharge, 7.04 LSB at ss_hot in the autozero_settling bench. Its cause and the three recorded attempts are given in the Design failures document, under Held error after the column discharge. The comparator core is not drawn yet, so no row has been judged on an extracted netlist.
+
+## Run times
+
+One conversion run (two conversions of 56 cycles, about 1,400 PSP devices, KLU solver) took 894 s of CPU at tt in its first form, and 10 to 15 minutes for the final design at tt with other runs sharing the machine. At ss_hot two runs did not finish within 30 minutes on a loaded machine, so the conversion bench now allows 60 minutes. The power run adds the synthesised adc_ctrl on the kit's cell netlists (488 cells, about 4,000 PSP devices), whose 56 cycles took 17.4 CPU-minutes. These are well above the 5 CPU-minutes that the plan allowed for a conversion, and a whole `signoff run` takes RUN_TOTAL on 8 cores.
 
 ## Conversion sequence
 
@@ -73,4 +96,3 @@ You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), x
 | `make preamp-op`, `make inp-bend`, `make power-up`, `make bank-corners`, `make decision-path` | runs of the design review |
 | `make logic-tb` | the self-checking testbench of adc_ctrl in Icarus and Verilator |
 
-RUN_TIMES
