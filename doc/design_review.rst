@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A coarse step is still on the preamplifier output at the strobe when the output time constant is 8 ns.
      - Risks codes just below multiples of 256
      - Output time constant at most 6 ns at ss_hot.
-     - Output time constant 5.87 ns at ss_hot. ``make review-1023``: RESULT_1023
+     - Output time constant 5.87 ns at ss_hot. ``make review-1023``: the conversion at ss_hot did not finish within its 30-minute limit on a loaded machine, so 1023.7 LSB has not been shown to give 1023. The bench now allows 60 minutes.
    * - 9
      - The decision path may not fit the half cycle at ss_cold.
      - Risks conversion_corners

@@ -78,3 +78,7 @@ The first whole-converter run failed its operating point (timestep too small, ev
 Bench pixel servo ran away
 --------------------------
 The replica pixels that set the pixel gate levels were first servoed by linear controlled sources of gain 1e4. With a column target of 2.0 V, which the NMOS select switch cannot pass at a 3.3 V gate, the gate was driven to hundreds of volts. The servo is now bounded to 0 V to 3.0 V, and the column reset target is 1.6 V, which the select switch passes at 3.0 V.
+
+Conversions at ss_hot too slow
+------------------------------
+Three conversion runs at ss_hot (codes 1075, 3150 and 1023.7 LSB) did not finish within 30 minutes while eight to ten runs shared the eight cores, where the same runs at tt took 10 to 15 minutes. A shortened copy of the same deck showed it is not only the load: its first microsecond took 85 s of CPU at tt and more than 290 s at ss_hot, so something at ss_hot forces much shorter time steps. The cause is not known yet. The conversion bench now allows 60 minutes, and the cost of a conversion run must come down before CI can run on a smaller machine.
