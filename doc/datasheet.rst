@@ -99,7 +99,7 @@ Performance
      - schematic, ``conversion`` bench
    * - Code error at 1075 and 3150 LSB
      - 4 LSB
-     - 2.01 and 1.96 LSB (ss_cold), 0.01 and 2.04 LSB (ff_cold), SS_HOT_FIGURE
+     - 2.01 and 1.96 LSB (ss_cold), 0.01 and 2.04 LSB (ff_cold), not measured at ss_hot (the bench stops)
      - ss_cold, ff_cold, ss_hot
      - schematic, ``conversion`` bench
    * - Power of one conversion

@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The CPU budget left out the longest bench.
      - Risks the 30 minute CI aim
      - The power bench simulates the logic alone, driven by its own conversion's decisions.
-     - One conversion run took 894 s of CPU at tt in its first form and 10 to 15 minutes for the final design, and two ss_hot runs did not finish within 30 minutes on a loaded machine. The logic alone took 17.4 CPU-minutes. Both are far above the plan's 5 CPU-minutes, and the conversion bench allows 60 minutes.
+     - One conversion run took 894 s of CPU at tt in its first form and 10 to 15 minutes for the final design, and the ss_hot runs stall near the start because of the bench's replica servo. The logic alone took 17.4 CPU-minutes. Both are far above the plan's 5 CPU-minutes, and the conversion bench allows 60 minutes.
    * - R1
      - A late DEC read by many flops at one edge can leave the count one group ahead of the ramp, 256 LSB near code 2048.
      - Risks use case 1 in the field, invisible to co-simulation

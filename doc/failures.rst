@@ -81,4 +81,8 @@ The replica pixels that set the pixel gate levels were first servoed by linear c
 
 Conversions at ss_hot too slow
 ------------------------------
-Three conversion runs at ss_hot (codes 1075, 3150 and 1023.7 LSB) did not finish within 30 minutes while eight to ten runs shared the eight cores, where the same runs at tt took 10 to 15 minutes. A shortened copy of the same deck showed it is not only the load: its first microsecond took 85 s of CPU at tt and more than 290 s at ss_hot, so something at ss_hot forces much shorter time steps. The cause is not known yet. The conversion bench now allows 60 minutes, and the cost of a conversion run must come down before CI can run on a smaller machine.
+Three conversion runs at ss_hot (codes 1075, 3150 and 1023.7 LSB) did not finish within 30 minutes while eight to ten runs shared the eight cores, where the same runs at tt took 10 to 15 minutes. A shortened copy of the same deck showed it is not only the load: its first microsecond took 85 s of CPU at tt and more than 290 s at ss_hot. The log of the CI run at ss_hot then showed the cause: the transient stops at 3.85 ns with a time step too small on the branch of breplica_judged. The replica servo of the bench pixel (a tanh of gain 1e5 around the replica follower) is too stiff to start from zero at ss_hot. This is a fault of the bench, not of the converter, and it leaves conversion_corners unmeasured at ss_hot. The servo must be made softer (a lower gain, or a dynamic loop that settles before the judged conversion), and the conversion bench allows 60 minutes.
+
+Logic power run slowed by every time point of the conversion
+------------------------------------------------------------
+The power bench first passed every time point of the converter's decision output (about 19,000) into the logic run as a PWL source. Each became a breakpoint, and the logic run took over 30 CPU-minutes where 17 were expected. The decisions are now cut to the points where the level moves (about 100).

@@ -61,7 +61,24 @@ def shifted_decisions(text):
             rows.append((time - CONVERSION_SHIFT, volts))
     if before is None or len(rows) < 2:
         raise PowerError("the decisions do not cover the judged conversion")
-    return [(0.0, before)] + rows
+    return edges_only([(0.0, before)] + rows)
+
+
+def edges_only(points, step=1e-3):
+    """The points where the level moves, and the last flat point before each move.
+
+    Every time point of the converter's run would become a PWL breakpoint and
+    force the logic run to as many time steps, so flat stretches are dropped."""
+    kept = [points[0]]
+    for index in range(1, len(points)):
+        time, volts = points[index]
+        if abs(volts - points[index - 1][1]) > step:
+            if points[index - 1] is not kept[-1]:
+                kept.append(points[index - 1])
+            kept.append(points[index])
+    if points[-1] is not kept[-1]:
+        kept.append(points[-1])
+    return kept
 
 
 def code_of(values):

@@ -59,3 +59,8 @@ def test_include_that_holds_itself_fails(tmp_path):
     (tmp_path / "loop.inc").write_text(".include $ROOT/loop.inc\n")
     with pytest.raises(power.PowerError):
         power.inlined(".include $ROOT/loop.inc\n", tmp_path)
+
+
+def test_flat_stretches_are_dropped():
+    points = [(0.0, 0.0), (1e-9, 0.0), (2e-9, 0.0), (3e-9, 0.6), (4e-9, 1.2), (5e-9, 1.2), (6e-9, 1.2)]
+    assert power.edges_only(points) == [(0.0, 0.0), (2e-9, 0.0), (3e-9, 0.6), (4e-9, 1.2), (6e-9, 1.2)]

@@ -25,7 +25,7 @@ Every figure below comes from the schematic (no block is drawn yet). Each names 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
 | conversion_typ | 4 LSB | worst 2.01 LSB of the eight codes (21: 2.00, 555: 2.00, 1075: 2.01, 1590: 1.02, 2110: 1.04, 2630: 1.03, 3150: 0.04, 4070: 0.05) | tt | `signoff sim signoff/kisrampcolumn.toml conversion --corner tt` | met |
-| conversion_corners | 4 LSB | 1075: 2.01, 3150: 1.96 (ss_cold); 1075: 0.01, 3150: 2.04 (ff_cold); ss_hot see below | ss_cold, ff_cold, ss_hot | `signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot,ss_cold,ff_cold --at code=1075,3150` | open at ss_hot |
+| conversion_corners | 4 LSB | 1075: 2.01, 3150: 1.96 (ss_cold); 1075: 0.01, 3150: 2.04 (ff_cold); ss_hot not measured, see below | ss_cold, ff_cold, ss_hot | `signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot,ss_cold,ff_cold --at code=1075,3150` | open at ss_hot |
 | power | 0.4 mW | POWER_FIGURE | tt | `signoff sim signoff/kisrampcolumn.toml power --corner tt` | POWER_STATUS |
 | ramp_settling | 0.5 LSB | 0.087, 0.216, 0.204, 0.038 LSB | tt, ss_hot, ss_cold, ff_cold | `signoff sim signoff/kisrampcolumn.toml ramp_settling --corner X` | met |
 | comparator_noise | 120 uV | 113.2 uV (stretch 90 uV missed) | ss_hot | `signoff sim signoff/kisrampcolumn.toml comparator_noise --corner ss_hot` | met |
@@ -41,11 +41,11 @@ Every figure below comes from the schematic (no block is drawn yet). Each names 
 
 The plot is made by `make plot-conversion` (scripts/plot_conversion.py) from the conversion runs at tt.
 
-The conversion error at ss_hot comes from the error that auto-zero stores while the pixel drives A up from the column discharge, 7.04 LSB at ss_hot in the autozero_settling bench. Its cause and the three recorded attempts are given in the Design failures document, under Held error after the column discharge. The comparator core is not drawn yet, so no row has been judged on an extracted netlist.
+At ss_hot the conversion bench does not run through: the replica servo that sets the bench pixel's gate levels stops the transient at 3.85 ns, so conversion_corners is not measured there. The converter is expected to miss at ss_hot in any case, because auto-zero stores up to 7.04 LSB there while the pixel drives A up from the column discharge (autozero_settling bench). Its cause and the three recorded attempts are given in the Design failures document, under Held error after the column discharge. The comparator core is not drawn yet, so no row has been judged on an extracted netlist.
 
 ## Run times
 
-One conversion run (two conversions of 56 cycles, about 1,400 PSP devices, KLU solver) took 894 s of CPU at tt in its first form, and 10 to 15 minutes for the final design at tt with other runs sharing the machine. At ss_hot two runs did not finish within 30 minutes on a loaded machine, so the conversion bench now allows 60 minutes. The power run adds the synthesised adc_ctrl on the kit's cell netlists (488 cells, about 4,000 PSP devices), whose 56 cycles took 17.4 CPU-minutes. These are well above the 5 CPU-minutes that the plan allowed for a conversion, and a whole `signoff run` takes RUN_TOTAL on 8 cores.
+One conversion run (two conversions of 56 cycles, about 1,400 PSP devices, KLU solver) took 894 s of CPU at tt in its first form, and 10 to 15 minutes for the final design at tt with other runs sharing the machine. At ss_hot the runs stall near the start (see above). The power run adds the synthesised adc_ctrl on the kit's cell netlists (488 cells, about 4,000 PSP devices), whose 56 cycles took 17.4 CPU-minutes in the logic's own run. These are well above the 5 CPU-minutes that the plan allowed for a conversion. A whole `signoff run` took about an hour on 8 cores, so CI does not yet fit a machine with 2 cores.
 
 ## Conversion sequence
 
