@@ -104,7 +104,7 @@ Performance
      - schematic, ``conversion`` bench
    * - Power of one conversion
      - 0.4 mW
-     - POWER_FIGURE
+     - 0.297 mW (logic 23.9 uW of it, from a hand rerun of the bench's logic deck)
      - tt
      - schematic, ``power`` bench
    * - Ramp step error at 50 ns

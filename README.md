@@ -26,7 +26,7 @@ Every figure below comes from the schematic (no block is drawn yet). Each names 
 |---|---|---|---|---|---|
 | conversion_typ | 4 LSB | worst 2.01 LSB of the eight codes (21: 2.00, 555: 2.00, 1075: 2.01, 1590: 1.02, 2110: 1.04, 2630: 1.03, 3150: 0.04, 4070: 0.05) | tt | `signoff sim signoff/kisrampcolumn.toml conversion --corner tt` | met |
 | conversion_corners | 4 LSB | 1075: 2.01, 3150: 1.96 (ss_cold); 1075: 0.01, 3150: 2.04 (ff_cold); ss_hot not measured, see below | ss_cold, ff_cold, ss_hot | `signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot,ss_cold,ff_cold --at code=1075,3150` | open at ss_hot |
-| power | 0.4 mW | POWER_FIGURE | tt | `signoff sim signoff/kisrampcolumn.toml power --corner tt` | POWER_STATUS |
+| power | 0.4 mW | 0.297 mW: VDDA 259.1 uW (column, comparator, bias, level shifters), VREFP 13.7 uW, VDDD 0.1 uW, logic 23.9 uW | tt | `signoff sim signoff/kisrampcolumn.toml power --corner tt`; the logic part was rerun by hand from the same run's decisions after the edge-only fix | met, not yet in one signoff run |
 | ramp_settling | 0.5 LSB | 0.087, 0.216, 0.204, 0.038 LSB | tt, ss_hot, ss_cold, ff_cold | `signoff sim signoff/kisrampcolumn.toml ramp_settling --corner X` | met |
 | comparator_noise | 120 uV | 113.2 uV (stretch 90 uV missed) | ss_hot | `signoff sim signoff/kisrampcolumn.toml comparator_noise --corner ss_hot` | met |
 | comparator_offset | 400 uV sigma | 245.7 uV sigma, 30 samples | tt | `signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 30` | met |
