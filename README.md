@@ -45,7 +45,7 @@ At ss_hot the conversion bench does not run through: the replica servo that sets
 
 ## Run times
 
-One conversion run (two conversions of 56 cycles, about 1,400 PSP devices, KLU solver) took 894 s of CPU at tt in its first form, and 10 to 15 minutes for the final design at tt with other runs sharing the machine. At ss_hot the runs stall near the start (see above). The power run adds the synthesised adc_ctrl on the kit's cell netlists (488 cells, about 4,000 PSP devices), whose 56 cycles took 17.4 CPU-minutes in the logic's own run. These are well above the 5 CPU-minutes that the plan allowed for a conversion. A whole `signoff run` took about an hour on 8 cores, so CI does not yet fit a machine with 2 cores.
+One conversion run (two conversions of 56 cycles, about 1,400 PSP devices, KLU solver) took 894 s of CPU at tt in its first form, and 10 to 15 minutes for the final design at tt with other runs sharing the machine. At ss_hot the runs stall near the start (see above). The power run adds the synthesised adc_ctrl on the kit's cell netlists (488 cells, about 4,000 PSP devices), whose 56 cycles took 17.4 CPU-minutes in the logic's own run. These are well above the 5 CPU-minutes that the plan allowed for a conversion. A whole `signoff run` ran for more than an hour on 8 cores, so CI does not yet fit a machine with 2 cores.
 
 ## Conversion sequence
 
