@@ -3,7 +3,7 @@ kisrampcolumn datasheet
 
 kisrampcolumn is one column of a 12-bit column-parallel ADC for a flat-panel X-ray detector, in IHP SG13G2 with 3.3 V sg13_hv devices and 1.2 V sg13g2_stdcell logic. It converts the reset-minus-signal difference of one pixel in 56 cycles of a 10 MHz clock by a three-scan thermometer code search on a capacitor bank.
 
-Every figure below comes from the schematic, because no block is drawn yet. Each names the run that made it. The runs were made with ``signoff sim`` on this configuration, one bench at a time, and the whole configuration is judged by ``signoff run`` in CI.
+Every figure below comes from the schematic, because no block is drawn yet. Each names the bench whose run made it. The runs were made with ``signoff sim signoff/kisrampcolumn.toml BENCH --corner CORNER`` on this configuration (the offset with ``--samples 30``), and the conversion, ramp, comparator and logic figures were repeated in the CI run on commit fd9e5b3 with the same values. The whole configuration is judged by ``signoff run`` in CI.
 
 Operating conditions
 --------------------

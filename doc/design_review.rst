@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan added cases R1 and R2. The table keeps each failing case, its severity, the fix, and the run that covers it with its outcome. Outcomes are from schematic simulations unless they say otherwise.
+The plan went through a design review before design work, and each finding came with a concrete failing case worked through the plan. A second reading of the plan added cases R1 and R2. The table keeps each failing case, its severity, the fix, and the run that covers it with its outcome. Outcomes are from schematic simulations unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The signal sample cannot settle from the previous conversion's state, and a bench that judges against the column at the sampling instants hides it.
      - Risks use case 1
      - COLRST discharges COL and A before the pixel is selected. Codes are judged against the settled levels of replica pixels.
-     - The conversion bench converts 4095 - code first and judges the second conversion.
+     - The conversion bench converts 4095 - code first and judges the second conversion against replica pixels. conversion_typ at tt: worst 2.01 LSB of the eight codes, met (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt`` and the CI run on commit fd9e5b3, identical).
    * - 4
      - About 106 fF of MOS capacitance on A does not follow the MIM corner, which moves code 3150 by -5.6 and +6.8 LSB.
      - Blocks conversion_corners
