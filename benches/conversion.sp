@@ -6,15 +6,27 @@ kisrampcolumn conversion on transistors
 
 .control
 save clk dec col vddd v(xdut.a) strobe valid code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ col_replica_reset col_replica_first col_replica_judged
-tran 0.5n 11.45u 0 2n uic
-if length(time) < 10
-  echo "conversion: transient did not run"
++ col_replica_reset col_replica_judged target_reset target_judged
+tran 0.5n 5.8u 0 2n uic
+let last = length(time) - 1
+if time[last] < 5.79u
+  echo "conversion: transient ended early"
   quit 1
 end
 
-* read the judged conversion after its code has loaded at 11.35 us
-let last = length(time) - 1
+* check that the replica servos have settled
+let servo_error = abs(v(target_reset)[last] - v(col_replica_reset)[last])
+let servo_judged = abs(v(target_judged)[last] - v(col_replica_judged)[last])
+if servo_judged > servo_error
+  let servo_error = servo_judged
+end
+echo "servo_error_v = $&servo_error"
+if servo_error > 1e-5
+  echo "conversion: replica servo not settled"
+  quit 1
+end
+
+* read the conversion after its code has loaded at 5.75 us
 let level = v(valid)[last]
 echo "valid = $&level"
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11

@@ -4,12 +4,10 @@
 .include $ROOT/benches/bench_pixel.spice
 .include $ROOT/benches/vrefp.inc
 
-* judged code, and the conversion before it
+* judged code
 .param code=2048
-.param code_first={4095 - code}
 .param lsb={1.0/4096}
 .param col_reset_target=1.6
-.param delta_first={(code_first + 0.5) * lsb}
 .param delta_judged={(code + 0.5) * lsb}
 
 * supplies and references
@@ -26,11 +24,20 @@ crefn vrefn 0 10n
 iref vdda iref 2u
 
 * clock, reset and start
+* The conversion starts at the rising edge of 150 ns and loads its code at 5.75 us.
 vclk clk_source 0 pulse(0 {vddd} 49.9n 0.2n 0.2n 49.8n 100n)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 119.9n 0 120.1n {vddd})
 rrst rst_source rst_n 50
 rstart rst_n start 50
+
+* state left by the previous conversion
+* The run starts from zero with every bottom plate on VREFN, as after a
+* conversion near full scale. A starts a full-scale step below the previous
+* reset level, so the plates' return to VREFP leaves it near 1.6 V, and INP
+* starts at its auto-zero level, so that it takes the same kick. COLRST must
+* then discharge both before the pixel is selected.
+.ic v(xdut.a)={col_reset_target - 1.0} v(xdut.xcomparator.inp)=1.3 v(xdut.xcomparator.inn)=1.3
 
 * column line and its pixel
 * The select level shifter and the replicas below are bench circuits on
@@ -40,29 +47,24 @@ xpixel vdda 0 gate pixsel_h col bench_pixel
 xls_pixsel vdda_bench vddd_bench 0 pixsel pixsel_h pixsel_hb level_shifter
 
 * pixel levels from replicas held at the target column levels
-* Each replica is servoed so that its settled column sits at the target, so
-* the judged difference is the operating point of the same pixel and sink.
+* Each replica gate is an integrator on 1 pF, so the loop is first order with a
+* time constant of about 6 ns and settles long before the pixel is selected at
+* 200 ns. The judged difference is the operating point of the same pixel and sink.
 vtarget_reset target_reset 0 {col_reset_target}
-vtarget_first target_first 0 {col_reset_target - delta_first}
 vtarget_judged target_judged 0 {col_reset_target - delta_judged}
-breplica_reset gate_reset 0 v = 1.5 + 1.5*tanh(1e5*(v(target_reset) - v(col_replica_reset)))
-breplica_first gate_first 0 v = 1.5 + 1.5*tanh(1e5*(v(target_first) - v(col_replica_first)))
-breplica_judged gate_judged 0 v = 1.5 + 1.5*tanh(1e5*(v(target_judged) - v(col_replica_judged)))
+bservo_reset 0 gate_reset i = 2e-4*(v(target_reset) - v(col_replica_reset))
+bservo_judged 0 gate_judged i = 2e-4*(v(target_judged) - v(col_replica_judged))
+cservo_reset gate_reset 0 1p
+cservo_judged gate_judged 0 1p
 xreplica_reset vdda_bench 0 gate_reset vdda_bench col_replica_reset bench_pixel
-xreplica_first vdda_bench 0 gate_first vdda_bench col_replica_first bench_pixel
 xreplica_judged vdda_bench 0 gate_judged vdda_bench col_replica_judged bench_pixel
 xsink_reset vdda_bench 0 iref_reset col_replica_reset ibp_reset vbc_reset bias
-xsink_first vdda_bench 0 iref_first col_replica_first ibp_first vbc_first bias
 xsink_judged vdda_bench 0 iref_judged col_replica_judged ibp_judged vbc_judged bias
 iref_reset vdda_bench iref_reset 2u
-iref_first vdda_bench iref_first 2u
 iref_judged vdda_bench iref_judged 2u
 
 * pixel gate drive, 10 kOhm with 5 ns edges
-* The signal level changes from the first to the judged conversion at 4 us,
-* while the pixel is deselected.
-vsecond second 0 pwl(0 0 4u 0 4.005u 1)
-bgate gate_drive 0 v = (v(gate_first)*(1-v(second)) + v(gate_judged)*v(second))*(1-v(pixrst)/{vddd}) + v(gate_reset)*v(pixrst)/{vddd}
+bgate gate_drive 0 v = v(gate_judged)*(1-v(pixrst)/{vddd}) + v(gate_reset)*v(pixrst)/{vddd}
 rgate gate_drive gate 10k
 
 * converter
@@ -89,7 +91,7 @@ actrl [d_clk d_rst_n d_start d_dec]
 + d_tap_u15 d_tap_u14 d_tap_u13 d_tap_u12 d_tap_u11 d_tap_u10 d_tap_u9 d_tap_u8
 + d_tap_u7 d_tap_u6 d_tap_u5 d_tap_u4 d_tap_u3 d_tap_u2 d_tap_u1 d_tap_u0
 + d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4
-+ d_code3 d_code2 d_code1 d_code0 d_valid
++ d_code3 d_code2 d_code1 d_code0 d_valid d_clamp
 + ] adc_ctrl
 .model adc_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/adc_ctrl.vvp"]
 
@@ -104,7 +106,7 @@ aout [
 + d_tap_u15 d_tap_u14 d_tap_u13 d_tap_u12 d_tap_u11 d_tap_u10 d_tap_u9 d_tap_u8
 + d_tap_u7 d_tap_u6 d_tap_u5 d_tap_u4 d_tap_u3 d_tap_u2 d_tap_u1 d_tap_u0
 + d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4
-+ d_code3 d_code2 d_code1 d_code0 d_valid
++ d_code3 d_code2 d_code1 d_code0 d_valid d_clamp
 + ]
 + [
 + colrst sh_prompt az_prompt strobe pixrst_fast pixsel sel_n16 sel_n15
@@ -117,7 +119,7 @@ aout [
 + tap_u15 tap_u14 tap_u13 tap_u12 tap_u11 tap_u10 tap_u9 tap_u8
 + tap_u7 tap_u6 tap_u5 tap_u4 tap_u3 tap_u2 tap_u1 tap_u0
 + code11 code10 code9 code8 code7 code6 code5 code4
-+ code3 code2 code1 code0 valid
++ code3 code2 code1 code0 valid clamp
 + ] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=0.3n t_fall=0.3n
 

@@ -29,7 +29,7 @@ actrl [d_clk d_rst_n d_start d_dec]
 + d_tap_u15 d_tap_u14 d_tap_u13 d_tap_u12 d_tap_u11 d_tap_u10 d_tap_u9 d_tap_u8
 + d_tap_u7 d_tap_u6 d_tap_u5 d_tap_u4 d_tap_u3 d_tap_u2 d_tap_u1 d_tap_u0
 + d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4
-+ d_code3 d_code2 d_code1 d_code0 d_valid] adc_ctrl
++ d_code3 d_code2 d_code1 d_code0 d_valid d_clamp] adc_ctrl
 .model adc_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/adc_ctrl.vvp"]
 
 aout [d_colrst d_sh d_az d_strobe d_pixrst d_pixsel d_sel_n16 d_sel_n15
@@ -42,7 +42,7 @@ aout [d_colrst d_sh d_az d_strobe d_pixrst d_pixsel d_sel_n16 d_sel_n15
 + d_tap_u15 d_tap_u14 d_tap_u13 d_tap_u12 d_tap_u11 d_tap_u10 d_tap_u9 d_tap_u8
 + d_tap_u7 d_tap_u6 d_tap_u5 d_tap_u4 d_tap_u3 d_tap_u2 d_tap_u1 d_tap_u0
 + d_code11 d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4
-+ d_code3 d_code2 d_code1 d_code0 d_valid]
++ d_code3 d_code2 d_code1 d_code0 d_valid d_clamp]
 + [colrst sh az strobe pixrst pixsel sel_n16 sel_n15
 + sel_n14 sel_n13 sel_n12 sel_n11 sel_n10 sel_n9 sel_n8 sel_n7
 + sel_n6 sel_n5 sel_n4 sel_n3 sel_n2 sel_n1 sel_n0 sel_t16
@@ -53,7 +53,7 @@ aout [d_colrst d_sh d_az d_strobe d_pixrst d_pixsel d_sel_n16 d_sel_n15
 + tap_u15 tap_u14 tap_u13 tap_u12 tap_u11 tap_u10 tap_u9 tap_u8
 + tap_u7 tap_u6 tap_u5 tap_u4 tap_u3 tap_u2 tap_u1 tap_u0
 + code11 code10 code9 code8 code7 code6 code5 code4
-+ code3 code2 code1 code0 valid] to_analog
++ code3 code2 code1 code0 valid clamp] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=0.3n t_fall=0.3n
 
 .option noinit

@@ -30,7 +30,7 @@ xlogic clk rst_n start dec colrst sh az strobe
 + tap_u11 tap_u10 tap_u9 tap_u8 tap_u7 tap_u6 tap_u5 tap_u4
 + tap_u3 tap_u2 tap_u1 tap_u0 code11 code10 code9 code8
 + code7 code6 code5 code4 code3 code2 code1 code0
-+ valid vddd 0
++ valid clamp vddd 0
 + adc_ctrl
 
 * Level shifter inputs, about 5 fF each
@@ -119,6 +119,7 @@ cl_code2 code2 0 5f
 cl_code1 code1 0 5f
 cl_code0 code0 0 5f
 cl_valid valid 0 5f
+cl_clamp clamp 0 5f
 
 * Use Gear with steps of at most 2 ns. Steps of 5 to 10 ns stopped the run
 * on a clock edge with a timestep too small, with either integration method.

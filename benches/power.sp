@@ -7,16 +7,20 @@ kisrampcolumn power of one conversion on transistors
 .control
 save dec vdda vddd vrefp_source vdda#branch vddd#branch vrefp_source#branch vrefn_source#branch valid
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-tran 0.5n 11.45u 0 2n uic
+tran 0.5n 5.8u 0 2n uic
+let last = length(time) - 1
+if time[last] < 5.79u
+  echo "power: transient ended early"
+  quit 1
+end
 
-* average supply currents over the judged conversion, 5.75 us to 11.35 us
+* average supply currents over the conversion, 150 ns to 5.75 us
 let current_vdda = 0
 let current_vddd = 0
 let current_vrefp = 0
-meas tran current_vdda avg i(vdda) from=5.75u to=11.35u
-meas tran current_vddd avg i(vddd) from=5.75u to=11.35u
-meas tran current_vrefp avg i(vrefp_source) from=5.75u to=11.35u
-let last = length(time) - 1
+meas tran current_vdda avg i(vdda) from=0.15u to=5.75u
+meas tran current_vddd avg i(vddd) from=0.15u to=5.75u
+meas tran current_vrefp avg i(vrefp_source) from=0.15u to=5.75u
 let level = v(vdda)[last]
 echo "volts_vdda = $&level"
 let level = v(vddd)[last]
@@ -27,7 +31,7 @@ echo "amps_vdda = $&current_vdda"
 echo "amps_vddd = $&current_vddd"
 echo "amps_vrefp = $&current_vrefp"
 
-* read the code of the judged conversion
+* read the code
 let level = v(valid)[last]
 echo "valid = $&level"
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11

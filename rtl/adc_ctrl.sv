@@ -18,7 +18,8 @@ module adc_ctrl (
     output logic [15:0] tap_g,
     output logic [15:0] tap_u,
     output logic [11:0] code,
-    output logic        valid
+    output logic        valid,
+    output logic        clamp
 );
 
   // Step 1 of a scan is made at the edge after its origin. Because the
@@ -43,6 +44,7 @@ module adc_ctrl (
   // Half-cycle helpers
   logic first_cycle, first_cycle_late, search;
   logic az_window, az_late, sh_window, sh_late, pixsel_window, pixsel_armed;
+  logic clamp_window, clamp_late;
 
   // Next state
   logic        end_conversion, begin_conversion, running_next;
@@ -142,6 +144,7 @@ module adc_ctrl (
       first_cycle <= 1'b0;
       search      <= 1'b0;
       az_window   <= 1'b0;
+      clamp_window <= 1'b0;
       sh_window   <= 1'b0;
       pixsel_window <= 1'b0;
       pixrst      <= 1'b0;
@@ -163,6 +166,7 @@ module adc_ctrl (
       first_cycle <= running_next && cycle_next == 6'd0;
       search      <= running_next && cycle_next >= 6'd5;
       az_window   <= running_next && cycle_next < 6'd3;
+      clamp_window <= running_next && cycle_next < 6'd2;
       sh_window   <= running_next && cycle_next < 6'd5;
       pixsel_window <= running_next && cycle_next < 6'd5;
       pixrst      <= running_next && cycle_next >= 6'd3 && cycle_next < 6'd5;
@@ -180,11 +184,13 @@ module adc_ctrl (
     if (!rst_n) begin
       first_cycle_late <= 1'b0;
       az_late          <= 1'b0;
+      clamp_late       <= 1'b0;
       sh_late          <= 1'b0;
       pixsel_armed      <= 1'b0;
     end else begin
       first_cycle_late <= first_cycle;
       az_late          <= running && cycle == 6'd2;
+      clamp_late       <= running && cycle == 6'd1;
       sh_late          <= running && cycle == 6'd4;
       pixsel_armed      <= running && cycle < 6'd5;
     end
@@ -193,9 +199,12 @@ module adc_ctrl (
   // Gate the half-cycle outputs. Each AND sees only one input move at a
   // time, half a cycle apart, so neither line can glitch.
   // AZ opens at 250 ns and SH at 450 ns, half a cycle after the last edge
-  // that moves A, so that the signal level gets 200 ns to settle.
+  // that moves A, so that the signal level gets 200 ns to settle. CLAMP holds
+  // the comparator inputs while the pixel drives A up from the column
+  // discharge and lets go at 150 ns, 100 ns before AZ opens.
   assign colrst = first_cycle && !first_cycle_late;
   assign az     = az_window && !az_late;
+  assign clamp  = clamp_window && !clamp_late;
   assign sh     = sh_window && !sh_late;
   assign pixsel = pixsel_window && pixsel_armed;
   assign strobe = search && !clk;

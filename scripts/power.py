@@ -10,8 +10,7 @@ from pathlib import Path
 import conversion_error
 import logic_pwl
 
-CONVERSION_START = 5.75e-6
-CONVERSION_SHIFT = 5.6e-6
+CONVERSION_END = 5.75e-6
 ANALOG = ["volts_vdda", "volts_vddd", "volts_vrefp", "amps_vdda", "amps_vddd", "amps_vrefp"]
 CODE = ["valid"] + [f"code_bit{bit}" for bit in range(12)]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
@@ -41,10 +40,9 @@ def analog_power_uw(values):
     return parts
 
 
-def shifted_decisions(text):
-    """The judged conversion's decisions, moved back to the first conversion of a run that starts at reset."""
-    start = CONVERSION_START - 50e-9
-    rows, before = [], None
+def decision_points(text):
+    """The decisions of the conversion, which starts at 150 ns in the converter run and in the logic run alike."""
+    rows = []
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -52,16 +50,14 @@ def shifted_decisions(text):
         if len(words) < 2:
             raise PowerError(f"decision line {line!r} has no value")
         try:
-            time, volts = float(words[0]), float(words[1])
+            rows.append((float(words[0]), float(words[1])))
         except ValueError:
             raise PowerError(f"decision line {line!r} is not numbers") from None
-        if time < start:
-            before = volts
-        else:
-            rows.append((time - CONVERSION_SHIFT, volts))
-    if before is None or len(rows) < 2:
-        raise PowerError("the decisions do not cover the judged conversion")
-    return edges_only([(0.0, before)] + rows)
+    if len(rows) < 2 or rows[0][0] > 0 or rows[-1][0] < CONVERSION_END:
+        raise PowerError("the decisions do not cover the conversion")
+    if any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise PowerError("the decision times run backwards")
+    return edges_only(rows)
 
 
 def edges_only(points, step=1e-3):
@@ -146,7 +142,7 @@ def main():
     # run the logic alone on the same decisions
     code = code_of(values)
     print(f"code = {code}")
-    decisions = shifted_decisions((folder / "decisions.txt").read_text())
+    decisions = decision_points((folder / "decisions.txt").read_text())
     (folder / "decisions.inc").write_text(logic_pwl.pwl_source("vdec_wave", "dec_src", decisions, values["volts_vddd"]))
     logic_deck = folder / "logic.sp"
     logic_deck.write_text(deck_text(root / "benches" / "logic_power.sp", root, folder, header, None, [

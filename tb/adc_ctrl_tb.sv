@@ -13,7 +13,7 @@ module adc_ctrl_tb;
   logic        rst_n = 1'b1;
   logic        start;
   logic        dec;
-  logic        colrst, sh, az, strobe, pixrst, pixsel, valid;
+  logic        colrst, sh, az, strobe, pixrst, pixsel, valid, clamp;
   logic [16:0] sel_n, sel_t;
   logic [15:0] tap_g, tap_u;
   logic [11:0] code;
@@ -121,11 +121,12 @@ module adc_ctrl_tb;
 
   // Control line pattern
   task automatic check_pattern(input bit low_half);
-    bit exp_sh, exp_az, exp_colrst, exp_pixsel, exp_pixrst, exp_strobe;
+    bit exp_sh, exp_az, exp_colrst, exp_pixsel, exp_pixrst, exp_strobe, exp_clamp;
     int c;
     c = cycle_now;
     exp_sh     = c <= 3 || (c == 4 && !low_half);
     exp_az     = c <= 1 || (c == 2 && !low_half);
+    exp_clamp  = c == 0 || (c == 1 && !low_half);
     exp_colrst = c == 0 && !low_half;
     exp_pixsel = (c == 0 && low_half) || (c >= 1 && c <= 4);
     exp_pixrst = c == 3 || c == 4;
@@ -135,6 +136,8 @@ module adc_ctrl_tb;
       fail($sformatf("cycle %0d %s: sh az colrst pixsel pixrst strobe = %b, expected %b",
                      c, low_half ? "low" : "high", {sh, az, colrst, pixsel, pixrst, strobe},
                      {exp_sh, exp_az, exp_colrst, exp_pixsel, exp_pixrst, exp_strobe}));
+    if (clamp !== exp_clamp)
+      fail($sformatf("cycle %0d %s: clamp = %b, expected %b", c, low_half ? "low" : "high", clamp, exp_clamp));
     if (c <= 4 && (sel_n !== '0 || sel_t !== '0))
       fail($sformatf("cycle %0d: bottom plates not all on VREFP", c));
     if (c >= 1 && valid !== 1'b0) fail($sformatf("cycle %0d: valid asserted", c));
@@ -160,18 +163,18 @@ module adc_ctrl_tb;
 
   // Count unknown output bits
   task automatic count_unknowns(input string when);
-    logic [84:0] outputs;
+    logic [85:0] outputs;
     int bad;
-    outputs = {colrst, sh, az, strobe, pixrst, pixsel, sel_n, sel_t, tap_g, tap_u, code, valid};
+    outputs = {colrst, sh, az, strobe, pixrst, pixsel, sel_n, sel_t, tap_g, tap_u, code, valid, clamp};
     bad = 0;
-    for (int k = 0; k < 85; k++) if (outputs[k] === 1'bx || outputs[k] === 1'bz) bad++;
+    for (int k = 0; k < 86; k++) if (outputs[k] === 1'bx || outputs[k] === 1'bz) bad++;
     if (bad > 0) $display("FAIL at %.1f ns: %0d unknown output bits %s", $realtime, bad, when);
     unknown_outputs += bad;
   endtask
 
   task automatic check_idle(input string when);
     count_unknowns(when);
-    if ({colrst, sh, az, strobe, pixrst, pixsel, valid} !== 7'd0 || sel_n !== '0 || sel_t !== '0 ||
+    if ({colrst, sh, az, strobe, pixrst, pixsel, valid, clamp} !== 8'd0 || sel_n !== '0 || sel_t !== '0 ||
         tap_g !== 16'h8000 || tap_u !== 16'h8000)
       fail($sformatf("outputs not idle %s", when));
   endtask

@@ -32,17 +32,24 @@ def test_missing_value_fails():
         power.values_of(read("power_missing.log"), power.ANALOG)
 
 
-def test_decisions_move_to_first_conversion():
-    rows = power.shifted_decisions(read("power_decisions.txt"))
-    assert rows[0] == (0.0, 0.0)
-    assert rows[1][0] == pytest.approx(0.2e-6)
-    assert rows[1][1] == pytest.approx(1.2)
-    assert rows[2][0] == pytest.approx(0.4e-6)
+def test_decisions_keep_their_edges():
+    rows = power.decision_points(read("power_decisions.txt"))
+    assert rows == [(0.0, 0.0), (1.0e-6, 0.0), (1.0005e-6, 1.2), (1.2e-6, 1.2), (1.2005e-6, 0.0), (5.8e-6, 0.0)]
 
 
 def test_garbled_decisions_fail():
     with pytest.raises(power.PowerError):
-        power.shifted_decisions(read("power_decisions_garbled.txt"))
+        power.decision_points(read("power_decisions_garbled.txt"))
+
+
+def test_short_decisions_fail():
+    with pytest.raises(power.PowerError):
+        power.decision_points("0 0\n1e-6 1.2\n2e-6 0\n")
+
+
+def test_backward_decisions_fail():
+    with pytest.raises(power.PowerError):
+        power.decision_points("0 0\n3e-6 1.2\n2e-6 0\n6e-6 0\n")
 
 
 def test_includes_are_read_in(tmp_path):
