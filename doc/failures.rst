@@ -81,8 +81,20 @@ The replica pixels that set the pixel gate levels were first servoed by linear c
 
 Conversions at ss_hot too slow
 ------------------------------
-Three conversion runs at ss_hot (codes 1075, 3150 and 1023.7 LSB) did not finish within 30 minutes while eight to ten runs shared the eight cores, where the same runs at tt took 10 to 15 minutes. A shortened copy of the same deck showed it is not only the load: its first microsecond took 85 s of CPU at tt and more than 290 s at ss_hot. The log of the CI run at ss_hot then showed the cause: the transient stops at 3.85 ns with a time step too small on the branch of breplica_judged. The replica servo of the bench pixel (a tanh of gain 1e5 around the replica follower) is too stiff to start from zero at ss_hot. This is a fault of the bench, not of the converter, and it leaves conversion_corners unmeasured at ss_hot. The servo must be made softer (a lower gain, or a dynamic loop that settles before the judged conversion), and the conversion bench allows 60 minutes.
+Three conversion runs at ss_hot (codes 1075, 3150 and 1023.7 LSB) did not finish within 30 minutes while eight to ten runs shared the eight cores, where the same runs at tt took 10 to 15 minutes. A shortened copy of the same deck showed it is not only the load: its first microsecond took 85 s of CPU at tt and more than 290 s at ss_hot. The log of the CI run at ss_hot then showed the cause: the transient stops at 3.85 ns with a time step too small on the branch of breplica_judged. The replica servo of the bench pixel (a tanh of gain 1e5 around the replica follower) is too stiff to start from zero at ss_hot. This is a fault of the bench, not of the converter, and it left conversion_corners unmeasured at ss_hot. Each replica gate is now an integrator on 1 pF driven at 200 uS by the column error, a first-order loop of about 6 ns that has settled long before the pixel is selected, and the bench fails if a replica is more than 10 uV off its target at the end. The conversion of code 3150 at ss_hot then ran through in 344 CPU-seconds (``signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot --at code=3150``, schematic).
 
 Logic power run slowed by every time point of the conversion
 ------------------------------------------------------------
 The power bench first passed every time point of the converter's decision output (about 19,000) into the logic run as a PWL source. Each became a breakpoint, and the logic run took over 30 CPU-minutes where 17 were expected. The decisions are now cut to the points where the level moves (about 100).
+
+Two conversions in every conversion run
+---------------------------------------
+Each conversion run converted 4095 - code first, so that the judged conversion started from a real previous state, and took 750 CPU-seconds at tt for code 1075. The run now converts once. It starts from zero with every bottom plate on VREFN, A a full-scale step below the previous reset level and INP at its auto-zero level, which is the state that a conversion near full scale leaves, and the plates' return to VREFP then lifts A to about 1.6 V before COLRST. The same code then took 303 CPU-seconds (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, schematic, before the leaner control cells).
+
+Bench pixel too slow for the column and the bank
+------------------------------------------------
+The bench follower was sized for gm + gmb of 350 uS on the 2 pF column, but while SH is closed it also drives the bank, about 7.25 pF in all. The reset level was still 1.52 LSB short 150 ns after the step at ss_hot (0.086 LSB at tt), as measured by the pixel_settling bench. At 20 uA the follower works near weak inversion, so width buys little: 150 um with a 60 um select switch gives 517 uS at ss_hot and leaves 0.107 LSB (``make pixel-settling``, schematic).
+
+Logic power undercounted between time points
+---------------------------------------------
+The logic run averaged the current of an ideal VDDD source over its time points. The cells' edges draw current in spikes shorter than a step, and Gear's charge between two points is not the trapezoid of their currents, so over the first 1.2 us the average read 24.15 uW where the charge through a 100 ns supply filter gave 28.51 uW at the same 2 ns step (trapezoidal integration without the filter gave 27.18 uW). The logic run now counts the charge in the filter resistor, where the current is smooth, and in the change of the filter capacitor.
