@@ -36,8 +36,9 @@ rstart rst_n start 50
 * conversion near full scale. A starts a full-scale step below the previous
 * reset level, so the plates' return to VREFP leaves it near 1.6 V, and INP
 * starts at its auto-zero level, so that it takes the same kick. COLRST must
-* then discharge both before the pixel is selected.
-.ic v(xdut.a)={col_reset_target - 1.0} v(xdut.xcomparator.inp)=1.3 v(xdut.xcomparator.inn)=1.3
+* then discharge both before the pixel is selected. The reference decoupling
+* starts charged, so that its charging current stays out of the power figure.
+.ic v(xdut.a)={col_reset_target - 1.0} v(xdut.xcomparator.inp)=1.3 v(xdut.xcomparator.inn)=1.3 v(vrefp)={vrefp}
 
 * column line and its pixel
 * The select level shifter and the replicas below are bench circuits on

@@ -10,6 +10,7 @@ from pathlib import Path
 import conversion_error
 import logic_pwl
 
+CONVERSION_START = 0.15e-6
 CONVERSION_END = 5.75e-6
 ANALOG = ["volts_vdda", "volts_vddd", "volts_vrefp", "amps_vdda", "amps_vddd", "amps_vrefp"]
 CODE = ["valid"] + [f"code_bit{bit}" for bit in range(12)]
@@ -53,10 +54,12 @@ def decision_points(text):
             rows.append((float(words[0]), float(words[1])))
         except ValueError:
             raise PowerError(f"decision line {line!r} is not numbers") from None
-    if len(rows) < 2 or rows[0][0] > 0 or rows[-1][0] < CONVERSION_END:
+    if len(rows) < 2 or rows[0][0] > CONVERSION_START or rows[-1][0] < CONVERSION_END:
         raise PowerError("the decisions do not cover the conversion")
     if any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
         raise PowerError("the decision times run backwards")
+    if rows[0][0] > 0:
+        rows.insert(0, (0.0, rows[0][1]))
     return edges_only(rows)
 
 

@@ -42,6 +42,16 @@ def test_garbled_decisions_fail():
         power.decision_points(read("power_decisions_garbled.txt"))
 
 
+def test_decisions_start_at_zero():
+    rows = power.decision_points("5e-12 0.1\n1e-6 0.1\n6e-6 0.1\n")
+    assert rows[0] == (0.0, 0.1)
+
+
+def test_late_decisions_fail():
+    with pytest.raises(power.PowerError):
+        power.decision_points("0.2e-6 0\n3e-6 1.2\n6e-6 0\n")
+
+
 def test_short_decisions_fail():
     with pytest.raises(power.PowerError):
         power.decision_points("0 0\n1e-6 1.2\n2e-6 0\n")
