@@ -126,13 +126,13 @@ cl_code0 code0 0 5f
 cl_valid valid 0 5f
 cl_clamp clamp 0 5f
 
-* Use Gear with steps of at most 5 ns. Steps of 10 ns and more stopped the run
-* with a timestep too small at a clock edge (550 ns or 2.45 us).
+* Use Gear with steps of at most 2 ns. Steps of 5 ns and more stopped some
+* runs with a timestep too small at a clock edge.
 .option noinit method=gear klu
 
 .control
 save vsupply#branch supply vddd clk code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
-tran 2n 5.8u 0 5n
+tran 2n 5.8u 0 2n
 let last = length(time) - 1
 if time[last] < 5.79u
   echo "logic power: transient ended early"
