@@ -23,23 +23,23 @@ xmuxg 0 vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tapg sg0 sg1 sg
 xmuxu 0 vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tapu su0 su1 su2 su3 su4 su5 su6 su7 su8 su9 su10 su11 su12 su13 su14 su15 tap_mux
 
 * group switches
-xgs1 vdda 0 b1 vrefp vrefn tapg sn1 st1 group_switch
-xgs2 vdda 0 b2 vrefp vrefn tapg sn2 st2 group_switch
-xgs3 vdda 0 b3 vrefp vrefn tapg sn3 st3 group_switch
-xgs4 vdda 0 b4 vrefp vrefn tapg sn4 st4 group_switch
-xgs5 vdda 0 b5 vrefp vrefn tapg sn5 st5 group_switch
-xgs6 vdda 0 b6 vrefp vrefn tapg sn6 st6 group_switch
-xgs7 vdda 0 b7 vrefp vrefn tapg sn7 st7 group_switch
-xgs8 vdda 0 b8 vrefp vrefn tapg sn8 st8 group_switch
-xgs9 vdda 0 b9 vrefp vrefn tapg sn9 st9 group_switch
-xgs10 vdda 0 b10 vrefp vrefn tapg sn10 st10 group_switch
-xgs11 vdda 0 b11 vrefp vrefn tapg sn11 st11 group_switch
-xgs12 vdda 0 b12 vrefp vrefn tapg sn12 st12 group_switch
-xgs13 vdda 0 b13 vrefp vrefn tapg sn13 st13 group_switch
-xgs14 vdda 0 b14 vrefp vrefn tapg sn14 st14 group_switch
-xgs15 vdda 0 b15 vrefp vrefn tapg sn15 st15 group_switch
-xgs16 vdda 0 b16 vrefp vrefn tapg sn16 st16 group_switch
-xgsu vdda 0 bu vrefp vrefn tapu snu stu group_switch
+xgs1 vdda vddd 0 b1 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs2 vdda vddd 0 b2 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs3 vdda vddd 0 b3 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs4 vdda vddd 0 b4 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs5 vdda vddd 0 b5 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs6 vdda vddd 0 b6 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs7 vdda vddd 0 b7 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs8 vdda vddd 0 b8 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs9 vdda vddd 0 b9 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs10 vdda vddd 0 b10 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs11 vdda vddd 0 b11 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs12 vdda vddd 0 b12 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs13 vdda vddd 0 b13 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs14 vdda vddd 0 b14 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs15 vdda vddd 0 b15 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgs16 vdda vddd 0 b16 vrefp vrefn tapg ctl_low ctl_low group_switch
+xgsu vdda vddd 0 bu vrefp vrefn tapu ctl_low ctl_low group_switch
 
 * bank and the comparator input stand-in
 xbank a b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 bu 0 cap_bank
@@ -57,40 +57,6 @@ RINPHOLD inp inphold 1e12
 VINPHOLD inphold 0 1.2
 
 * level shifters with their inputs at 0 V
-xls_sn1 vdda vddd 0 ctl_low sn1 sn1_b level_shifter
-xls_sn2 vdda vddd 0 ctl_low sn2 sn2_b level_shifter
-xls_sn3 vdda vddd 0 ctl_low sn3 sn3_b level_shifter
-xls_sn4 vdda vddd 0 ctl_low sn4 sn4_b level_shifter
-xls_sn5 vdda vddd 0 ctl_low sn5 sn5_b level_shifter
-xls_sn6 vdda vddd 0 ctl_low sn6 sn6_b level_shifter
-xls_sn7 vdda vddd 0 ctl_low sn7 sn7_b level_shifter
-xls_sn8 vdda vddd 0 ctl_low sn8 sn8_b level_shifter
-xls_sn9 vdda vddd 0 ctl_low sn9 sn9_b level_shifter
-xls_sn10 vdda vddd 0 ctl_low sn10 sn10_b level_shifter
-xls_sn11 vdda vddd 0 ctl_low sn11 sn11_b level_shifter
-xls_sn12 vdda vddd 0 ctl_low sn12 sn12_b level_shifter
-xls_sn13 vdda vddd 0 ctl_low sn13 sn13_b level_shifter
-xls_sn14 vdda vddd 0 ctl_low sn14 sn14_b level_shifter
-xls_sn15 vdda vddd 0 ctl_low sn15 sn15_b level_shifter
-xls_sn16 vdda vddd 0 ctl_low sn16 sn16_b level_shifter
-xls_st1 vdda vddd 0 ctl_low st1 st1_b level_shifter
-xls_st2 vdda vddd 0 ctl_low st2 st2_b level_shifter
-xls_st3 vdda vddd 0 ctl_low st3 st3_b level_shifter
-xls_st4 vdda vddd 0 ctl_low st4 st4_b level_shifter
-xls_st5 vdda vddd 0 ctl_low st5 st5_b level_shifter
-xls_st6 vdda vddd 0 ctl_low st6 st6_b level_shifter
-xls_st7 vdda vddd 0 ctl_low st7 st7_b level_shifter
-xls_st8 vdda vddd 0 ctl_low st8 st8_b level_shifter
-xls_st9 vdda vddd 0 ctl_low st9 st9_b level_shifter
-xls_st10 vdda vddd 0 ctl_low st10 st10_b level_shifter
-xls_st11 vdda vddd 0 ctl_low st11 st11_b level_shifter
-xls_st12 vdda vddd 0 ctl_low st12 st12_b level_shifter
-xls_st13 vdda vddd 0 ctl_low st13 st13_b level_shifter
-xls_st14 vdda vddd 0 ctl_low st14 st14_b level_shifter
-xls_st15 vdda vddd 0 ctl_low st15 st15_b level_shifter
-xls_st16 vdda vddd 0 ctl_low st16 st16_b level_shifter
-xls_snu vdda vddd 0 ctl_low snu snu_b level_shifter
-xls_stu vdda vddd 0 ctl_low stu stu_b level_shifter
 xls_sg0 vdda vddd 0 ctl_low sg0 sg0_b level_shifter
 xls_sg1 vdda vddd 0 ctl_low sg1 sg1_b level_shifter
 xls_sg2 vdda vddd 0 ctl_low sg2 sg2_b level_shifter
@@ -125,22 +91,22 @@ xls_su14 vdda vddd 0 ctl_low su14 su14_b level_shifter
 xls_su15 vdda vddd 0 ctl_low su15 su15_b level_shifter
 VLOW ctl_low 0 0
 
-* four more group switches held in fixed select states as VDDA rises
+* four more group switches held in fixed select states
 * Each drives a 320 fF stand-in for a group, so that a short would show in the reference currents.
-* The level shifters come up with both outputs low in simulation, so these cover the other states.
-ESELHIGH sel_high 0 vdda 0 1
-ESELMID sel_mid 0 vdda 0 0.5
-xgsx1 vdda 0 bx1 vrefp vrefn tapg sel_high 0 group_switch
-xgsx2 vdda 0 bx2 vrefp vrefn tapg 0 sel_high group_switch
-xgsx3 vdda 0 bx3 vrefp vrefn tapg sel_high sel_high group_switch
-xgsx4 vdda 0 bx4 vrefp vrefn tapg sel_mid sel_mid group_switch
+* The selects follow VDDD, so these cover the other states, and the mid-level state, once VDDD rises.
+ESELHIGH sel_high 0 vddd 0 1
+ESELMID sel_mid 0 vddd 0 0.5
+xgsx1 vdda vddd 0 bx1 vrefp vrefn tapg sel_high 0 group_switch
+xgsx2 vdda vddd 0 bx2 vrefp vrefn tapg 0 sel_high group_switch
+xgsx3 vdda vddd 0 bx3 vrefp vrefn tapg sel_high sel_high group_switch
+xgsx4 vdda vddd 0 bx4 vrefp vrefn tapg sel_mid sel_mid group_switch
 CBX1 bx1 0 320f
 CBX2 bx2 0 320f
 CBX3 bx3 0 320f
 CBX4 bx4 0 320f
 
 .control
-save vdda vddd v(vrefp) v(t15) i(VIREFP) i(VIREFN) v(b1) v(bx4) v(sn1) v(st1)
+save vdda vddd v(vrefp) v(vrefn) v(t15) v(t1) i(VIREFP) i(VIREFN) v(b1) v(bx4) v(sg0) v(xgs1.gp)
 tran 1n 16u 0 1n
 
 * stop if the transient gave up early
@@ -157,14 +123,25 @@ let rtop = (v(vrefp)[length(iref) - 1] - v(t15)[length(iref) - 1]) / itop_end
 let iswitch = iref - (v(vrefp) - v(t15)) / rtop
 let iswitch_abs = abs(iswitch)
 
+* current out of VREFP that returns through VREFN at the same time
+* A bottom plate that charges or discharges moves only one of the two, so this reads a short alone.
+let irefn = i(VIREFN)
+let ibottom_end = irefn[length(irefn) - 1]
+let rbottom = (v(t1)[length(irefn) - 1] - v(vrefn)[length(irefn) - 1]) / ibottom_end
+let iswitch_n = irefn - (v(t1) - v(vrefn)) / rbottom
+let ithrough_pick = iswitch_n lt iswitch
+let ithrough = iswitch_n * ithrough_pick + iswitch * (1 - ithrough_pick)
+
 * peaks
-set names = ( ivrefp_peak ivrefn_peak iswitch_peak )
+set names = ( ivrefp_peak ivrefn_peak iswitch_peak ithrough_peak ivrefp_vddd_off )
 foreach name $names
   let {$name} = 1e30
 end
 meas tran ivrefp_peak max i(VIREFP)
 meas tran ivrefn_peak max i(VIREFN)
 meas tran iswitch_peak max iswitch_abs
+meas tran ithrough_peak max ithrough
+meas tran ivrefp_vddd_off find i(VIREFP) at=10u
 foreach name $names
   let value = {$name}
   if value > 1e29
@@ -176,10 +153,14 @@ end
 let ivrefp_peak_ua = ivrefp_peak * 1e6
 let ivrefn_peak_ua = ivrefn_peak * 1e6
 let iswitch_peak_ua = iswitch_peak * 1e6
+let ithrough_peak_ua = ithrough_peak * 1e6
+let ivrefp_vddd_off_ua = ivrefp_vddd_off * 1e6
 let ivrefp_final_ua = itop_end * 1e6
 echo "ivrefp_peak_ua = $&ivrefp_peak_ua"
 echo "ivrefn_peak_ua = $&ivrefn_peak_ua"
 echo "iswitch_peak_ua = $&iswitch_peak_ua"
+echo "ithrough_peak_ua = $&ithrough_peak_ua"
+echo "ivrefp_vddd_off_ua = $&ivrefp_vddd_off_ua"
 echo "ivrefp_final_ua = $&ivrefp_final_ua"
 .endc
 

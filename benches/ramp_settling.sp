@@ -21,23 +21,23 @@ xmuxg 0 vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tapg sg0 sg1 sg
 xmuxu 0 vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tapu su0 su1 su2 su3 su4 su5 su6 su7 su8 su9 su10 su11 su12 su13 su14 su15 tap_mux
 
 * group switches
-xgs1 vdda 0 b1 vrefp vrefn tapg sn1 st1 group_switch
-xgs2 vdda 0 b2 vrefp vrefn tapg sn2 st2 group_switch
-xgs3 vdda 0 b3 vrefp vrefn tapg sn3 st3 group_switch
-xgs4 vdda 0 b4 vrefp vrefn tapg sn4 st4 group_switch
-xgs5 vdda 0 b5 vrefp vrefn tapg sn5 st5 group_switch
-xgs6 vdda 0 b6 vrefp vrefn tapg sn6 st6 group_switch
-xgs7 vdda 0 b7 vrefp vrefn tapg sn7 st7 group_switch
-xgs8 vdda 0 b8 vrefp vrefn tapg sn8 st8 group_switch
-xgs9 vdda 0 b9 vrefp vrefn tapg sn9 st9 group_switch
-xgs10 vdda 0 b10 vrefp vrefn tapg sn10 st10 group_switch
-xgs11 vdda 0 b11 vrefp vrefn tapg sn11 st11 group_switch
-xgs12 vdda 0 b12 vrefp vrefn tapg sn12 st12 group_switch
-xgs13 vdda 0 b13 vrefp vrefn tapg sn13 st13 group_switch
-xgs14 vdda 0 b14 vrefp vrefn tapg sn14 st14 group_switch
-xgs15 vdda 0 b15 vrefp vrefn tapg sn15 st15 group_switch
-xgs16 vdda 0 b16 vrefp vrefn tapg sn16 st16 group_switch
-xgsu vdda 0 bu vrefp vrefn tapu snu stu group_switch
+xgs1 vdda vddd 0 b1 vrefp vrefn tapg sn1_in st1_in group_switch
+xgs2 vdda vddd 0 b2 vrefp vrefn tapg sn2_in st2_in group_switch
+xgs3 vdda vddd 0 b3 vrefp vrefn tapg sn3_in st3_in group_switch
+xgs4 vdda vddd 0 b4 vrefp vrefn tapg sn4_in st4_in group_switch
+xgs5 vdda vddd 0 b5 vrefp vrefn tapg sn5_in st5_in group_switch
+xgs6 vdda vddd 0 b6 vrefp vrefn tapg sn6_in st6_in group_switch
+xgs7 vdda vddd 0 b7 vrefp vrefn tapg sn7_in st7_in group_switch
+xgs8 vdda vddd 0 b8 vrefp vrefn tapg sn8_in st8_in group_switch
+xgs9 vdda vddd 0 b9 vrefp vrefn tapg sn9_in st9_in group_switch
+xgs10 vdda vddd 0 b10 vrefp vrefn tapg sn10_in st10_in group_switch
+xgs11 vdda vddd 0 b11 vrefp vrefn tapg sn11_in st11_in group_switch
+xgs12 vdda vddd 0 b12 vrefp vrefn tapg sn12_in st12_in group_switch
+xgs13 vdda vddd 0 b13 vrefp vrefn tapg sn13_in st13_in group_switch
+xgs14 vdda vddd 0 b14 vrefp vrefn tapg sn14_in st14_in group_switch
+xgs15 vdda vddd 0 b15 vrefp vrefn tapg sn15_in st15_in group_switch
+xgs16 vdda vddd 0 b16 vrefp vrefn tapg sn16_in st16_in group_switch
+xgsu vdda vddd 0 bu vrefp vrefn tapu snu_in stu_in group_switch
 
 * bank
 xbank a b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 bu 0 cap_bank
@@ -58,41 +58,7 @@ VAHOLD ahold 0 2.0
 RINPHOLD inp inphold 1e12
 VINPHOLD inphold 0 1.2
 
-* level shifters on every control line
-xls_sn1 vdda vddd 0 sn1_in sn1 sn1_b level_shifter
-xls_sn2 vdda vddd 0 sn2_in sn2 sn2_b level_shifter
-xls_sn3 vdda vddd 0 sn3_in sn3 sn3_b level_shifter
-xls_sn4 vdda vddd 0 sn4_in sn4 sn4_b level_shifter
-xls_sn5 vdda vddd 0 sn5_in sn5 sn5_b level_shifter
-xls_sn6 vdda vddd 0 sn6_in sn6 sn6_b level_shifter
-xls_sn7 vdda vddd 0 sn7_in sn7 sn7_b level_shifter
-xls_sn8 vdda vddd 0 sn8_in sn8 sn8_b level_shifter
-xls_sn9 vdda vddd 0 sn9_in sn9 sn9_b level_shifter
-xls_sn10 vdda vddd 0 sn10_in sn10 sn10_b level_shifter
-xls_sn11 vdda vddd 0 sn11_in sn11 sn11_b level_shifter
-xls_sn12 vdda vddd 0 sn12_in sn12 sn12_b level_shifter
-xls_sn13 vdda vddd 0 sn13_in sn13 sn13_b level_shifter
-xls_sn14 vdda vddd 0 sn14_in sn14 sn14_b level_shifter
-xls_sn15 vdda vddd 0 sn15_in sn15 sn15_b level_shifter
-xls_sn16 vdda vddd 0 sn16_in sn16 sn16_b level_shifter
-xls_st1 vdda vddd 0 st1_in st1 st1_b level_shifter
-xls_st2 vdda vddd 0 st2_in st2 st2_b level_shifter
-xls_st3 vdda vddd 0 st3_in st3 st3_b level_shifter
-xls_st4 vdda vddd 0 st4_in st4 st4_b level_shifter
-xls_st5 vdda vddd 0 st5_in st5 st5_b level_shifter
-xls_st6 vdda vddd 0 st6_in st6 st6_b level_shifter
-xls_st7 vdda vddd 0 st7_in st7 st7_b level_shifter
-xls_st8 vdda vddd 0 st8_in st8 st8_b level_shifter
-xls_st9 vdda vddd 0 st9_in st9 st9_b level_shifter
-xls_st10 vdda vddd 0 st10_in st10 st10_b level_shifter
-xls_st11 vdda vddd 0 st11_in st11 st11_b level_shifter
-xls_st12 vdda vddd 0 st12_in st12 st12_b level_shifter
-xls_st13 vdda vddd 0 st13_in st13 st13_b level_shifter
-xls_st14 vdda vddd 0 st14_in st14 st14_b level_shifter
-xls_st15 vdda vddd 0 st15_in st15 st15_b level_shifter
-xls_st16 vdda vddd 0 st16_in st16 st16_b level_shifter
-xls_snu vdda vddd 0 snu_in snu snu_b level_shifter
-xls_stu vdda vddd 0 stu_in stu stu_b level_shifter
+* level shifters on the tap lines
 xls_sg0 vdda vddd 0 sg0_in sg0 sg0_b level_shifter
 xls_sg1 vdda vddd 0 sg1_in sg1 sg1_b level_shifter
 xls_sg2 vdda vddd 0 sg2_in sg2 sg2_b level_shifter
@@ -223,13 +189,14 @@ CSHF af 0 15f
 RAFHOLD af ahold 1e12
 RINPFHOLD inpf inphold 1e12
 
-* one level shifter on its own supplies, loaded by a group switch select
+* one level shifter on its own supplies, loaded by a tap switch
 VLSA ls_vdda 0 {vdd}
 VLSD ls_vddd 0 {vddd}
 VLSIN ls_drive 0 pwl(0 0 21n 0 21.3n {vddd} 121n {vddd} 121.3n 0)
 RLSIN ls_drive ls_in 200
 xlsprobe ls_vdda ls_vddd 0 ls_in ls_out ls_outb level_shifter
-xgsprobe vdda 0 ls_b 0 0 0 ls_out 0 group_switch
+xmuxprobe 0 vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ls_tap ls_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tap_mux
+CLSTAP ls_tap 0 100f
 
 .control
 save v(a) v(inp) v(af) v(ls_in) v(ls_out) vdda vddd i(VLSA) i(VLSD)

@@ -7,11 +7,10 @@ GROUPS = 16
 TAPS = 16
 
 # name the 1.2 V control lines
-CONTROL = (["COLRST", "SH", "AZ", "STROBE"]
-           + [f"SEL_N{k}" for k in range(GROUPS + 1)]
-           + [f"SEL_T{k}" for k in range(GROUPS + 1)]
-           + [f"TAPG{k}" for k in range(TAPS)]
-           + [f"TAPU{k}" for k in range(TAPS)])
+FRONT = ["COLRST", "SH", "AZ", "STROBE"]
+SELECTS = [f"SEL_N{k}" for k in range(GROUPS + 1)] + [f"SEL_T{k}" for k in range(GROUPS + 1)]
+TAP_LINES = [f"TAPG{k}" for k in range(TAPS)] + [f"TAPU{k}" for k in range(TAPS)]
+CONTROL = FRONT + SELECTS + TAP_LINES
 
 
 def ports():
@@ -24,9 +23,12 @@ def lines():
            "",
            ".subckt kisrampcolumn " + " ".join(ports())]
 
-    # shift every control line to 3.3 V
-    out.append("* level shifters")
-    for name in CONTROL:
+    # shift the front-end and tap lines to 3.3 V
+    # The group switches take their selects at 1.2 V and shift them inside their decoders.
+    out.append("* switch drivers and level shifters")
+    for name in FRONT:
+        out.append(f"xls_{name.lower()} VDDA VDDD VSSA {name} {name}_H {name}_HB switch_driver")
+    for name in TAP_LINES:
         out.append(f"xls_{name.lower()} VDDA VDDD VSSA {name} {name}_H {name}_HB level_shifter")
 
     # sample and hold, bias, comparator
@@ -41,7 +43,7 @@ def lines():
     out += ["", "* capacitor bank", "xbank A " + " ".join(plates) + " VSSA cap_bank", "", "* bottom-plate switches"]
     for k, plate in enumerate(plates):
         bus = "TAPU_BUS" if plate == "BU" else "TAPG_BUS"
-        out.append(f"xswitch_{plate.lower()} VDDA VSSA {plate} VREFP VREFN {bus} SEL_N{k}_H SEL_T{k}_H group_switch")
+        out.append(f"xswitch_{plate.lower()} VDDA VDDD VSSA {plate} VREFP VREFN {bus} SEL_N{k} SEL_T{k} group_switch")
 
     # ladder and tap multiplexers
     taps = " ".join(f"T{k}" for k in range(1, TAPS))
