@@ -3,7 +3,7 @@
 RAMP_OUT := build/work/ramp
 RAMP_SIM := signoff sim signoff/kisrampcolumn.toml
 
-.PHONY: cap-bank ramp-settling ramp-corners power-up bank-corners test-ramp
+.PHONY: cap-bank ramp-settling ramp-corners power-up bank-corners injection test-ramp
 
 # regenerate the bank schematic
 cap-bank:
@@ -32,6 +32,17 @@ bank-corners: netlists
 	  $(RAMP_SIM) ramp_settling --corner $$corner --out $(RAMP_OUT) > /dev/null || exit 1; \
 	  grep -E '^fullscale_' $(RAMP_OUT)/spec/ramp_settling/$$corner/run.log || exit 1; \
 	done
+
+# SH injection on A and driver skew at the corners, then fast and hot at 3.0 V
+injection: netlists
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	  echo "injection: $$corner"; \
+	  $(RAMP_SIM) injection --corner $$corner --out $(RAMP_OUT)/injection > /dev/null || exit 1; \
+	  grep -E '^(step_lsb|sh_skew|az_skew|skew_ns)' $(RAMP_OUT)/injection/spec/injection/$$corner/run.log || exit 1; \
+	done
+	@echo "injection: ff, 85 C, 3.0 V"
+	@$(RAMP_SIM) injection --corner ff_cold --at temp=85 --at vdd=3.0 --at vddd=1.08 --out $(RAMP_OUT)/injection > /dev/null
+	@grep -hE '^(step_lsb|sh_skew|az_skew|skew_ns)' $(RAMP_OUT)/injection/spec/injection/*/run.log
 
 test-ramp:
 	python3 -m pytest -q tests/test_ramp_cap_bank.py

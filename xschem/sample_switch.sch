@@ -16,8 +16,8 @@ C {lab_pin.sym} 220 30 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=SHB}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=COL}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDDA}
-T {Half-size dummies on A, on while the switch is off, so they hold most of the 25 fF of MOS capacitance on A} 360 -110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN2 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Dummies on A, on while the switch is off, so they hold most of the 25 fF of MOS capacitance on A. MN2 is 4.5u rather than half of MN1, because less than half of the channel charge of MN1 reaches A with matched edges on SH and SHB (injection bench).} 360 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN2 l=0.45u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=A}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=SHB}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=A}
