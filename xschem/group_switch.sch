@@ -132,12 +132,22 @@ C {lab_pin.sym} 1700 730 0 0 {name=l86 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 1700 800 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1700 770 0 0 {name=l87 lab=GT}
 C {lab_pin.sym} 1700 830 0 0 {name=l88 lab=VSSA}
-C {iopin.sym} 1900 -300 0 0 {name=p89 lab=VDDA}
-C {iopin.sym} 1900 -280 0 0 {name=p90 lab=VDDD}
-C {iopin.sym} 1900 -260 0 0 {name=p91 lab=VSSA}
-C {iopin.sym} 1900 -240 0 0 {name=p92 lab=B}
-C {iopin.sym} 1900 -220 0 0 {name=p93 lab=VREFP}
-C {iopin.sym} 1900 -200 0 0 {name=p94 lab=VREFN}
-C {iopin.sym} 1900 -180 0 0 {name=p95 lab=TAP}
-C {ipin.sym} 1900 -160 0 0 {name=p96 lab=SEL_N}
-C {ipin.sym} 1900 -140 0 0 {name=p97 lab=SEL_T}
+C {sg13g2_pr/cap_cpara.sym} 1700 900 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1700 870 0 0 {name=l89 lab=PP}
+C {lab_pin.sym} 1700 930 0 0 {name=l90 lab=VSSA}
+T {links between the stacked PMOS} 1720 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1700 1000 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1700 970 0 0 {name=l91 lab=PN}
+C {lab_pin.sym} 1700 1030 0 0 {name=l92 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 1700 1100 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1700 1070 0 0 {name=l93 lab=PT}
+C {lab_pin.sym} 1700 1130 0 0 {name=l94 lab=VSSA}
+C {iopin.sym} 1900 -300 0 0 {name=p95 lab=VDDA}
+C {iopin.sym} 1900 -280 0 0 {name=p96 lab=VDDD}
+C {iopin.sym} 1900 -260 0 0 {name=p97 lab=VSSA}
+C {iopin.sym} 1900 -240 0 0 {name=p98 lab=B}
+C {iopin.sym} 1900 -220 0 0 {name=p99 lab=VREFP}
+C {iopin.sym} 1900 -200 0 0 {name=p100 lab=VREFN}
+C {iopin.sym} 1900 -180 0 0 {name=p101 lab=TAP}
+C {ipin.sym} 1900 -160 0 0 {name=p102 lab=SEL_N}
+C {ipin.sym} 1900 -140 0 0 {name=p103 lab=SEL_T}
