@@ -42,21 +42,28 @@ xgsu vdda vddd 0 bu vrefp vrefn tapu snu_in stu_in group_switch
 * bank
 xbank a b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 bu 0 cap_bank
 
-* comparator input stand-in: C2 as four units, input PMOS gate and wiring
-xc2_1 a inp cap_cmim w=18.2u l=18.2u m=1
-xc2_2 a inp cap_cmim w=18.2u l=18.2u m=1
-xc2_3 a inp cap_cmim w=18.2u l=18.2u m=1
-xc2_4 a inp cap_cmim w=18.2u l=18.2u m=1
-xmin inp_pair inp inp_pair inp_pair sg13_hv_pmos w=4u l=1.5u ng=1 m=1
-VPAIR inp_pair 0 2.2
-CINP inp 0 10f
-CSH a 0 15f
+* column at the reset level through the follower's 2.9 kOhm
+IREF vdda iref 2u
+xbias vdda 0 iref vdda ibp vbc bias
+VCOL col_source 0 1.6
+RCOL col_source col 2.9k
+CCOL col 0 2p
 
-* hold levels on the floating nodes
-RAHOLD a ahold 1e12
-VAHOLD ahold 0 2.0
-RINPHOLD inp inphold 1e12
-VINPHOLD inphold 0 1.2
+* sample switch and comparator on A, strobe idle
+* A follows the column until SH opens at 151 ns, after auto-zero has opened at 101 ns. Auto-zero
+* closes again from 2.21 us to 2.45 us, so that the preamplifier is near balance and linear for the
+* mid-tap step at 2.6 us.
+VSH sh_drive 0 pwl(0 {vddd} 151n {vddd} 151.3n 0)
+RSH sh_drive sh_in 200
+VAZ az_drive 0 pwl(0 {vddd} 101n {vddd} 101.3n 0 2211n 0 2211.3n {vddd} 2451n {vddd} 2451.3n 0)
+RAZ az_drive az_in 200
+xdriver_sh vdda vddd 0 sh_in sh_h sh_hb switch_driver
+xdriver_colrst vdda vddd 0 ctl_low colrst_h colrst_hb switch_driver
+xdriver_az vdda vddd 0 az_in az_h az_hb switch_driver
+xdriver_strobe vdda vddd 0 ctl_low strobe_h strobe_hb switch_driver
+xsample vdda 0 col a sh_h sh_hb colrst_h sample_switch
+xcomparator vdda 0 ibp vbc a vrefn az_h az_hb strobe_h dec comparator_core
+xdecision vddd 0 dec dec_l decision_buffer
 
 * level shifters on the tap lines
 xls_sg0 vdda vddd 0 sg0_in sg0 sg0_b level_shifter
@@ -174,21 +181,6 @@ RSU14 ctl_low su14_in 200
 RSU15 ctl_low su15_in 200
 VLOW ctl_low 0 0
 
-* bank alone for the full-scale step over the cap corners
-xbankfs af bf bf bf bf bf bf bf bf bf bf bf bf bf bf bf bf bfu 0 cap_bank
-VBF bf_drive 0 pwl(0 {vrefp} 101n {vrefp} 102n 0)
-RBF bf_drive bf 10
-VBFU bfu 0 {vrefp}
-xc2f_1 af inpf cap_cmim w=18.2u l=18.2u m=1
-xc2f_2 af inpf cap_cmim w=18.2u l=18.2u m=1
-xc2f_3 af inpf cap_cmim w=18.2u l=18.2u m=1
-xc2f_4 af inpf cap_cmim w=18.2u l=18.2u m=1
-xminf inp_pair inpf inp_pair inp_pair sg13_hv_pmos w=4u l=1.5u ng=1 m=1
-CINPF inpf 0 10f
-CSHF af 0 15f
-RAFHOLD af ahold 1e12
-RINPFHOLD inpf inphold 1e12
-
 * one level shifter on its own supplies, loaded by a tap switch
 VLSA ls_vdda 0 {vdd}
 VLSD ls_vddd 0 {vddd}
@@ -199,7 +191,7 @@ xmuxprobe 0 vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ls_tap ls_o
 CLSTAP ls_tap 0 100f
 
 .control
-save v(a) v(inp) v(af) v(ls_in) v(ls_out) vdda vddd i(VLSA) i(VLSD)
+save v(a) v(xcomparator.inp) v(xcomparator.out1) v(xcomparator.out2) v(ls_in) v(ls_out) vdda vddd i(VLSA) i(VLSD)
 tran 0.05n 3800n 0 0.5n
 
 * stop if the transient gave up early
@@ -212,14 +204,15 @@ end
 * read each step against the first point, because meas keeps only seven digits
 let lsb = 244.14u
 let a_rel = v(a) - v(a)[0]
-let inp_rel = v(inp) - v(inp)[0]
-let af_rel = v(af) - v(af)[0]
+let inp_rel = v(xcomparator.inp) - v(xcomparator.inp)[0]
+let out_diff = v(xcomparator.out1) - v(xcomparator.out2)
+let out_rel = out_diff - out_diff[0]
 let halfa = vdda[0] / 2
 let halfd = vddd[0] / 2
 set names = ( a_start a_coarse a_tap_before a_tap_after a_unit_before a_unit_after a_first_before a_first_after )
-set names = ( $names inp_start inp_coarse )
+set names = ( $names inp_start inp_coarse inp_tap_before out_tap_before out50_tap outset_tap )
 set names = ( $names p50_coarse pset_coarse p50_return pset_return p50_first pset_first p50_tap pset_tap p50_unit pset_unit )
-set names = ( $names af_before af_after ls_in_rise ls_out_rise ls_in_fall ls_out_fall qa_rise qa_fall qd_rise qd_fall )
+set names = ( $names ls_in_rise ls_out_rise ls_in_fall ls_out_fall qa_rise qa_fall qd_rise qd_fall )
 foreach name $names
   let {$name} = 1e30
 end
@@ -246,11 +239,12 @@ meas tran p50_first find inp_rel at=1850n
 meas tran pset_first find inp_rel at=2199n
 meas tran p50_tap find inp_rel at=2650n
 meas tran pset_tap find inp_rel at=2999n
+meas tran inp_tap_before find inp_rel at=2599n
+meas tran out_tap_before find out_rel at=2599n
+meas tran out50_tap find out_rel at=2650n
+meas tran outset_tap find out_rel at=2999n
 meas tran p50_unit find inp_rel at=3450n
 meas tran pset_unit find inp_rel at=3799n
-
-meas tran af_before find af_rel at=99n
-meas tran af_after find af_rel at=250n
 
 meas tran ls_in_rise when v(ls_in)=$&halfd rise=1
 meas tran ls_out_rise when v(ls_out)=$&halfa rise=1
@@ -289,9 +283,13 @@ let error_lsb = max(error_lsb, error_first_tap_lsb)
 let error_lsb = max(error_lsb, error_tap_lsb)
 let error_lsb = max(error_lsb, error_unit_lsb)
 
-* bank alone
-let fullscale_mv = (af_before - af_after) * 1000
-let fullscale_lsb = (af_before - af_after) / lsb
+* mid-tap step at the preamplifier output, referred to the input by the preamplifier's own gain
+let gain_preamp = (outset_tap - out_tap_before) / (pset_tap - inp_tap_before)
+let tap_out_error_lsb = abs(out50_tap - outset_tap) / abs(gain_preamp) / lsb_inp
+
+* full scale as sixteen coarse steps, with every MOS capacitance on A in place
+let fullscale_mv = 16 * (a_start - a_coarse) * 1000
+let fullscale_lsb = 16 * (a_start - a_coarse) / lsb
 
 * level shifter delay and charge per transition
 let ls_delay_rise_ns = (ls_out_rise - ls_in_rise) * 1e9
@@ -310,6 +308,8 @@ echo "error_first_tap_lsb = $&error_first_tap_lsb"
 echo "error_tap_lsb = $&error_tap_lsb"
 echo "error_unit_lsb = $&error_unit_lsb"
 echo "error_lsb = $&error_lsb"
+echo "gain_preamp = $&gain_preamp"
+echo "tap_out_error_lsb = $&tap_out_error_lsb"
 echo "fullscale_mv = $&fullscale_mv"
 echo "fullscale_lsb = $&fullscale_lsb"
 echo "ls_delay_rise_ns = $&ls_delay_rise_ns"

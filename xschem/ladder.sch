@@ -4,53 +4,53 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=T1}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VREFN}
-T {1u x 19u: 5.0 kOhm, 1u wide for matching} 20 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R2 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {1u x 15u: 4.0 kOhm, so a mid-tap step settles at the preamplifier output by the strobe at ss_hot. 1u wide for matching} 20 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R2 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=T2}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=T1}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R3 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R3 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=T3}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=T2}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R4 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R4 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=T4}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=T3}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R5 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R5 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=T5}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=T4}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R6 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R6 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=T6}
 C {lab_pin.sym} 1000 30 0 0 {name=l12 lab=T5}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R7 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R7 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l13 lab=T7}
 C {lab_pin.sym} 1200 30 0 0 {name=l14 lab=T6}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R8 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R8 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l15 lab=T8}
 C {lab_pin.sym} 1400 30 0 0 {name=l16 lab=T7}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R9 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R9 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l17 lab=T9}
 C {lab_pin.sym} 0 330 0 0 {name=l18 lab=T8}
-C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R10 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R10 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 270 0 0 {name=l19 lab=T10}
 C {lab_pin.sym} 200 330 0 0 {name=l20 lab=T9}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R11 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R11 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l21 lab=T11}
 C {lab_pin.sym} 400 330 0 0 {name=l22 lab=T10}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R12 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R12 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 270 0 0 {name=l23 lab=T12}
 C {lab_pin.sym} 600 330 0 0 {name=l24 lab=T11}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R13 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R13 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l25 lab=T13}
 C {lab_pin.sym} 800 330 0 0 {name=l26 lab=T12}
-C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R14 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R14 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 270 0 0 {name=l27 lab=T14}
 C {lab_pin.sym} 1000 330 0 0 {name=l28 lab=T13}
-C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R15 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R15 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l29 lab=T15}
 C {lab_pin.sym} 1200 330 0 0 {name=l30 lab=T14}
-C {sg13g2_pr/rppd.sym} 1400 300 0 0 {name=R16 w=1e-6 l=19e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 300 0 0 {name=R16 w=1e-6 l=15e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 270 0 0 {name=l31 lab=VREFP}
 C {lab_pin.sym} 1400 330 0 0 {name=l32 lab=T15}
 C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
