@@ -11,12 +11,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SH}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=COL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSSA}
 T {two fingers with A on the shared drain} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP1 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=SHB}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=COL}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDDA}
-T {Dummies on A, on while the switch is off, so they hold most of the 25 fF of MOS capacitance on A. MN2 is 4.5u rather than half of MN1, because less than half of the channel charge of MN1 reaches A with matched edges on SH and SHB (injection bench).} 360 -110 0 0 0.25 0.25 {}
+T {two fingers with A on the shared drain, 0.45 fF less on A} 230 40 0 0 0.2 0.2 {}
+T {Dummies on A, on while the switch is off, so they hold most of the 26 fF of MOS capacitance on A. MN2 is 4.5u rather than half of MN1, because less than half of the channel charge of MN1 reaches A with matched edges on SH and SHB (injection bench). Longer, narrower dummies of the same charge put more capacitance on A, not less.} 360 -110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN2 l=0.45u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=A}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=SHB}
