@@ -3,7 +3,7 @@
 RAMP_OUT := build/work/ramp
 RAMP_SIM := signoff sim signoff/kisrampcolumn.toml
 
-.PHONY: cap-bank ramp-settling ramp-corners power-up bank-corners injection test-ramp
+.PHONY: cap-bank ramp-settling ramp-corners power-up bank-corners injection switch-overlap test-ramp
 
 # regenerate the bank schematic
 cap-bank:
@@ -43,6 +43,14 @@ injection: netlists
 	@echo "injection: ff, 85 C, 3.0 V"
 	@$(RAMP_SIM) injection --corner ff_cold --at temp=85 --at vdd=3.0 --at vddd=1.08 --out $(RAMP_OUT)/injection > /dev/null
 	@grep -hE '^(step_lsb|sh_skew|az_skew|skew_ns)' $(RAMP_OUT)/injection/spec/injection/*/run.log
+
+# highest pair of group switch gates over every select change, at the corners
+switch-overlap: netlists
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	  echo "switch-overlap: $$corner"; \
+	  $(RAMP_SIM) switch_overlap --corner $$corner --out $(RAMP_OUT)/overlap > /dev/null || exit 1; \
+	  grep -E '^(overlap_v|ithrough_peak_ua|idle_na)' $(RAMP_OUT)/overlap/spec/switch_overlap/$$corner/run.log || exit 1; \
+	done
 
 test-ramp:
 	python3 -m pytest -q tests/test_ramp_cap_bank.py
