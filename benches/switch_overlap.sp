@@ -37,7 +37,7 @@ if stop_time < 999n
   quit 1
 end
 
-* lower of each pair of switch gates
+* lower of each pair of switch gates, and the plate within 1 mV of VREFN after the first change
 let pn = min(v(xswitch.gp), v(xswitch.gn))
 let pt = min(v(xswitch.gp), v(xswitch.gt))
 let nt = min(v(xswitch.gn), v(xswitch.gt))
@@ -48,7 +48,7 @@ let irefn = i(VREFNS)
 let pick = irefn lt irefp
 let ithrough = irefn * pick + irefp * (1 - pick)
 
-set names = ( overlap_pn overlap_pt overlap_nt ithrough_peak idle_current b_settled )
+set names = ( overlap_pn overlap_pt overlap_nt ithrough_peak idle_current b_settled b_down )
 foreach name $names
   let {$name} = 1e30
 end
@@ -58,6 +58,7 @@ meas tran overlap_nt max nt from=1n to=999n
 meas tran ithrough_peak max ithrough from=1n to=999n
 meas tran idle_current avg i(VDDA) from=950n to=999n
 meas tran b_settled find v(b) at=999n
+meas tran b_down when v(b)=1m fall=1 td=100n
 foreach name $names
   let value = {$name}
   if value > 1e29
@@ -70,6 +71,7 @@ let overlap_v = max(overlap_pn, overlap_pt)
 let overlap_v = max(overlap_v, overlap_nt)
 let ithrough_peak_ua = ithrough_peak * 1e6
 let idle_na = abs(idle_current) * 1e9
+let plate_settle_ns = (b_down - 100.15n) * 1e9
 echo "overlap_pn_v = $&overlap_pn"
 echo "overlap_pt_v = $&overlap_pt"
 echo "overlap_nt_v = $&overlap_nt"
@@ -77,6 +79,7 @@ echo "overlap_v = $&overlap_v"
 echo "ithrough_peak_ua = $&ithrough_peak_ua"
 echo "idle_na = $&idle_na"
 echo "b_settled = $&b_settled"
+echo "plate_settle_ns = $&plate_settle_ns"
 .endc
 
 .end

@@ -49,7 +49,7 @@ switch-overlap: netlists
 	@for corner in tt ss_hot ss_cold ff_cold; do \
 	  echo "switch-overlap: $$corner"; \
 	  $(RAMP_SIM) switch_overlap --corner $$corner --out $(RAMP_OUT)/overlap > /dev/null || exit 1; \
-	  grep -E '^(overlap_v|ithrough_peak_ua|idle_na)' $(RAMP_OUT)/overlap/spec/switch_overlap/$$corner/run.log || exit 1; \
+	  grep -E '^(overlap_v|ithrough_peak_ua|idle_na|plate_settle_ns)' $(RAMP_OUT)/overlap/spec/switch_overlap/$$corner/run.log || exit 1; \
 	done
 
 test-ramp:
