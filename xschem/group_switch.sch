@@ -46,6 +46,7 @@ C {lab_pin.sym} 520 -330 0 0 {name=l25 lab=VDDA}
 C {lab_pin.sym} 480 -300 0 0 {name=l26 lab=GP}
 C {lab_pin.sym} 520 -270 0 0 {name=l27 lab=PN}
 C {lab_pin.sym} 520 -300 0 0 {name=l28 lab=VDDA}
+T {weak pairs: the selects win, and a gate is up in about 4 ns at ss_hot} 540 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -200 0 0 {name=MPN2 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l29 lab=PN}
 C {lab_pin.sym} 480 -200 0 0 {name=l30 lab=GT}
