@@ -21,78 +21,51 @@ xmuxg 0 vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tapg sg0 sg1 sg
 xmuxu 0 vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tapu su0 su1 su2 su3 su4 su5 su6 su7 su8 su9 su10 su11 su12 su13 su14 su15 tap_mux
 
 * group switches
-xgs1 vdda 0 b1 vrefp vrefn tapg sn1 st1 group_switch
-xgs2 vdda 0 b2 vrefp vrefn tapg sn2 st2 group_switch
-xgs3 vdda 0 b3 vrefp vrefn tapg sn3 st3 group_switch
-xgs4 vdda 0 b4 vrefp vrefn tapg sn4 st4 group_switch
-xgs5 vdda 0 b5 vrefp vrefn tapg sn5 st5 group_switch
-xgs6 vdda 0 b6 vrefp vrefn tapg sn6 st6 group_switch
-xgs7 vdda 0 b7 vrefp vrefn tapg sn7 st7 group_switch
-xgs8 vdda 0 b8 vrefp vrefn tapg sn8 st8 group_switch
-xgs9 vdda 0 b9 vrefp vrefn tapg sn9 st9 group_switch
-xgs10 vdda 0 b10 vrefp vrefn tapg sn10 st10 group_switch
-xgs11 vdda 0 b11 vrefp vrefn tapg sn11 st11 group_switch
-xgs12 vdda 0 b12 vrefp vrefn tapg sn12 st12 group_switch
-xgs13 vdda 0 b13 vrefp vrefn tapg sn13 st13 group_switch
-xgs14 vdda 0 b14 vrefp vrefn tapg sn14 st14 group_switch
-xgs15 vdda 0 b15 vrefp vrefn tapg sn15 st15 group_switch
-xgs16 vdda 0 b16 vrefp vrefn tapg sn16 st16 group_switch
-xgsu vdda 0 bu vrefp vrefn tapu snu stu group_switch
+xgs1 vdda vddd 0 b1 vrefp vrefn tapg sn1_in st1_in group_switch
+xgs2 vdda vddd 0 b2 vrefp vrefn tapg sn2_in st2_in group_switch
+xgs3 vdda vddd 0 b3 vrefp vrefn tapg sn3_in st3_in group_switch
+xgs4 vdda vddd 0 b4 vrefp vrefn tapg sn4_in st4_in group_switch
+xgs5 vdda vddd 0 b5 vrefp vrefn tapg sn5_in st5_in group_switch
+xgs6 vdda vddd 0 b6 vrefp vrefn tapg sn6_in st6_in group_switch
+xgs7 vdda vddd 0 b7 vrefp vrefn tapg sn7_in st7_in group_switch
+xgs8 vdda vddd 0 b8 vrefp vrefn tapg sn8_in st8_in group_switch
+xgs9 vdda vddd 0 b9 vrefp vrefn tapg sn9_in st9_in group_switch
+xgs10 vdda vddd 0 b10 vrefp vrefn tapg sn10_in st10_in group_switch
+xgs11 vdda vddd 0 b11 vrefp vrefn tapg sn11_in st11_in group_switch
+xgs12 vdda vddd 0 b12 vrefp vrefn tapg sn12_in st12_in group_switch
+xgs13 vdda vddd 0 b13 vrefp vrefn tapg sn13_in st13_in group_switch
+xgs14 vdda vddd 0 b14 vrefp vrefn tapg sn14_in st14_in group_switch
+xgs15 vdda vddd 0 b15 vrefp vrefn tapg sn15_in st15_in group_switch
+xgs16 vdda vddd 0 b16 vrefp vrefn tapg sn16_in st16_in group_switch
+xgsu vdda vddd 0 bu vrefp vrefn tapu snu_in stu_in group_switch
 
 * bank
 xbank a b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 bu 0 cap_bank
 
-* comparator input stand-in: C2 as four units, input PMOS gate and wiring
-xc2_1 a inp cap_cmim w=18.2u l=18.2u m=1
-xc2_2 a inp cap_cmim w=18.2u l=18.2u m=1
-xc2_3 a inp cap_cmim w=18.2u l=18.2u m=1
-xc2_4 a inp cap_cmim w=18.2u l=18.2u m=1
-xmin inp_pair inp inp_pair inp_pair sg13_hv_pmos w=4u l=1.5u ng=1 m=1
-VPAIR inp_pair 0 2.2
-CINP inp 0 10f
-CSH a 0 15f
+* column at the reset level through the follower's 2.9 kOhm
+IREF vdda iref 2u
+xbias vdda 0 iref vdda ibp vbc bias
+VCOL col_source 0 1.6
+RCOL col_source col 2.9k
+CCOL col 0 2p
 
-* hold levels on the floating nodes
-RAHOLD a ahold 1e12
-VAHOLD ahold 0 2.0
-RINPHOLD inp inphold 1e12
-VINPHOLD inphold 0 1.2
+* sample switch and comparator on A, strobe idle
+* A follows the column until SH opens at 151 ns, after auto-zero has opened at 101 ns. Auto-zero
+* closes again from 2.21 us to 2.45 us, so that the preamplifier is near balance and linear for the
+* mid-tap step at 2.6 us.
+VSH sh_drive 0 pwl(0 {vddd} 151n {vddd} 151.3n 0)
+RSH sh_drive sh_in 200
+VAZ az_drive 0 pwl(0 {vddd} 101n {vddd} 101.3n 0 2211n 0 2211.3n {vddd} 2451n {vddd} 2451.3n 0)
+RAZ az_drive az_in 200
+xdriver_sh vdda vddd 0 sh_in sh_h sh_hb switch_driver
+xdriver_colrst vdda vddd 0 ctl_low colrst_h colrst_hb switch_driver
+xdriver_az vdda vddd 0 az_in az_h az_hb switch_driver
+xdriver_strobe vdda vddd 0 ctl_low strobe_h strobe_hb switch_driver
+xsample vdda 0 col a sh_h sh_hb colrst_h sample_switch
+xcomparator vdda 0 ibp vbc a vrefn az_h az_hb strobe_h dec comparator_core
+xdecision vddd 0 dec dec_l decision_buffer
 
-* level shifters on every control line
-xls_sn1 vdda vddd 0 sn1_in sn1 sn1_b level_shifter
-xls_sn2 vdda vddd 0 sn2_in sn2 sn2_b level_shifter
-xls_sn3 vdda vddd 0 sn3_in sn3 sn3_b level_shifter
-xls_sn4 vdda vddd 0 sn4_in sn4 sn4_b level_shifter
-xls_sn5 vdda vddd 0 sn5_in sn5 sn5_b level_shifter
-xls_sn6 vdda vddd 0 sn6_in sn6 sn6_b level_shifter
-xls_sn7 vdda vddd 0 sn7_in sn7 sn7_b level_shifter
-xls_sn8 vdda vddd 0 sn8_in sn8 sn8_b level_shifter
-xls_sn9 vdda vddd 0 sn9_in sn9 sn9_b level_shifter
-xls_sn10 vdda vddd 0 sn10_in sn10 sn10_b level_shifter
-xls_sn11 vdda vddd 0 sn11_in sn11 sn11_b level_shifter
-xls_sn12 vdda vddd 0 sn12_in sn12 sn12_b level_shifter
-xls_sn13 vdda vddd 0 sn13_in sn13 sn13_b level_shifter
-xls_sn14 vdda vddd 0 sn14_in sn14 sn14_b level_shifter
-xls_sn15 vdda vddd 0 sn15_in sn15 sn15_b level_shifter
-xls_sn16 vdda vddd 0 sn16_in sn16 sn16_b level_shifter
-xls_st1 vdda vddd 0 st1_in st1 st1_b level_shifter
-xls_st2 vdda vddd 0 st2_in st2 st2_b level_shifter
-xls_st3 vdda vddd 0 st3_in st3 st3_b level_shifter
-xls_st4 vdda vddd 0 st4_in st4 st4_b level_shifter
-xls_st5 vdda vddd 0 st5_in st5 st5_b level_shifter
-xls_st6 vdda vddd 0 st6_in st6 st6_b level_shifter
-xls_st7 vdda vddd 0 st7_in st7 st7_b level_shifter
-xls_st8 vdda vddd 0 st8_in st8 st8_b level_shifter
-xls_st9 vdda vddd 0 st9_in st9 st9_b level_shifter
-xls_st10 vdda vddd 0 st10_in st10 st10_b level_shifter
-xls_st11 vdda vddd 0 st11_in st11 st11_b level_shifter
-xls_st12 vdda vddd 0 st12_in st12 st12_b level_shifter
-xls_st13 vdda vddd 0 st13_in st13 st13_b level_shifter
-xls_st14 vdda vddd 0 st14_in st14 st14_b level_shifter
-xls_st15 vdda vddd 0 st15_in st15 st15_b level_shifter
-xls_st16 vdda vddd 0 st16_in st16 st16_b level_shifter
-xls_snu vdda vddd 0 snu_in snu snu_b level_shifter
-xls_stu vdda vddd 0 stu_in stu stu_b level_shifter
+* level shifters on the tap lines
 xls_sg0 vdda vddd 0 sg0_in sg0 sg0_b level_shifter
 xls_sg1 vdda vddd 0 sg1_in sg1 sg1_b level_shifter
 xls_sg2 vdda vddd 0 sg2_in sg2 sg2_b level_shifter
@@ -208,31 +181,17 @@ RSU14 ctl_low su14_in 200
 RSU15 ctl_low su15_in 200
 VLOW ctl_low 0 0
 
-* bank alone for the full-scale step over the cap corners
-xbankfs af bf bf bf bf bf bf bf bf bf bf bf bf bf bf bf bf bfu 0 cap_bank
-VBF bf_drive 0 pwl(0 {vrefp} 101n {vrefp} 102n 0)
-RBF bf_drive bf 10
-VBFU bfu 0 {vrefp}
-xc2f_1 af inpf cap_cmim w=18.2u l=18.2u m=1
-xc2f_2 af inpf cap_cmim w=18.2u l=18.2u m=1
-xc2f_3 af inpf cap_cmim w=18.2u l=18.2u m=1
-xc2f_4 af inpf cap_cmim w=18.2u l=18.2u m=1
-xminf inp_pair inpf inp_pair inp_pair sg13_hv_pmos w=4u l=1.5u ng=1 m=1
-CINPF inpf 0 10f
-CSHF af 0 15f
-RAFHOLD af ahold 1e12
-RINPFHOLD inpf inphold 1e12
-
-* one level shifter on its own supplies, loaded by a group switch select
+* one level shifter on its own supplies, loaded by a tap switch
 VLSA ls_vdda 0 {vdd}
 VLSD ls_vddd 0 {vddd}
 VLSIN ls_drive 0 pwl(0 0 21n 0 21.3n {vddd} 121n {vddd} 121.3n 0)
 RLSIN ls_drive ls_in 200
 xlsprobe ls_vdda ls_vddd 0 ls_in ls_out ls_outb level_shifter
-xgsprobe vdda 0 ls_b 0 0 0 ls_out 0 group_switch
+xmuxprobe 0 vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ls_tap ls_out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tap_mux
+CLSTAP ls_tap 0 100f
 
 .control
-save v(a) v(inp) v(af) v(ls_in) v(ls_out) vdda vddd i(VLSA) i(VLSD)
+save v(a) v(xcomparator.inp) v(xcomparator.out1) v(xcomparator.out2) v(ls_in) v(ls_out) vdda vddd i(VLSA) i(VLSD)
 tran 0.05n 3800n 0 0.5n
 
 * stop if the transient gave up early
@@ -245,14 +204,15 @@ end
 * read each step against the first point, because meas keeps only seven digits
 let lsb = 244.14u
 let a_rel = v(a) - v(a)[0]
-let inp_rel = v(inp) - v(inp)[0]
-let af_rel = v(af) - v(af)[0]
+let inp_rel = v(xcomparator.inp) - v(xcomparator.inp)[0]
+let out_diff = v(xcomparator.out1) - v(xcomparator.out2)
+let out_rel = out_diff - out_diff[0]
 let halfa = vdda[0] / 2
 let halfd = vddd[0] / 2
 set names = ( a_start a_coarse a_tap_before a_tap_after a_unit_before a_unit_after a_first_before a_first_after )
-set names = ( $names inp_start inp_coarse )
+set names = ( $names inp_start inp_coarse inp_tap_before out_tap_before out50_tap outset_tap )
 set names = ( $names p50_coarse pset_coarse p50_return pset_return p50_first pset_first p50_tap pset_tap p50_unit pset_unit )
-set names = ( $names af_before af_after ls_in_rise ls_out_rise ls_in_fall ls_out_fall qa_rise qa_fall qd_rise qd_fall )
+set names = ( $names ls_in_rise ls_out_rise ls_in_fall ls_out_fall qa_rise qa_fall qd_rise qd_fall )
 foreach name $names
   let {$name} = 1e30
 end
@@ -279,11 +239,12 @@ meas tran p50_first find inp_rel at=1850n
 meas tran pset_first find inp_rel at=2199n
 meas tran p50_tap find inp_rel at=2650n
 meas tran pset_tap find inp_rel at=2999n
+meas tran inp_tap_before find inp_rel at=2599n
+meas tran out_tap_before find out_rel at=2599n
+meas tran out50_tap find out_rel at=2650n
+meas tran outset_tap find out_rel at=2999n
 meas tran p50_unit find inp_rel at=3450n
 meas tran pset_unit find inp_rel at=3799n
-
-meas tran af_before find af_rel at=99n
-meas tran af_after find af_rel at=250n
 
 meas tran ls_in_rise when v(ls_in)=$&halfd rise=1
 meas tran ls_out_rise when v(ls_out)=$&halfa rise=1
@@ -322,9 +283,13 @@ let error_lsb = max(error_lsb, error_first_tap_lsb)
 let error_lsb = max(error_lsb, error_tap_lsb)
 let error_lsb = max(error_lsb, error_unit_lsb)
 
-* bank alone
-let fullscale_mv = (af_before - af_after) * 1000
-let fullscale_lsb = (af_before - af_after) / lsb
+* mid-tap step at the preamplifier output, referred to the input by the preamplifier's own gain
+let gain_preamp = (outset_tap - out_tap_before) / (pset_tap - inp_tap_before)
+let tap_out_error_lsb = abs(out50_tap - outset_tap) / abs(gain_preamp) / lsb_inp
+
+* full scale as sixteen coarse steps, with every MOS capacitance on A in place
+let fullscale_mv = 16 * (a_start - a_coarse) * 1000
+let fullscale_lsb = 16 * (a_start - a_coarse) / lsb
 
 * level shifter delay and charge per transition
 let ls_delay_rise_ns = (ls_out_rise - ls_in_rise) * 1e9
@@ -343,6 +308,8 @@ echo "error_first_tap_lsb = $&error_first_tap_lsb"
 echo "error_tap_lsb = $&error_tap_lsb"
 echo "error_unit_lsb = $&error_unit_lsb"
 echo "error_lsb = $&error_lsb"
+echo "gain_preamp = $&gain_preamp"
+echo "tap_out_error_lsb = $&tap_out_error_lsb"
 echo "fullscale_mv = $&fullscale_mv"
 echo "fullscale_lsb = $&fullscale_lsb"
 echo "ls_delay_rise_ns = $&ls_delay_rise_ns"
