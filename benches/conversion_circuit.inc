@@ -41,11 +41,11 @@ rstart rst_n start 50
 .ic v(xdut.a)={col_reset_target - 1.0} v(xdut.xcomparator.inp)=1.3 v(xdut.xcomparator.inn)=1.3 v(vrefp)={vrefp}
 
 * column line and its pixel
-* The select level shifter and the replicas below are bench circuits on
+* The select driver and the replicas below are bench circuits on
 * their own supplies, so that supply currents belong to the converter.
 ccol col 0 2p
 xpixel vdda 0 gate pixsel_h col bench_pixel
-xls_pixsel vdda_bench vddd_bench 0 pixsel pixsel_h pixsel_hb level_shifter
+xls_pixsel vdda_bench vddd_bench 0 pixsel pixsel_h pixsel_hb switch_driver
 
 * pixel levels from replicas held at the target column levels
 * Each replica gate is an integrator on 1 pF, so the loop is first order with a
