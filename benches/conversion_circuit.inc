@@ -32,13 +32,14 @@ rrst rst_source rst_n 50
 rstart rst_n start 50
 
 * state left by the previous conversion
-* The run starts from zero with every bottom plate on VREFN, as after a
-* conversion near full scale. A starts a full-scale step below the previous
-* reset level, so the plates' return to VREFP leaves it near 1.6 V, and INP
-* starts at its auto-zero level, so that it takes the same kick. COLRST must
-* then discharge both before the pixel is selected. The reference decoupling
-* starts charged, so that its charging current stays out of the power figure.
-.ic v(xdut.a)={col_reset_target - 1.0} v(xdut.xcomparator.inp)=1.3 v(xdut.xcomparator.inn)=1.3 v(vrefp)={vrefp}
+* The run starts from zero with every bottom plate on VREFN. A and INP start
+* one full-scale step below the previous reset level and the auto-zero level,
+* so once the plates return to VREFP, A sits at the previous reset level and
+* INP at its auto-zero level. That is the state a conversion of code 0
+* leaves, and it gives INP the deepest kick when COLRST then discharges A.
+* The reference decoupling starts charged, so that its charging current stays
+* out of the power figure.
+.ic v(xdut.a)={col_reset_target - 1.0} v(xdut.xcomparator.inp)=0.3 v(xdut.xcomparator.inn)=1.3 v(vrefp)={vrefp}
 
 * column line and its pixel
 * The select driver and the replicas below are bench circuits on
