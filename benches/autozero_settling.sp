@@ -73,15 +73,16 @@ xc2_copy2 a_copy fixed cap_cmim w=18.2u l=18.2u
 xc2_copy3 a_copy fixed cap_cmim w=18.2u l=18.2u
 xc2_copy4 a_copy fixed cap_cmim w=18.2u l=18.2u
 
-* comparator, auto-zero opens at 350 ns, strobe idle
+* comparator; the holders release at 250 ns and auto-zero opens at 350 ns, strobe idle
+* Both lines come from 1.2 V logic through the real level shifters.
 vrefn vrefn 0 0
-vaz azs 0 pwl(0 {vdd} 350n {vdd} 351n 0)
-raz azs az 100
-vazb azbs 0 pwl(0 0 350n 0 351n {vdd})
-razb azbs azb 100
+vaz azl 0 pwl(0 {vddd} 350n {vddd} 350.2n 0)
+xshift_az vdda vddd vssa azl az azb level_shifter
+vclamp clampl 0 pwl(0 0 100n 0 100.2n {vddd} 250n {vddd} 250.2n 0)
+xshift_clamp vdda vddd vssa clampl clamp clampb level_shifter
 vstrobe strobes 0 0
 rstrobe strobes strobe 100
-xdut vdda vssa ibp vbc a vrefn az azb strobe dec comparator_core
+xdut vdda vssa ibp vbc a vrefn az azb strobe dec clamp clampb comparator_core
 xbuffer vddd vssa dec dec_l decision_buffer
 
 .options method=gear reltol=1e-4
@@ -163,7 +164,7 @@ foreach signal 1.6 0.6
     let last = length(va) - 1
     let slope = (vin[last] - vin[0]) / (va[last] - va[0])
     let bend = vin - vin[0] - slope * (va - va[0])
-    let inp_bend_lsb = 2 / 5.25 * vecmax(abs(bend)) / 244.14e-6
+    let inp_bend_lsb = 2.04 / 5.25 * vecmax(abs(bend)) / 244.14e-6
     let inp_gain = slope
     let a_span = va[last] - va[0]
     if a_span < 0.9

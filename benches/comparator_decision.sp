@@ -39,7 +39,9 @@ xbank4 a vrefp cap_cmim w=26.1u l=26.1u
 xbank5 a ramp cap_cmim w=26.1u l=26.1u
 
 vrefn vrefn 0 0
-xdut vdda vssa ibp vbc a vrefn az azb strobe dec comparator_core
+vclamp clamp 0 0
+vclampb clampb 0 {vdd}
+xdut vdda vssa ibp vbc a vrefn az azb strobe dec clamp clampb comparator_core
 
 * decision buffer to the 1.2 V logic
 vddd vddd 0 {vddd}

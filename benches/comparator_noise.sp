@@ -31,7 +31,9 @@ vrefn vrefn 0 0
 vaz az 0 0
 vazb azb 0 {vdd}
 vstrobe strobe 0 0
-xdut vdda vssa ibp vbc a vrefn az azb strobe dec comparator_core
+vclamp clamp 0 0
+vclampb clampb 0 {vdd}
+xdut vdda vssa ibp vbc a vrefn az azb strobe dec clamp clampb comparator_core
 
 * inputs held at their auto-zero levels by inductors, which are shorts at DC and
 * open from 1 kHz up. Resistors of 1e11 ohm let pA of leakage move INP enough for

@@ -43,7 +43,9 @@ xbank5 a ramp cap_cmim w=26.1u l=26.1u
 
 vrefn vrefn 0 0
 vddd vddd 0 {vddd}
-xdut vdda vssa ibp vbc a vrefn az azb strobe dec comparator_core
+vclamp clamp 0 0
+vclampb clampb 0 {vdd}
+xdut vdda vssa ibp vbc a vrefn az azb strobe dec clamp clampb comparator_core
 
 * decision buffer to the 1.2 V logic, loaded like a flip-flop input
 xbuffer vddd vssa dec dec_l decision_buffer
