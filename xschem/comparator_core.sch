@@ -169,7 +169,7 @@ C {lab_pin.sym} 620 970 0 0 {name=l125 lab=INN}
 C {lab_pin.sym} 580 1000 0 0 {name=l126 lab=AZB}
 C {lab_pin.sym} 620 1030 0 0 {name=l127 lab=INN}
 C {lab_pin.sym} 620 1000 0 0 {name=l128 lab=VSSA}
-T {C2 from A and its twin C1 from VREFN, four 0.5 pF units each (18.2 um square). Top plates on A and VREFN, so the bottom-plate parasitic lands on INP and INN} -40 1110 0 0 0.25 0.25 {}
+T {C2 from A and its twin C1 from VREFN, four 0.5 pF units each (18.2 um square). Top plates on A and VREFN, so the bottom-plate parasitic lands on INP and INN. Larger units lower the auto-zero noise but slow the column and the auto-zero loop, and 1 pF units held 4.7 LSB at tt} -40 1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C2a model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l129 lab=A}
 C {lab_pin.sym} 0 1230 0 0 {name=l130 lab=INP}
@@ -406,9 +406,9 @@ C {lab_pin.sym} 820 2470 0 0 {name=l341 lab=VDDA}
 C {lab_pin.sym} 780 2500 0 0 {name=l342 lab=CMOUT}
 C {lab_pin.sym} 820 2530 0 0 {name=l343 lab=CMOUT}
 C {lab_pin.sym} 820 2500 0 0 {name=l344 lab=VDDA}
-T {Tail hold switches, PMOS because CMOUT sits near 2 V. MH2 also holds the tail while CLAMP is high, so the common-mode loop does not wind up against the holders} 960 2410 0 0 0.25 0.25 {}
+T {Tail hold switch, PMOS because CMOUT sits near 2 V} 960 2410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 2500 0 0 {name=MH l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 2470 0 0 {name=l345 lab=TH}
+C {lab_pin.sym} 1020 2470 0 0 {name=l345 lab=CMOUT}
 C {lab_pin.sym} 980 2500 0 0 {name=l346 lab=AZB}
 C {lab_pin.sym} 1020 2530 0 0 {name=l347 lab=TAILGATE}
 C {lab_pin.sym} 1020 2500 0 0 {name=l348 lab=VDDA}
@@ -425,156 +425,89 @@ C {ipin.sym} -400 -160 0 0 {name=p7 lab=AZ}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=AZB}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=STROBE}
 C {opin.sym} -400 -40 0 0 {name=p10 lab=DEC}
-T {Holder reference, a flipped follower whose source CLS sits at the level of one load unit. MQF is a one-eighth replica of a holder with its bulk above its own switch, like the holders, so INP and INN are held near their auto-zero level. CQ steadies CLG against the holders' gate charge} -40 2610 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MQB1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2670 0 0 {name=l1001 lab=VDDA}
-C {lab_pin.sym} -20 2700 0 0 {name=l1002 lab=IBP}
-C {lab_pin.sym} 20 2730 0 0 {name=l1003 lab=QB1}
-C {lab_pin.sym} 20 2700 0 0 {name=l1004 lab=VDDA}
+T {Holder reference, on only while CLAMP is high. A flipped follower whose source CLS sits near the auto-zero level. MQX is sized so that the holders hold INP and INN within about 20 mV of that level at every corner. MQF is a quarter-scale holder fed through a quarter-scale resistor, with its bulk above its own switch like the holders. CQ steadies CLG against the gate charge of the holders, and MQP grounds CLG while released so that no node of the reference floats} -40 2610 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1600 2700 0 0 {name=RQ1 w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2670 0 0 {name=l1001 lab=VDDA}
+C {lab_pin.sym} 1600 2730 0 0 {name=l1002 lab=RQ1}
+C {sg13g2_pr/rhigh.sym} 1800 2700 0 0 {name=RQ2 w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2670 0 0 {name=l1003 lab=RQ1}
+C {lab_pin.sym} 1800 2730 0 0 {name=l1004 lab=RQ2}
+C {sg13g2_pr/rhigh.sym} 2000 2700 0 0 {name=RQ3 w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2670 0 0 {name=l1005 lab=RQ2}
+C {lab_pin.sym} 2000 2730 0 0 {name=l1006 lab=RQ3}
+C {sg13g2_pr/rhigh.sym} 2200 2700 0 0 {name=RQ4 w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 2670 0 0 {name=l1007 lab=RQ3}
+C {lab_pin.sym} 2200 2730 0 0 {name=l1008 lab=QB1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 2700 0 0 {name=MQE1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2670 0 0 {name=l1005 lab=QB1}
-C {lab_pin.sym} 180 2700 0 0 {name=l1006 lab=CLAMPB}
-C {lab_pin.sym} 220 2730 0 0 {name=l1007 lab=CLS}
-C {lab_pin.sym} 220 2700 0 0 {name=l1008 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2700 0 0 {name=MQB2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2670 0 0 {name=l1009 lab=VDDA}
-C {lab_pin.sym} 380 2700 0 0 {name=l1010 lab=IBP}
-C {lab_pin.sym} 420 2730 0 0 {name=l1011 lab=QB2}
-C {lab_pin.sym} 420 2700 0 0 {name=l1012 lab=VDDA}
+C {lab_pin.sym} 220 2670 0 0 {name=l1009 lab=QB1}
+C {lab_pin.sym} 180 2700 0 0 {name=l1010 lab=CLAMPB}
+C {lab_pin.sym} 220 2730 0 0 {name=l1011 lab=CLS}
+C {lab_pin.sym} 220 2700 0 0 {name=l1012 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2700 0 0 {name=MQB2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2670 0 0 {name=l1013 lab=VDDA}
+C {lab_pin.sym} 380 2700 0 0 {name=l1014 lab=IBP}
+C {lab_pin.sym} 420 2730 0 0 {name=l1015 lab=QB2}
+C {lab_pin.sym} 420 2700 0 0 {name=l1016 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 2700 0 0 {name=MQE2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 2670 0 0 {name=l1013 lab=QB2}
-C {lab_pin.sym} 580 2700 0 0 {name=l1014 lab=CLAMPB}
-C {lab_pin.sym} 620 2730 0 0 {name=l1015 lab=CLG}
-C {lab_pin.sym} 620 2700 0 0 {name=l1016 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 2700 0 0 {name=MQF l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2670 0 0 {name=l1017 lab=CLS}
-C {lab_pin.sym} 780 2700 0 0 {name=l1018 lab=CLG}
-C {lab_pin.sym} 820 2730 0 0 {name=l1019 lab=VSSA}
-C {lab_pin.sym} 820 2700 0 0 {name=l1020 lab=QB1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2700 0 0 {name=MQX l=2.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2670 0 0 {name=l1021 lab=CLG}
-C {lab_pin.sym} 980 2700 0 0 {name=l1022 lab=CLS}
-C {lab_pin.sym} 1020 2730 0 0 {name=l1023 lab=VSSA}
-C {lab_pin.sym} 1020 2700 0 0 {name=l1024 lab=VSSA}
+C {lab_pin.sym} 620 2670 0 0 {name=l1017 lab=QB2}
+C {lab_pin.sym} 580 2700 0 0 {name=l1018 lab=CLAMPB}
+C {lab_pin.sym} 620 2730 0 0 {name=l1019 lab=CLG}
+C {lab_pin.sym} 620 2700 0 0 {name=l1020 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2700 0 0 {name=MQF l=0.45u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2670 0 0 {name=l1021 lab=CLS}
+C {lab_pin.sym} 780 2700 0 0 {name=l1022 lab=CLG}
+C {lab_pin.sym} 820 2730 0 0 {name=l1023 lab=VSSA}
+C {lab_pin.sym} 820 2700 0 0 {name=l1024 lab=QB1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2700 0 0 {name=MQX l=2.6u w=0.68u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2670 0 0 {name=l1025 lab=CLG}
+C {lab_pin.sym} 980 2700 0 0 {name=l1026 lab=CLS}
+C {lab_pin.sym} 1020 2730 0 0 {name=l1027 lab=VSSA}
+C {lab_pin.sym} 1020 2700 0 0 {name=l1028 lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 1200 2700 0 0 {name=CQ model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2670 0 0 {name=l1025 lab=CLG}
-C {lab_pin.sym} 1200 2730 0 0 {name=l1026 lab=VSSA}
+C {lab_pin.sym} 1200 2670 0 0 {name=l1029 lab=CLG}
+C {lab_pin.sym} 1200 2730 0 0 {name=l1030 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2700 0 0 {name=MQP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2670 0 0 {name=l1031 lab=CLG}
+C {lab_pin.sym} 1380 2700 0 0 {name=l1032 lab=CLAMPB}
+C {lab_pin.sym} 1420 2730 0 0 {name=l1033 lab=VSSA}
+C {lab_pin.sym} 1420 2700 0 0 {name=l1034 lab=VSSA}
 T {Holder gate, on CLG while CLAMP is high and at VDDA otherwise} -40 2810 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=MGN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2870 0 0 {name=l1027 lab=HG}
-C {lab_pin.sym} -20 2900 0 0 {name=l1028 lab=CLAMP}
-C {lab_pin.sym} 20 2930 0 0 {name=l1029 lab=CLG}
-C {lab_pin.sym} 20 2900 0 0 {name=l1030 lab=VSSA}
+C {lab_pin.sym} 20 2870 0 0 {name=l1035 lab=HG}
+C {lab_pin.sym} -20 2900 0 0 {name=l1036 lab=CLAMP}
+C {lab_pin.sym} 20 2930 0 0 {name=l1037 lab=CLG}
+C {lab_pin.sym} 20 2900 0 0 {name=l1038 lab=VSSA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 2900 0 0 {name=MGP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2870 0 0 {name=l1031 lab=VDDA}
-C {lab_pin.sym} 180 2900 0 0 {name=l1032 lab=CLAMP}
-C {lab_pin.sym} 220 2930 0 0 {name=l1033 lab=HG}
-C {lab_pin.sym} 220 2900 0 0 {name=l1034 lab=VDDA}
-T {Input holders, PMOS followers that sink the column rise through C2 while CLAMP is high. 20 um takes 1.6 V of rise in 20 ns for about 0.3 V on INP. The well sits on HBP, which follows INP while holding and goes to VDDA when released, because a well on VDDA raises the threshold above the auto-zero level. 8 bias units a side, on only while holding, bring INP back up after the column discharge within 100 ns} -40 3010 0 0 0.25 0.25 {}
+C {lab_pin.sym} 220 2870 0 0 {name=l1039 lab=VDDA}
+C {lab_pin.sym} 180 2900 0 0 {name=l1040 lab=CLAMP}
+C {lab_pin.sym} 220 2930 0 0 {name=l1041 lab=HG}
+C {lab_pin.sym} 220 2900 0 0 {name=l1042 lab=VDDA}
+T {Input holders, PMOS followers that sink the column rise through C2 while CLAMP is high, for about 0.35 V on INP at the steepest part of a 1.6 V rise. The well sits on HBP, which follows INP while holding and goes to VDDA when released, because a well on VDDA lifts the threshold above the auto-zero level. RHP and RHN give about 32 uA a side from VDDA, which also brings INP back up after the column discharge. A mirror on IBP is not used because its switched drains kicked IBP by 80 mV at release} -40 3010 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3100 0 0 {name=MHP l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3070 0 0 {name=l1035 lab=INP}
-C {lab_pin.sym} -20 3100 0 0 {name=l1036 lab=HG}
-C {lab_pin.sym} 20 3130 0 0 {name=l1037 lab=VSSA}
-C {lab_pin.sym} 20 3100 0 0 {name=l1038 lab=HBP}
+C {lab_pin.sym} 20 3070 0 0 {name=l1043 lab=INP}
+C {lab_pin.sym} -20 3100 0 0 {name=l1044 lab=HG}
+C {lab_pin.sym} 20 3130 0 0 {name=l1045 lab=VSSA}
+C {lab_pin.sym} 20 3100 0 0 {name=l1046 lab=HBP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 3100 0 0 {name=MHN l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3070 0 0 {name=l1039 lab=INN}
-C {lab_pin.sym} 180 3100 0 0 {name=l1040 lab=HG}
-C {lab_pin.sym} 220 3130 0 0 {name=l1041 lab=VSSA}
-C {lab_pin.sym} 220 3100 0 0 {name=l1042 lab=HBN}
+C {lab_pin.sym} 220 3070 0 0 {name=l1047 lab=INN}
+C {lab_pin.sym} 180 3100 0 0 {name=l1048 lab=HG}
+C {lab_pin.sym} 220 3130 0 0 {name=l1049 lab=VSSA}
+C {lab_pin.sym} 220 3100 0 0 {name=l1050 lab=HBN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 3100 0 0 {name=MSP l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 3070 0 0 {name=l1043 lab=HBP}
-C {lab_pin.sym} 380 3100 0 0 {name=l1044 lab=CLAMPB}
-C {lab_pin.sym} 420 3130 0 0 {name=l1045 lab=INP}
-C {lab_pin.sym} 420 3100 0 0 {name=l1046 lab=HBP}
+C {lab_pin.sym} 420 3070 0 0 {name=l1051 lab=HBP}
+C {lab_pin.sym} 380 3100 0 0 {name=l1052 lab=CLAMPB}
+C {lab_pin.sym} 420 3130 0 0 {name=l1053 lab=INP}
+C {lab_pin.sym} 420 3100 0 0 {name=l1054 lab=HBP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 3100 0 0 {name=MSN l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3070 0 0 {name=l1047 lab=HBN}
-C {lab_pin.sym} 580 3100 0 0 {name=l1048 lab=CLAMPB}
-C {lab_pin.sym} 620 3130 0 0 {name=l1049 lab=INN}
-C {lab_pin.sym} 620 3100 0 0 {name=l1050 lab=HBN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 3100 0 0 {name=MHBP1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 3070 0 0 {name=l1051 lab=VDDA}
-C {lab_pin.sym} 780 3100 0 0 {name=l1052 lab=IBP}
-C {lab_pin.sym} 820 3130 0 0 {name=l1053 lab=HBP}
-C {lab_pin.sym} 820 3100 0 0 {name=l1054 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3100 0 0 {name=MHBP2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 3070 0 0 {name=l1055 lab=VDDA}
-C {lab_pin.sym} 980 3100 0 0 {name=l1056 lab=IBP}
-C {lab_pin.sym} 1020 3130 0 0 {name=l1057 lab=HBP}
-C {lab_pin.sym} 1020 3100 0 0 {name=l1058 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3100 0 0 {name=MHBP3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 3070 0 0 {name=l1059 lab=VDDA}
-C {lab_pin.sym} 1180 3100 0 0 {name=l1060 lab=IBP}
-C {lab_pin.sym} 1220 3130 0 0 {name=l1061 lab=HBP}
-C {lab_pin.sym} 1220 3100 0 0 {name=l1062 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3100 0 0 {name=MHBP4 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 3070 0 0 {name=l1063 lab=VDDA}
-C {lab_pin.sym} 1380 3100 0 0 {name=l1064 lab=IBP}
-C {lab_pin.sym} 1420 3130 0 0 {name=l1065 lab=HBP}
-C {lab_pin.sym} 1420 3100 0 0 {name=l1066 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3100 0 0 {name=MHBP5 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 3070 0 0 {name=l1067 lab=VDDA}
-C {lab_pin.sym} 1580 3100 0 0 {name=l1068 lab=IBP}
-C {lab_pin.sym} 1620 3130 0 0 {name=l1069 lab=HBP}
-C {lab_pin.sym} 1620 3100 0 0 {name=l1070 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 3100 0 0 {name=MHBP6 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 3070 0 0 {name=l1071 lab=VDDA}
-C {lab_pin.sym} 1780 3100 0 0 {name=l1072 lab=IBP}
-C {lab_pin.sym} 1820 3130 0 0 {name=l1073 lab=HBP}
-C {lab_pin.sym} 1820 3100 0 0 {name=l1074 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 3100 0 0 {name=MHBP7 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 3070 0 0 {name=l1075 lab=VDDA}
-C {lab_pin.sym} 1980 3100 0 0 {name=l1076 lab=IBP}
-C {lab_pin.sym} 2020 3130 0 0 {name=l1077 lab=HBP}
-C {lab_pin.sym} 2020 3100 0 0 {name=l1078 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 3100 0 0 {name=MHBP8 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 3070 0 0 {name=l1079 lab=VDDA}
-C {lab_pin.sym} 2180 3100 0 0 {name=l1080 lab=IBP}
-C {lab_pin.sym} 2220 3130 0 0 {name=l1081 lab=HBP}
-C {lab_pin.sym} 2220 3100 0 0 {name=l1082 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 3100 0 0 {name=MHBN1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 3070 0 0 {name=l1083 lab=VDDA}
-C {lab_pin.sym} 2380 3100 0 0 {name=l1084 lab=IBP}
-C {lab_pin.sym} 2420 3130 0 0 {name=l1085 lab=HBN}
-C {lab_pin.sym} 2420 3100 0 0 {name=l1086 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 3100 0 0 {name=MHBN2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 3070 0 0 {name=l1087 lab=VDDA}
-C {lab_pin.sym} 2580 3100 0 0 {name=l1088 lab=IBP}
-C {lab_pin.sym} 2620 3130 0 0 {name=l1089 lab=HBN}
-C {lab_pin.sym} 2620 3100 0 0 {name=l1090 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 3100 0 0 {name=MHBN3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 3070 0 0 {name=l1091 lab=VDDA}
-C {lab_pin.sym} 2780 3100 0 0 {name=l1092 lab=IBP}
-C {lab_pin.sym} 2820 3130 0 0 {name=l1093 lab=HBN}
-C {lab_pin.sym} 2820 3100 0 0 {name=l1094 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 3100 0 0 {name=MHBN4 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 3070 0 0 {name=l1095 lab=VDDA}
-C {lab_pin.sym} 2980 3100 0 0 {name=l1096 lab=IBP}
-C {lab_pin.sym} 3020 3130 0 0 {name=l1097 lab=HBN}
-C {lab_pin.sym} 3020 3100 0 0 {name=l1098 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 3100 0 0 {name=MHBN5 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 3070 0 0 {name=l1099 lab=VDDA}
-C {lab_pin.sym} 3180 3100 0 0 {name=l1100 lab=IBP}
-C {lab_pin.sym} 3220 3130 0 0 {name=l1101 lab=HBN}
-C {lab_pin.sym} 3220 3100 0 0 {name=l1102 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 3100 0 0 {name=MHBN6 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 3070 0 0 {name=l1103 lab=VDDA}
-C {lab_pin.sym} 3380 3100 0 0 {name=l1104 lab=IBP}
-C {lab_pin.sym} 3420 3130 0 0 {name=l1105 lab=HBN}
-C {lab_pin.sym} 3420 3100 0 0 {name=l1106 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 3100 0 0 {name=MHBN7 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 3070 0 0 {name=l1107 lab=VDDA}
-C {lab_pin.sym} 3580 3100 0 0 {name=l1108 lab=IBP}
-C {lab_pin.sym} 3620 3130 0 0 {name=l1109 lab=HBN}
-C {lab_pin.sym} 3620 3100 0 0 {name=l1110 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 3100 0 0 {name=MHBN8 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 3070 0 0 {name=l1111 lab=VDDA}
-C {lab_pin.sym} 3780 3100 0 0 {name=l1112 lab=IBP}
-C {lab_pin.sym} 3820 3130 0 0 {name=l1113 lab=HBN}
-C {lab_pin.sym} 3820 3100 0 0 {name=l1114 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2500 0 0 {name=MH2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2470 0 0 {name=l1115 lab=CMOUT}
-C {lab_pin.sym} 1380 2500 0 0 {name=l1116 lab=CLAMP}
-C {lab_pin.sym} 1420 2530 0 0 {name=l1117 lab=TH}
-C {lab_pin.sym} 1420 2500 0 0 {name=l1118 lab=VDDA}
+C {lab_pin.sym} 620 3070 0 0 {name=l1055 lab=HBN}
+C {lab_pin.sym} 580 3100 0 0 {name=l1056 lab=CLAMPB}
+C {lab_pin.sym} 620 3130 0 0 {name=l1057 lab=INN}
+C {lab_pin.sym} 620 3100 0 0 {name=l1058 lab=HBN}
+C {sg13g2_pr/rhigh.sym} 800 3100 0 0 {name=RHP w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 3070 0 0 {name=l1059 lab=VDDA}
+C {lab_pin.sym} 800 3130 0 0 {name=l1060 lab=HBP}
+C {sg13g2_pr/rhigh.sym} 1000 3100 0 0 {name=RHN w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 3070 0 0 {name=l1061 lab=VDDA}
+C {lab_pin.sym} 1000 3130 0 0 {name=l1062 lab=HBN}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=CLAMP}
 C {ipin.sym} -400 40 0 0 {name=p12 lab=CLAMPB}
