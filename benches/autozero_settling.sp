@@ -85,7 +85,9 @@ rstrobe strobes strobe 100
 xdut vdda vssa ibp vbc a vrefn az azb strobe dec clamp clampb comparator_core
 xbuffer vddd vssa dec dec_l decision_buffer
 
-.options method=gear reltol=1e-4
+* 1e13 ohm from every node lets the operating point converge at ff_cold, where it
+* otherwise stopped with a time step too small; it moves INP by nanovolts here
+.options method=gear reltol=1e-4 rshunt=1e13
 .control
 set num_threads=1
 save a a_copy xdut.inp xdut.out1 xdut.out2
