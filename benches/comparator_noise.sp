@@ -1,6 +1,6 @@
 * Comparator input-referred noise in the hold state
 
-.param vrefp=1.02 vhold=1.4
+.param vrefp=1.02 vhold=1.4 azon=0
 
 * supplies and bias
 vdda vdda 0 {vdd}
@@ -9,10 +9,10 @@ iref vdda iref 2u
 xbias vdda vssa iref icol ibp vbc bias
 vcolsink icol 0 1.5
 
-* column parked, sample switch open
+* column parked, sample switch open while holding and closed during auto-zero
 vcol col 0 {vhold}
-vsh sh 0 0
-vshb shb 0 {vdd}
+vsh sh 0 {azon*vdd}
+vshb shb 0 {(1-azon)*vdd}
 vcolrst colrst 0 0
 xsw vdda vssa col a sh shb colrst sample_switch
 
@@ -26,10 +26,10 @@ xbank5 a vrefps cap_cmim w=26.1u l=26.1u
 vhold hold 0 {vhold}
 rhold hold a 1e11 noisy=0
 
-* comparator holding, strobe idle
+* comparator holding or in auto-zero, strobe idle
 vrefn vrefn 0 0
-vaz az 0 0
-vazb azb 0 {vdd}
+vaz az 0 {azon*vdd}
+vazb azb 0 {(1-azon)*vdd}
 vstrobe strobe 0 0
 vclamp clamp 0 0
 vclampb clampb 0 {vdd}
@@ -80,5 +80,32 @@ if total <= 0
 end
 let noise_uv = total / ac1.preamp_gain * 1e6
 print noise_uv
+set hold_uv = "$&noise_uv"
+
+* gain from A to INP, for the auto-zero term
+setplot ac1
+let inp_ratio = mag(v(xdut.inp) / v(a))
+meas ac inp_gain find inp_ratio at=1k
+if inp_gain < 0.9 or inp_gain > 1
+  echo "error: INP gain not measured"
+  quit 1
+end
+set inp_gain = "$&inp_gain"
+
+* The preamplifier noise in its auto-zero loop is frozen on C1 and C2 when AZ
+* opens, so it adds to every conversion. It is the INP - INN noise with AZ
+* closed, over all frequencies that the loop passes, referred to A.
+alterparam azon = 1
+reset
+noise v(xdut.inp, xdut.inn) vrefp dec 50 1k 10G
+setplot noise4
+let az_total = onoise_total
+if az_total <= 0
+  echo "error: no auto-zero noise"
+  quit 1
+end
+let az_noise_uv = az_total / $inp_gain * 1e6
+let total_noise_uv = sqrt($hold_uv^2 + az_noise_uv^2)
+print az_noise_uv total_noise_uv
 .endc
 .end
