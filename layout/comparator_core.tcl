@@ -1,0 +1,379 @@
+# Comparator core layout
+
+set out_dir build/layout
+file mkdir $out_dir
+cd $out_dir
+drc off
+snap internal
+load comparator_core -force
+
+proc um {value} { return [format %.3fum $value] }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Paint a cut of one via type with the given half size, centred on x y
+proc cut {type x y {half 0.1}} {
+    paint_box $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vertical and horizontal wires, given by their centre line
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    paint_box $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    paint_box $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+# Step from metal1 up to metal4, one via after the other along +x
+# Stacked cuts would share a metal plane in Magic, so each cut is moved by 0.6 um.
+proc climb {x y} {
+    paint_box metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 1.4}] [expr {$y + 0.2}]
+    paint_box metal2 [expr {$x + 0.4}] [expr {$y - 0.2}] [expr {$x + 1.4}] [expr {$y + 0.2}]
+    paint_box metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.8}] [expr {$y + 0.2}]
+    cut via1 [expr {$x + 1.2}] $y
+    cut via2 [expr {$x + 0.6}] $y
+    cut via3 $x $y
+}
+
+# Pin positions of a generated transistor with one finger and a guard ring, about its centre
+# Loading a generated cell to read its labels changes the edit cell in batch mode, so the
+# positions follow the generator's own spacings instead.
+proc pins {w l} {
+    set sd [expr {$l / 2.0 + 0.19}]
+    return [dict create D [list [expr {-$sd}] 0] S [list $sd 0] \
+        G [list 0 [expr {$w / 2.0 + 0.22}]] B [list 0 [expr {-($w / 2.0 + 0.59)}]]]
+}
+
+# Stubs of every channel, rails of every row
+set stubs {}
+set rails {}
+set row_top {}
+
+# Place one row of transistors on a common bottom edge y, from x0 to the right
+# Each entry is: name model w l drain gate source. The bulk goes to a metal1 rail below the
+# row on rail_net, or, where rail_net is "source", to the device's own source.
+proc mos_row {row x0 y rail_net devices {gap 2.6}} {
+    global stubs rails row_top
+    set x $x0
+    set top -1e9
+    set placed {}
+    foreach device $devices {
+        lassign $device name model w l drain gate source
+        set p [sg13g2::${model}_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p guard 1
+        box [um $x] [um $y] [um $x] [um $y]
+        magic::gencell sg13g2::$model $name {*}$p
+        select cell $name
+        lassign [box values] llx lly urx ury
+        set width [expr {$urx - $llx}]
+        set height [expr {$ury - $lly}]
+        move to [um $x] [um $y]
+        select clear
+        set xc [expr {$x + $width / 2.0}]
+        set yc [expr {$y + $height / 2.0}]
+        lappend placed [list $name $model $xc $yc $width [pins $w $l] $drain $gate $source]
+        set x [expr {$x + $width + $gap}]
+        set top [expr {max($top, $y + $height)}]
+    }
+    dict set row_top $row $top
+
+    foreach entry $placed {
+        lassign $entry name model xc yc width pin drain gate source
+        lassign [dict get $pin G] gx gy
+        lassign [dict get $pin D] dx dy
+        lassign [dict get $pin S] sx sy
+        lassign [dict get $pin B] bx by
+        set ring [expr {[lindex [dict get $pin S] 0] + 0.59}]
+        set w [lindex [dict get $pin G] 1]
+        set out [expr {$ring + 0.45}]
+
+        # take the gate straight up from its top contact, and give the bottom contact its
+        # minimum Metal2 area
+        vwire metal2 [expr {$xc + $gx}] [expr {$yc - $gy}] [expr {$yc - $gy - 0.6}] 0.23
+        dict lappend stubs $row [list $gate [expr {$xc + $gx}] [expr {$yc + $gy}] 0.23]
+
+        # take drain and source out beside the guard ring, then up
+        foreach {px py net side} [list $dx $dy $drain -1 $sx $sy $source 1] {
+            # widen the contact metal of a narrow unit to the minimum Metal1 area
+            if {$w < 0.5} {
+                paint_box metal1 [expr {$xc + $px - $side * 0.05}] [expr {$yc + $py - 0.2}] \
+                    [expr {$xc + $px + $side * 0.25}] [expr {$yc + $py + 0.2}]
+            }
+            set xo [expr {$xc + $side * $out}]
+            hwire metal2 [expr {$yc + $py}] [expr {$xc + $px}] [expr {$xo + $side * 0.15}] 0.29
+            dict lappend stubs $row [list $net $xo [expr {$yc + $py - 0.145}] 0.3]
+        }
+
+        # tie the guard ring to the bulk
+        if {$rail_net eq "source"} {
+            paint_box metal1 [expr {$xc + $sx}] [expr {$yc + $sy - 0.3}] \
+                [expr {$xc + $ring}] [expr {$yc + $sy + 0.3}]
+        } else {
+            vwire metal1 [expr {$xc + $bx}] [expr {$yc + $by}] [expr {$y - 0.9}] 0.6
+        }
+    }
+    if {$rail_net ne "source"} {
+        dict set rails $row [list $rail_net [expr {$y - 1.0}] [expr {$x - $gap}]]
+    }
+}
+
+# Gencell names the instance, so the row list uses the schematic's device names
+proc unit {name model w l drain gate source} { return [list $name $model $w $l $drain $gate $source] }
+proc dummies {prefix count model w l net} {
+    set result {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend result [unit ${prefix}$i $model $w $l $net $net $net]
+    }
+    return $result
+}
+
+set NMOS sg13_hv_nmos
+set PMOS sg13_hv_pmos
+
+# Rows from the bottom: latch NMOS, latch PMOS, switches, loads, cascodes, pair, tail
+set x0 0.0
+set rows {latch_n latch_p switch load cascode pair tail}
+
+# Strobed NMOS half of the StrongARM latch, with the SR latch and inverter NMOS
+set latch_n [concat \
+    [dummies DSL 1 $NMOS 10 1 VSSA] \
+    [list [unit MS1A $NMOS 10 1 X1 OUT1 XT] [unit MS2A $NMOS 10 1 X2 OUT2 XT] \
+          [unit MS2B $NMOS 10 1 X2 OUT2 XT] [unit MS1B $NMOS 10 1 X1 OUT1 XT]] \
+    [dummies DSR 1 $NMOS 10 1 VSSA] \
+    [list [unit MS0 $NMOS 4 0.45 XT STROBE VSSA] \
+          [unit MS3 $NMOS 2 0.45 LP LN X1] [unit MS4 $NMOS 2 0.45 LN LP X2] \
+          [unit MV2 $NMOS 1 0.45 SET LP VSSA] [unit MV4 $NMOS 1 0.45 RST LN VSSA] \
+          [unit MR4 $NMOS 1 0.45 DEC RST VSSA] [unit MR5 $NMOS 1 0.45 DEC DECB VSSA] \
+          [unit MR6 $NMOS 1 0.45 DEC AZ VSSA] [unit MR9 $NMOS 1 0.45 DECB SET VSSA] \
+          [unit MR10 $NMOS 1 0.45 DECB DEC VSSA]]]
+
+# PMOS half of the latch, inverters and NOR latch, all in VDDA
+set latch_p [list \
+    [unit MS5 $PMOS 2 0.45 LP LN VDDA] [unit MS6 $PMOS 2 0.45 LN LP VDDA] \
+    [unit MS7 $PMOS 1 0.45 LP STROBE VDDA] [unit MS8 $PMOS 1 0.45 LN STROBE VDDA] \
+    [unit MS9 $PMOS 1 0.45 X1 STROBE VDDA] [unit MS10 $PMOS 1 0.45 X2 STROBE VDDA] \
+    [unit MV1 $PMOS 2 0.45 SET LP VDDA] [unit MV3 $PMOS 2 0.45 RST LN VDDA] \
+    [unit MR1 $PMOS 2 0.45 NR1 RST VDDA] [unit MR2 $PMOS 2 0.45 NR2 DECB NR1] \
+    [unit MR3 $PMOS 2 0.45 DEC AZ NR2] [unit MR7 $PMOS 2 0.45 NR3 SET VDDA] \
+    [unit MR8 $PMOS 2 0.45 DECB DEC NR3] [unit MH $PMOS 1 0.45 TAILGATE AZB CMOUT]]
+
+# Auto-zero switches with their dummies outside, then the common-mode sense pairs
+set switch [list \
+    [unit MZD1 $NMOS 1 0.45 INP AZB INP] [unit MZ1 $NMOS 2 0.45 INP AZ OUT1] \
+    [unit MZ2 $NMOS 2 0.45 INN AZ OUT2] [unit MZD2 $NMOS 1 0.45 INN AZB INN] \
+    [unit MXA $NMOS 1 0.45 VDDA OUT1 CMTAIL] [unit MXR1 $NMOS 1 0.45 CMOUT CMREF CMTAIL] \
+    [unit MXR2 $NMOS 1 0.45 CMOUT CMREF CMTAIL] [unit MXB $NMOS 1 0.45 VDDA OUT2 CMTAIL]]
+
+# Load units, OUT1 and OUT2 interleaved as ABBA, then the common-mode bias sinks
+set side1 {{ML1 2.5 OUT1} {MB1A1 2.5 OUT1} {MB1B1 2.8 OUT2} {MB1A2 2.5 OUT1}
+           {MB1B2 2.8 OUT2} {MB1A3 2.5 OUT1} {MB1B3 2.8 OUT2}}
+set side2 {{ML2 2.5 OUT2} {MB2A1 2.5 OUT2} {MB2B1 2.8 OUT1} {MB2A2 2.5 OUT2}
+           {MB2B2 2.8 OUT1} {MB2A3 2.5 OUT2} {MB2B3 2.8 OUT1}}
+set load [dummies DLL 1 $NMOS 0.3 2.5 VSSA]
+set order {1 2 2 1 1 2 2 1 1 2 2 1 1 2}
+set next1 0
+set next2 0
+foreach side $order {
+    if {$side == 1} {
+        lassign [lindex $side1 $next1] name l gate
+        lappend load [unit $name $NMOS 0.3 $l OUT1 $gate VSSA]
+        incr next1
+    } else {
+        lassign [lindex $side2 $next2] name l gate
+        lappend load [unit $name $NMOS 0.3 $l OUT2 $gate VSSA]
+        incr next2
+    }
+}
+set load [concat $load [dummies DLR 1 $NMOS 0.3 2.5 VSSA] [list \
+    [unit MRR $NMOS 0.42 2.6 CMREF CMREF VSSA] [unit MNB $NMOS 4 2 CMBIAS CMBIAS VSSA] \
+    [unit MXS1 $NMOS 4 2 CMTAIL CMBIAS VSSA] [unit MXS2 $NMOS 4 2 CMTAIL CMBIAS VSSA]]]
+
+# Cascodes, each in its own well tied to its source
+set cascode [list [unit MC1 $PMOS 12 0.45 OUT1 VBC D1] [unit MC2 $PMOS 12 0.45 OUT2 VBC D2]]
+
+# Input pair as ABBA halves in one well on TAIL, a dummy at each end
+set pair [concat [dummies DIL 1 $PMOS 10 0.45 TAIL] \
+    [list [unit MI1A $PMOS 10 0.45 D1 INP TAIL] [unit MI2A $PMOS 10 0.45 D2 INN TAIL] \
+          [unit MI2B $PMOS 10 0.45 D2 INN TAIL] [unit MI1B $PMOS 10 0.45 D1 INP TAIL]] \
+    [dummies DIR 1 $PMOS 10 0.45 TAIL]]
+
+# Tail units with a dummy at each end, then the bias mirrors and the common-mode load
+set tail [dummies DTL 1 $PMOS 8 2 VDDA]
+for {set i 1} {$i <= 10} {incr i} { lappend tail [unit MT$i $PMOS 8 2 TAIL TAILGATE VDDA] }
+set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
+    [unit MRB $PMOS 8 2 CMREF IBP VDDA] [unit MBB $PMOS 8 2 CMBIAS IBP VDDA] \
+    [unit MF0 $PMOS 8 2 CMOUT CMOUT VDDA]]]
+
+# Draw the stubs of one row's channel and its tracks, return the channel's top
+set tracks {}
+proc channel {row base {direction 1}} {
+    global stubs tracks
+    set nets [lsort -unique [lmap stub [dict get $stubs $row] {lindex $stub 0}]]
+    set index 0
+    set track_y {}
+    foreach net $nets {
+        dict set track_y $net [expr {$base + $direction * (0.6 + $index * 0.8)}]
+        incr index
+    }
+    set reach {}
+    foreach stub [dict get $stubs $row] {
+        lassign $stub net x y width layer
+        if {$layer eq ""} { set layer metal2 }
+        set ty [dict get $track_y $net]
+        vwire $layer $x $y [expr {$ty + $direction * 0.2}] $width
+        if {$layer eq "metal2"} { cut via2 $x $ty } else { cut via3 $x $ty }
+        if {![dict exists $reach $net] || [dict get $reach $net] < $x} { dict set reach $net $x }
+    }
+    dict for {net ty} $track_y {
+        lappend tracks [list $net $ty [expr {[dict get $reach $net] + 0.3}]]
+    }
+    return [expr {$base + $direction * (0.6 + $index * 0.8)}]
+}
+
+# Place the transistor rows, each with its channel above
+set y 0.0
+foreach {row rail_net} {latch_n VSSA latch_p VDDA switch VSSA load VSSA cascode source pair source tail VDDA} {
+    puts "layout: row $row"
+    if {$row eq "cascode"} {
+        # separate wells on D1 and D2
+        mos_row $row $x0 $y $rail_net [set $row] 8.0
+    } else {
+        mos_row $row $x0 $y $rail_net [set $row]
+    }
+    set y [expr {[channel $row [expr {[dict get $row_top $row] + 0.6}]] + 2.6}]
+}
+
+# C1 and C2 units, common-centroid in two rows with a ring of dummies
+# Each unit takes its top and bottom plates down to Metal4 stubs into the channel below its row.
+set cap_w 18.2
+set cap_nets {C2 {INP A} C1 {INN VREFN} D {VSSA VSSA}}
+set cap_rows {
+    {D D  D  D  D  D}
+    {D C1 C2 C2 C1 D}
+    {D C2 C1 C1 C2 D}
+    {D D  D  D  D  D}
+}
+set cap_pitch [expr {$cap_w + 1.2 + 2.4}]
+set cap_count {C1 0 C2 0 D 0}
+set cap_row 0
+foreach pattern $cap_rows {
+    puts "layout: capacitor row $cap_row"
+    set row cap$cap_row
+    set nets [lsort -unique [concat {*}[lmap kind $pattern {dict get $cap_nets $kind}]]]
+    set bottom [expr {$y + [llength $nets] * 0.8 + 6.4}]
+    set column 0
+    foreach kind $pattern {
+        set index [dict get $cap_count $kind]
+        dict incr cap_count $kind
+        set name ${kind}[string index abcdefghijklmnopqrstuvwxyz $index]
+        if {$kind eq "D"} { set name CD$index }
+        set p [sg13g2::cap_cmim_defaults]
+        dict set p w $cap_w
+        dict set p l $cap_w
+        set x [expr {$x0 + $column * $cap_pitch}]
+        box [um $x] [um $bottom] [um $x] [um $bottom]
+        magic::gencell sg13g2::cap_cmim $name {*}$p
+        select cell $name
+        move to [um $x] [um $bottom]
+        lassign [box values] llx lly urx ury
+        select clear
+        set cx [expr {($llx + $urx) / 2.0}]
+        lassign [dict get $cap_nets $kind] top_net bottom_net
+        set half [expr {$cap_w / 2.0 - 0.2}]
+
+        # top plate: TopMetal2 strap out of the MIM, down to TopMetal1 and Metal5 islands
+        # TopMetal1 must keep 0.6 um from the MIM edge, so it cannot leave the plate itself.
+        paint_box metal7 [expr {$cx - 1.0}] [expr {$lly + 3.3}] [expr {$cx + 1.0}] [expr {$lly - 3.5}]
+        paint_box metal6 [expr {$cx - 1.0}] [expr {$lly - 0.9}] [expr {$cx + 1.0}] [expr {$lly - 5.4}]
+        paint_box metal5 [expr {$cx - 0.6}] [expr {$lly - 3.5}] [expr {$cx + 0.6}] [expr {$lly - 5.4}]
+        cut via6 $cx [expr {$lly + 2.3}] 0.95
+        cut via6 $cx [expr {$lly - 2.0}] 0.95
+        cut via5 $cx [expr {$lly - 4.2}] 0.31
+        cut via4 $cx [expr {$lly - 5.1}]
+        dict lappend stubs $row [list $top_net $cx [expr {$lly - 5.0}] 0.3 metal4]
+
+        # bottom plate: Via4 in the Metal5 margin below the MIM
+        set bx [expr {$cx - 6.0}]
+        cut via4 $bx [expr {$lly + 0.3}]
+        dict lappend stubs $row [list $bottom_net $bx [expr {$lly + 0.45}] 0.3 metal4]
+        incr column
+    }
+    channel $row [expr {$lly - 5.8}] -1
+    set y [expr {$ury + 1.2}]
+    incr cap_row
+}
+
+# Metal4 spines on the left, one for each net, ports first
+set ports {VDDA VSSA IBP VBC A VREFN AZ AZB STROBE DEC}
+set nets $ports
+foreach track $tracks {
+    set net [lindex $track 0]
+    if {$net ni $nets} { lappend nets $net }
+}
+set spine_x {}
+set span {}
+set index 0
+foreach net $nets {
+    dict set spine_x $net [expr {$x0 - 3.0 - $index * 1.6}]
+    incr index
+}
+proc extend {net y} {
+    global span
+    if {![dict exists $span $net]} {
+        dict set span $net [list $y $y]
+    } else {
+        lassign [dict get $span $net] low high
+        dict set span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    }
+}
+
+# join each track to its spine
+foreach track $tracks {
+    lassign $track net ty reach
+    set sx [dict get $spine_x $net]
+    hwire metal3 $ty [expr {$sx - 0.25}] $reach
+    cut via3 $sx $ty
+    extend $net $ty
+}
+
+# join each bulk rail to its spine
+dict for {row rail} $rails {
+    lassign $rail net ry reach
+    set sx [dict get $spine_x $net]
+    hwire metal1 $ry [expr {$sx - 0.2}] $reach 0.6
+    climb $sx $ry
+    extend $net $ry
+}
+
+dict for {net range} $span {
+    lassign $range low high
+    vwire metal4 [dict get $spine_x $net] [expr {$low - 0.4}] [expr {$high + 0.4}] 0.6
+}
+
+# Label the ports at the top of their spines
+set index 1
+foreach net $ports {
+    set sx [dict get $spine_x $net]
+    set high [lindex [dict get $span $net] 1]
+    paint_box metal4 [expr {$sx - 0.3}] [expr {$high + 0.4}] [expr {$sx + 0.3}] [expr {$high + 2.0}]
+    box [um [expr {$sx - 0.3}]] [um [expr {$high + 1.0}]] [um [expr {$sx + 0.3}]] [um [expr {$high + 2.0}]]
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+# Write the GDS
+select top cell
+lassign [box values] llx lly urx ury
+puts [format "layout: comparator_core %.2f x %.2f um" [expr {$urx - $llx}] [expr {$ury - $lly}]]
+gds write comparator_core.gds
+puts "layout: wrote $out_dir/comparator_core.gds"
+quit -noprompt
