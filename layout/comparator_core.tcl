@@ -138,7 +138,7 @@ proc dummies {prefix count model w l net} {
 set NMOS sg13_hv_nmos
 set PMOS sg13_hv_pmos
 
-# Rows from the bottom: latch NMOS, latch PMOS, switches, loads, cascodes, pair, tail
+# Rows from the bottom: latch PMOS, latch NMOS, switches, loads, cascodes, pair, tail
 set x0 0.0
 set rows {latch_n latch_p switch load cascode pair tail}
 
@@ -165,14 +165,16 @@ set latch_p [list \
     [unit MR3 $PMOS 2 0.45 DEC AZ NR2] [unit MR7 $PMOS 2 0.45 NR3 SET VDDA] \
     [unit MR8 $PMOS 2 0.45 DECB DEC NR3] [unit MH $PMOS 1 0.45 TAILGATE AZB CMOUT]]
 
-# Auto-zero switches with their dummies outside, then the common-mode sense pairs
+# Auto-zero switches with their dummies outside, then the common-mode sense and its bias
 set switch [list \
     [unit MZD1 $NMOS 1 0.45 INP AZB INP] [unit MZ1 $NMOS 2 0.45 INP AZ OUT1] \
     [unit MZ2 $NMOS 2 0.45 INN AZ OUT2] [unit MZD2 $NMOS 1 0.45 INN AZB INN] \
     [unit MXA $NMOS 1 0.45 VDDA OUT1 CMTAIL] [unit MXR1 $NMOS 1 0.45 CMOUT CMREF CMTAIL] \
-    [unit MXR2 $NMOS 1 0.45 CMOUT CMREF CMTAIL] [unit MXB $NMOS 1 0.45 VDDA OUT2 CMTAIL]]
+    [unit MXR2 $NMOS 1 0.45 CMOUT CMREF CMTAIL] [unit MXB $NMOS 1 0.45 VDDA OUT2 CMTAIL] \
+    [unit MRR $NMOS 0.42 2.6 CMREF CMREF VSSA] [unit MNB $NMOS 4 2 CMBIAS CMBIAS VSSA] \
+    [unit MXS1 $NMOS 4 2 CMTAIL CMBIAS VSSA] [unit MXS2 $NMOS 4 2 CMTAIL CMBIAS VSSA]]
 
-# Load units, OUT1 and OUT2 interleaved as ABBA, then the common-mode bias sinks
+# Load units, OUT1 and OUT2 interleaved as ABBA
 set side1 {{ML1 2.5 OUT1} {MB1A1 2.5 OUT1} {MB1B1 2.8 OUT2} {MB1A2 2.5 OUT1}
            {MB1B2 2.8 OUT2} {MB1A3 2.5 OUT1} {MB1B3 2.8 OUT2}}
 set side2 {{ML2 2.5 OUT2} {MB2A1 2.5 OUT2} {MB2B1 2.8 OUT1} {MB2A2 2.5 OUT2}
@@ -192,9 +194,7 @@ foreach side $order {
         incr next2
     }
 }
-set load [concat $load [dummies DLR 1 $NMOS 0.3 2.5 VSSA] [list \
-    [unit MRR $NMOS 0.42 2.6 CMREF CMREF VSSA] [unit MNB $NMOS 4 2 CMBIAS CMBIAS VSSA] \
-    [unit MXS1 $NMOS 4 2 CMTAIL CMBIAS VSSA] [unit MXS2 $NMOS 4 2 CMTAIL CMBIAS VSSA]]]
+lappend load {*}[dummies DLR 1 $NMOS 0.3 2.5 VSSA]
 
 # Cascodes, each in its own well tied to its source
 set cascode [list [unit MC1 $PMOS 12 0.45 OUT1 VBC D1] [unit MC2 $PMOS 12 0.45 OUT2 VBC D2]]
@@ -212,15 +212,29 @@ set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
     [unit MRB $PMOS 8 2 CMREF IBP VDDA] [unit MBB $PMOS 8 2 CMBIAS IBP VDDA] \
     [unit MF0 $PMOS 8 2 CMOUT CMOUT VDDA]]]
 
-# Draw the stubs of one row's channel and its tracks, return the channel's top
+# Track order in every channel and spine order from the core outwards: the quiet analog nets,
+# then the supplies as a shield, then the nets that swing rail to rail
+set rank {INP INN OUT1 OUT2 D1 D2 TAIL TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL
+          VSSA VDDA A VREFN}
+proc by_rank {a b} {
+    global rank
+    set ia [lsearch -exact $rank $a]
+    set ib [lsearch -exact $rank $b]
+    if {$ia < 0} { set ia 1000 }
+    if {$ib < 0} { set ib 1000 }
+    if {$ia != $ib} { return [expr {$ia - $ib}] }
+    return [string compare $a $b]
+}
+
+# Draw the stubs of one row's channel and its tracks, return the channel's far edge
 set tracks {}
 proc channel {row base {direction 1}} {
     global stubs tracks
-    set nets [lsort -unique [lmap stub [dict get $stubs $row] {lindex $stub 0}]]
+    set nets [lsort -command by_rank -unique [lmap stub [dict get $stubs $row] {lindex $stub 0}]]
     set index 0
     set track_y {}
     foreach net $nets {
-        dict set track_y $net [expr {$base + $direction * (0.6 + $index * 0.8)}]
+        dict set track_y $net [expr {$base + $direction * (0.7 + $index * 1.0)}]
         incr index
     }
     set reach {}
@@ -230,21 +244,29 @@ proc channel {row base {direction 1}} {
         set ty [dict get $track_y $net]
         vwire $layer $x $y [expr {$ty + $direction * 0.2}] $width
         if {$layer eq "metal2"} { cut via2 $x $ty } else { cut via3 $x $ty }
-        if {![dict exists $reach $net] || [dict get $reach $net] < $x} { dict set reach $net $x }
+        if {![dict exists $reach $net]} {
+            dict set reach $net [list $x $x]
+        } else {
+            lassign [dict get $reach $net] low high
+            dict set reach $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        }
     }
     dict for {net ty} $track_y {
-        lappend tracks [list $net $ty [expr {[dict get $reach $net] + 0.3}]]
+        lassign [dict get $reach $net] low high
+        lappend tracks [list $net $ty [expr {$low - 0.25}] [expr {$high + 0.25}]]
     }
-    return [expr {$base + $direction * (0.6 + $index * 0.8)}]
+    return [expr {$base + $direction * (0.5 + $index * 1.0)}]
 }
 
 # Place the transistor rows, each with its channel above
 set y 0.0
-foreach {row rail_net} {latch_n VSSA latch_p VDDA switch VSSA load VSSA cascode source pair source tail VDDA} {
+foreach {row rail_net} {latch_p VDDA latch_n VSSA switch VSSA load VSSA cascode source pair source tail VDDA} {
     puts "layout: row $row"
     if {$row eq "cascode"} {
         # separate wells on D1 and D2
         mos_row $row $x0 $y $rail_net [set $row] 8.0
+    } elseif {$row in {load switch latch_n}} {
+        mos_row $row $x0 $y $rail_net [set $row] 1.6
     } else {
         mos_row $row $x0 $y $rail_net [set $row]
     }
@@ -268,7 +290,7 @@ foreach pattern $cap_rows {
     puts "layout: capacitor row $cap_row"
     set row cap$cap_row
     set nets [lsort -unique [concat {*}[lmap kind $pattern {dict get $cap_nets $kind}]]]
-    set bottom [expr {$y + [llength $nets] * 0.8 + 6.4}]
+    set bottom [expr {$y + [llength $nets] * 1.0 + 6.5}]
     set column 0
     foreach kind $pattern {
         set index [dict get $cap_count $kind]
@@ -311,13 +333,16 @@ foreach pattern $cap_rows {
     incr cap_row
 }
 
-# Metal4 spines on the left, one for each net, ports first
+# Metal4 spines on the left for the ports and every net that spans more than one channel
 set ports {VDDA VSSA IBP VBC A VREFN AZ AZB STROBE DEC}
-set nets $ports
-foreach track $tracks {
-    set net [lindex $track 0]
-    if {$net ni $nets} { lappend nets $net }
+set channels {}
+foreach track $tracks { dict incr channels [lindex $track 0] }
+dict for {row rail} $rails { dict incr channels [lindex $rail 0] }
+set nets {}
+dict for {net count} $channels {
+    if {$count > 1 || $net in $ports} { lappend nets $net }
 }
+set nets [lsort -command by_rank $nets]
 set spine_x {}
 set span {}
 set index 0
@@ -337,11 +362,15 @@ proc extend {net y} {
 
 # join each track to its spine
 foreach track $tracks {
-    lassign $track net ty reach
-    set sx [dict get $spine_x $net]
-    hwire metal3 $ty [expr {$sx - 0.25}] $reach
-    cut via3 $sx $ty
-    extend $net $ty
+    lassign $track net ty low high
+    if {[dict exists $spine_x $net]} {
+        set sx [dict get $spine_x $net]
+        hwire metal3 $ty [expr {$sx - 0.25}] $high 0.3
+        cut via3 $sx $ty
+        extend $net $ty
+    } else {
+        hwire metal3 $ty $low $high 0.3
+    }
 }
 
 # join each bulk rail to its spine
