@@ -322,31 +322,7 @@ C {lab_pin.sym} 1820 1770 0 0 {name=l241 lab=DECB}
 C {lab_pin.sym} 1780 1800 0 0 {name=l242 lab=DEC}
 C {lab_pin.sym} 1820 1830 0 0 {name=l243 lab=VSSA}
 C {lab_pin.sym} 1820 1800 0 0 {name=l244 lab=VSSA}
-T {Estimated wire loads} -40 1910 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=CW_INP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1970 0 0 {name=l245 lab=INP}
-C {lab_pin.sym} 0 2030 0 0 {name=l246 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 200 2000 0 0 {name=CW_INN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 1970 0 0 {name=l247 lab=INN}
-C {lab_pin.sym} 200 2030 0 0 {name=l248 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 400 2000 0 0 {name=CW_OUT1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 1970 0 0 {name=l249 lab=OUT1}
-C {lab_pin.sym} 400 2030 0 0 {name=l250 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 600 2000 0 0 {name=CW_OUT2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1970 0 0 {name=l251 lab=OUT2}
-C {lab_pin.sym} 600 2030 0 0 {name=l252 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 800 2000 0 0 {name=CW_LP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 1970 0 0 {name=l253 lab=LP}
-C {lab_pin.sym} 800 2030 0 0 {name=l254 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1000 2000 0 0 {name=CW_LN model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 1970 0 0 {name=l255 lab=LN}
-C {lab_pin.sym} 1000 2030 0 0 {name=l256 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1200 2000 0 0 {name=CW_DEC model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1970 0 0 {name=l257 lab=DEC}
-C {lab_pin.sym} 1200 2030 0 0 {name=l258 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1400 2000 0 0 {name=CW_A model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 1970 0 0 {name=l259 lab=A}
-C {lab_pin.sym} 1400 2030 0 0 {name=l260 lab=VSSA}
+T {Wire loads come from the extracted layout} -40 1910 0 0 0.25 0.25 {}
 T {The control logic registers DEC in one flop and acts on it a cycle later. A compare that is still unresolved at that edge reads as the previous decision of its scan. This only happens within microvolts of the threshold, so it costs no more than that overdrive.} -40 2110 0 0 0.25 0.25 {}
 T {Common-mode reference, one load unit at about the current density of the loads} -40 2210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2300 0 0 {name=MRB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -412,9 +388,6 @@ C {lab_pin.sym} 1020 2470 0 0 {name=l345 lab=CMOUT}
 C {lab_pin.sym} 980 2500 0 0 {name=l346 lab=AZB}
 C {lab_pin.sym} 1020 2530 0 0 {name=l347 lab=TAILGATE}
 C {lab_pin.sym} 1020 2500 0 0 {name=l348 lab=VDDA}
-C {sg13g2_pr/cap_cpara.sym} 1200 2500 0 0 {name=CW_TAILGATE model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 2470 0 0 {name=l349 lab=TAILGATE}
-C {lab_pin.sym} 1200 2530 0 0 {name=l350 lab=VSSA}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=IBP}
