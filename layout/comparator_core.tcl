@@ -56,8 +56,10 @@ set rails {}
 set row_top {}
 
 # Place one row of transistors on a common bottom edge y, from x0 to the right
-# Each entry is: name model w l drain gate source. The bulk goes to a metal1 rail below the
-# row on rail_net, or, where rail_net is "source", to the device's own source.
+# Each entry is: name model w l drain gate source, and a bulk where it is not the row's. The
+# guard ring goes to a Metal1 rail below the row on rail_net, or to the source where rail_net
+# is "source", or up a stub of its own beside the drain. Terminals on the ring's net are tied
+# to the ring in Metal1.
 proc mos_row {row x0 y rail_net devices {gap 2.6}} {
     global stubs rails row_top
     set x $x0
@@ -79,45 +81,73 @@ proc mos_row {row x0 y rail_net devices {gap 2.6}} {
         select clear
         set xc [expr {$x + $width / 2.0}]
         set yc [expr {$y + $height / 2.0}]
-        lappend placed [list $name $model $xc $yc $width [pins $w $l] $drain $gate $source]
+        lappend placed [list $name $model $xc $yc $width [pins $w $l] $drain $gate $source \
+            [lindex $device 7]]
         set x [expr {$x + $width + $gap}]
         set top [expr {max($top, $y + $height)}]
     }
     dict set row_top $row $top
 
     foreach entry $placed {
-        lassign $entry name model xc yc width pin drain gate source
+        lassign $entry name model xc yc width pin drain gate source bulk
         lassign [dict get $pin G] gx gy
         lassign [dict get $pin D] dx dy
         lassign [dict get $pin S] sx sy
         lassign [dict get $pin B] bx by
-        set ring [expr {[lindex [dict get $pin S] 0] + 0.59}]
-        set w [lindex [dict get $pin G] 1]
+        set half [expr {$gy - 0.22}]
+        set ring [expr {$sx + 0.59}]
         set out [expr {$ring + 0.45}]
 
-        # take the gate straight up from its top contact, and give the bottom contact its
-        # minimum Metal2 area
-        vwire metal2 [expr {$xc + $gx}] [expr {$yc - $gy}] [expr {$yc - $gy - 0.6}] 0.23
-        dict lappend stubs $row [list $gate [expr {$xc + $gx}] [expr {$yc + $gy}] 0.23]
+        # net of the guard ring
+        if {$bulk eq ""} { set bulk $rail_net }
+        if {$bulk eq "source"} { set bulk $source }
 
-        # take drain and source out beside the guard ring, then up
-        foreach {px py net side} [list $dx $dy $drain -1 $sx $sy $source 1] {
-            # widen the contact metal of a narrow unit to the minimum Metal1 area
-            if {$w < 0.5} {
+        # give the bottom gate contact its minimum Metal2 area
+        vwire metal2 [expr {$xc + $gx}] [expr {$yc - $gy}] [expr {$yc - $gy - 0.6}] 0.23
+
+        # Terminals on the ring's net are tied to the ring. Where no rail joins the ring, the
+        # first of them keeps its stub as well.
+        set joined [expr {$bulk eq $rail_net}]
+
+        # take drain and source out beside the ring and up, or tie them to the ring
+        foreach {px py net side} [list $sx $sy $source 1 $dx $dy $drain -1] {
+            if {$half < 0.25} {
+                # widen the contact metal of a narrow unit to the minimum Metal1 area
                 paint_box metal1 [expr {$xc + $px - $side * 0.05}] [expr {$yc + $py - 0.2}] \
                     [expr {$xc + $px + $side * 0.25}] [expr {$yc + $py + 0.2}]
+            }
+            if {$net eq $bulk} {
+                paint_box metal1 [expr {$xc + $px}] [expr {$yc + $py - 0.3}] \
+                    [expr {$xc + $side * $ring}] [expr {$yc + $py + 0.3}]
+                if {$joined} {
+                    hwire metal2 [expr {$yc + $py}] [expr {$xc + $px}] [expr {$xc + $px + $side * 0.6}] 0.29
+                    continue
+                }
+                set joined 1
             }
             set xo [expr {$xc + $side * $out}]
             hwire metal2 [expr {$yc + $py}] [expr {$xc + $px}] [expr {$xo + $side * 0.15}] 0.29
             dict lappend stubs $row [list $net $xo [expr {$yc + $py - 0.145}] 0.3]
         }
 
-        # tie the guard ring to the bulk
-        if {$rail_net eq "source"} {
-            paint_box metal1 [expr {$xc + $sx}] [expr {$yc + $sy - 0.3}] \
-                [expr {$xc + $ring}] [expr {$yc + $sy + 0.3}]
+        # take a gate on another net straight up, or tie it to the ring top
+        if {$gate eq $bulk && $joined} {
+            vwire metal1 [expr {$xc + $gx}] [expr {$yc + $gy}] [expr {$yc + $half + 0.67}] 0.23
+            vwire metal2 [expr {$xc + $gx}] [expr {$yc + $gy}] [expr {$yc + $gy + 0.6}] 0.23
         } else {
+            dict lappend stubs $row [list $gate [expr {$xc + $gx}] [expr {$yc + $gy}] 0.23]
+        }
+
+        # join the ring to the rail, or to its own net where no terminal shares it
+        if {$bulk eq $rail_net} {
             vwire metal1 [expr {$xc + $bx}] [expr {$yc + $by}] [expr {$y - 0.9}] 0.6
+        } elseif {$bulk ni [list $drain $gate $source]} {
+            set xb [expr {$xc - $out - 0.8}]
+            set yb [expr {$yc + $by + 0.4}]
+            paint_box metal1 [expr {$xc - $ring + 0.1}] [expr {$yb - 0.2}] [expr {$xb - 0.2}] [expr {$yb + 0.2}]
+            paint_box metal2 [expr {$xb - 0.15}] [expr {$yb - 0.2}] [expr {$xb + 0.15}] [expr {$yb + 0.2}]
+            cut via1 $xb $yb
+            dict lappend stubs $row [list $bulk $xb [expr {$yb + 0.1}] 0.3]
         }
     }
     if {$rail_net ne "source"} {
@@ -125,8 +155,46 @@ proc mos_row {row x0 y rail_net devices {gap 2.6}} {
     }
 }
 
+# Place one row of rhigh resistors standing on y, each entry: name top_net bottom_net
+# The top contact goes straight up, the bottom one out beside the ring and up, and the ring
+# (substrate) down to the rail.
+proc res_row {row x0 y rail_net devices w l {gap 2.0}} {
+    global stubs rails row_top
+    set x $x0
+    set top -1e9
+    foreach device $devices {
+        lassign $device name top_net bottom_net
+        set p [sg13g2::rhigh_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p bar 0
+        box [um $x] [um $y] [um $x] [um $y]
+        magic::gencell sg13g2::rhigh $name {*}$p
+        select cell $name
+        lassign [box values] llx lly urx ury
+        set width [expr {$urx - $llx}]
+        set height [expr {$ury - $lly}]
+        move to [um $x] [um $y]
+        select clear
+        set xc [expr {$x + $width / 2.0}]
+        set yc [expr {$y + $height / 2.0}]
+        set contact [expr {$l / 2.0 + 0.28}]
+        dict lappend stubs $row [list $top_net $xc [expr {$yc + $contact}] 0.3]
+        set xo [expr {$xc + $width / 2.0 + 0.45}]
+        hwire metal2 [expr {$yc - $contact}] $xc [expr {$xo + 0.15}] 0.3
+        dict lappend stubs $row [list $bottom_net $xo [expr {$yc - $contact - 0.15}] 0.3]
+        vwire metal1 $xc [expr {$yc - $l / 2.0 - 0.99}] [expr {$y - 0.9}] 0.6
+        set x [expr {$x + $width + $gap}]
+        set top [expr {max($top, $y + $height)}]
+    }
+    dict set row_top $row $top
+    dict set rails $row [list $rail_net [expr {$y - 1.0}] [expr {$x - $gap}]]
+}
+
 # Gencell names the instance, so the row list uses the schematic's device names
-proc unit {name model w l drain gate source} { return [list $name $model $w $l $drain $gate $source] }
+proc unit {name model w l drain gate source {bulk ""}} {
+    return [list $name $model $w $l $drain $gate $source $bulk]
+}
 proc dummies {prefix count model w l net} {
     set result {}
     for {set i 1} {$i <= $count} {incr i} {
@@ -138,7 +206,8 @@ proc dummies {prefix count model w l net} {
 set NMOS sg13_hv_nmos
 set PMOS sg13_hv_pmos
 
-# Rows from the bottom: latch PMOS, latch NMOS, switches, loads, cascodes, pair, tail
+# Rows from the bottom: latch PMOS, latch NMOS, switches, loads, cascodes, pair, tail, holders
+# and resistors
 set x0 0.0
 set rows {latch_n latch_p switch load cascode pair tail}
 
@@ -163,7 +232,9 @@ set latch_p [list \
     [unit MV1 $PMOS 2 0.45 SET LP VDDA] [unit MV3 $PMOS 2 0.45 RST LN VDDA] \
     [unit MR1 $PMOS 2 0.45 NR1 RST VDDA] [unit MR2 $PMOS 2 0.45 NR2 DECB NR1] \
     [unit MR3 $PMOS 2 0.45 DEC AZ NR2] [unit MR7 $PMOS 2 0.45 NR3 SET VDDA] \
-    [unit MR8 $PMOS 2 0.45 DECB DEC NR3] [unit MH $PMOS 1 0.45 TAILGATE AZB CMOUT]]
+    [unit MR8 $PMOS 2 0.45 DECB DEC NR3] [unit MH $PMOS 1 0.45 TAILGATE AZB CMOUT] \
+    [unit MGP $PMOS 1 0.45 HG CLAMP VDDA] [unit MQB2 $PMOS 2 0.5 QB2 IBP VDDA] \
+    [unit MQE1 $PMOS 1 0.45 CLS CLAMPB QB1] [unit MQE2 $PMOS 1 0.45 CLG CLAMPB QB2]]
 
 # Auto-zero switches with their dummies outside, then the common-mode sense and its bias
 set switch [list \
@@ -172,7 +243,9 @@ set switch [list \
     [unit MXA $NMOS 1 0.45 VDDA OUT1 CMTAIL] [unit MXR1 $NMOS 1 0.45 CMOUT CMREF CMTAIL] \
     [unit MXR2 $NMOS 1 0.45 CMOUT CMREF CMTAIL] [unit MXB $NMOS 1 0.45 VDDA OUT2 CMTAIL] \
     [unit MRR $NMOS 0.42 2.6 CMREF CMREF VSSA] [unit MNB $NMOS 4 2 CMBIAS CMBIAS VSSA] \
-    [unit MXS1 $NMOS 4 2 CMTAIL CMBIAS VSSA] [unit MXS2 $NMOS 4 2 CMTAIL CMBIAS VSSA]]
+    [unit MXS1 $NMOS 4 2 CMTAIL CMBIAS VSSA] [unit MXS2 $NMOS 4 2 CMTAIL CMBIAS VSSA] \
+    [unit MQX $NMOS 0.68 2.6 CLG CLS VSSA] [unit MQP $NMOS 1 0.45 CLG CLAMPB VSSA] \
+    [unit MGN $NMOS 1 0.45 HG CLAMP CLG]]
 
 # Load units, OUT1 and OUT2 interleaved as ABBA
 set side1 {{ML1 2.5 OUT1} {MB1A1 2.5 OUT1} {MB1B1 2.8 OUT2} {MB1A2 2.5 OUT1}
@@ -213,9 +286,11 @@ set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
     [unit MF0 $PMOS 8 2 CMOUT CMOUT VDDA]]]
 
 # Track order in every channel and spine order from the core outwards: the quiet analog nets,
-# then the supplies as a shield, then the nets that swing rail to rail
+# then the supplies as a shield, then the nets that swing rail to rail, with the latch
+# outputs LP and LN between mirrored neighbours
 set rank {INP INN OUT1 OUT2 D1 D2 TAIL TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL
-          VSSA VDDA A VREFN}
+          HBP HBN CLG CLS QB1 QB2 HG RQ1 RQ2 RQ3 VSSA VDDA A VREFN
+          X1 LP SET STROBE RST LN X2 XT DEC DECB NR1 NR2 NR3 AZ AZB CLAMP CLAMPB}
 proc by_rank {a b} {
     global rank
     set ia [lsearch -exact $rank $a]
@@ -258,14 +333,31 @@ proc channel {row base {direction 1}} {
     return [expr {$base + $direction * (0.5 + $index * 1.0)}]
 }
 
+# Input holders in four fingers each, their well switches in the middle, then the replica
+set hold {}
+foreach i {4 3 2 1} { lappend hold [unit MHP$i $PMOS 5 0.45 VSSA HG INP HBP] }
+lappend hold [unit MSP $PMOS 8 0.45 INP CLAMPB HBP] [unit MSN $PMOS 8 0.45 INN CLAMPB HBN]
+foreach i {1 2 3 4} { lappend hold [unit MHN$i $PMOS 5 0.45 VSSA HG INN HBN] }
+lappend hold [unit MQF $PMOS 5 0.45 VSSA CLG CLS QB1]
+
+# High-resistance poly: the holder wells' feeds at the ends, the reference chain between
+set resistors {{RHP VDDA HBP} {RQ1 VDDA RQ1} {RQ2 RQ1 RQ2} {RQ3 RQ2 RQ3} {RQ4 RQ3 QB1} {RHN VDDA HBN}}
+
 # Place the transistor rows, each with its channel above
 set y 0.0
-foreach {row rail_net} {latch_p VDDA latch_n VSSA switch VSSA load VSSA cascode source pair source tail VDDA} {
+foreach {row rail_net} {latch_p VDDA latch_n VSSA switch VSSA load VSSA cascode source pair source
+                        tail VDDA hold source resistors VSSA} {
     puts "layout: row $row"
-    if {$row eq "cascode"} {
+    if {$row eq "resistors"} {
+        res_row $row $x0 $y $rail_net $resistors 0.5 23
+    } elseif {$row eq "cascode"} {
         # separate wells on D1 and D2
         mos_row $row $x0 $y $rail_net [set $row] 8.0
-    } elseif {$row in {load switch latch_n}} {
+    } elseif {$row eq "hold"} {
+        mos_row $row $x0 $y $rail_net [set $row] 3.0
+    } elseif {$row eq "load"} {
+        mos_row $row $x0 $y $rail_net [set $row] 0.9
+    } elseif {$row in {switch latch_n}} {
         mos_row $row $x0 $y $rail_net [set $row] 1.6
     } else {
         mos_row $row $x0 $y $rail_net [set $row]
@@ -276,15 +368,16 @@ foreach {row rail_net} {latch_p VDDA latch_n VSSA switch VSSA load VSSA cascode 
 # C1 and C2 units, common-centroid in two rows with a ring of dummies
 # Each unit takes its top and bottom plates down to Metal4 stubs into the channel below its row.
 set cap_w 18.2
-set cap_nets {C2 {INP A} C1 {INN VREFN} D {VSSA VSSA}}
+set cap_nets {C2 {A INP} C1 {VREFN INN} D {VSSA VSSA} Q {CLG VSSA}}
+set cap_size {C2 18.2 C1 18.2 D 18.2 Q 11.5}
 set cap_rows {
-    {D D  D  D  D  D}
+    {D D  D  D  D  D Q}
     {D C1 C2 C2 C1 D}
     {D C2 C1 C1 C2 D}
     {D D  D  D  D  D}
 }
 set cap_pitch [expr {$cap_w + 1.2 + 2.4}]
-set cap_count {C1 0 C2 0 D 0}
+set cap_count {C1 0 C2 0 D 0 Q 0}
 set cap_row 0
 foreach pattern $cap_rows {
     puts "layout: capacitor row $cap_row"
@@ -292,11 +385,14 @@ foreach pattern $cap_rows {
     set nets [lsort -unique [concat {*}[lmap kind $pattern {dict get $cap_nets $kind}]]]
     set bottom [expr {$y + [llength $nets] * 1.0 + 6.5}]
     set column 0
+    set row_high 0
     foreach kind $pattern {
         set index [dict get $cap_count $kind]
         dict incr cap_count $kind
         set name ${kind}[string index abcdefghijklmnopqrstuvwxyz $index]
         if {$kind eq "D"} { set name CD$index }
+        if {$kind eq "Q"} { set name CQ }
+        set cap_w [dict get $cap_size $kind]
         set p [sg13g2::cap_cmim_defaults]
         dict set p w $cap_w
         dict set p l $cap_w
@@ -307,6 +403,7 @@ foreach pattern $cap_rows {
         move to [um $x] [um $bottom]
         lassign [box values] llx lly urx ury
         select clear
+        set row_high [expr {max($row_high, $ury)}]
         set cx [expr {($llx + $urx) / 2.0}]
         lassign [dict get $cap_nets $kind] top_net bottom_net
         set half [expr {$cap_w / 2.0 - 0.2}]
@@ -329,12 +426,12 @@ foreach pattern $cap_rows {
         incr column
     }
     channel $row [expr {$lly - 5.8}] -1
-    set y [expr {$ury + 1.2}]
+    set y [expr {$row_high + 1.2}]
     incr cap_row
 }
 
 # Metal4 spines on the left for the ports and every net that spans more than one channel
-set ports {VDDA VSSA IBP VBC A VREFN AZ AZB STROBE DEC}
+set ports {VDDA VSSA IBP VBC A VREFN AZ AZB STROBE DEC CLAMP CLAMPB}
 set channels {}
 foreach track $tracks { dict incr channels [lindex $track 0] }
 dict for {row rail} $rails { dict incr channels [lindex $rail 0] }

@@ -11,14 +11,15 @@ all: layout
 layout: $(LAYOUT_GDS)
 
 # draw the core in Magic in batch
-$(LAYOUT_GDS): layout/comparator_core.tcl
+$(LAYOUT_GDS): layout/comparator_core.tcl layout/rhigh_layers.py
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator_core.tcl > build/layout/magic.log 2>&1 || \
 		{ tail -20 build/layout/magic.log >&2; exit 1; }
 	@grep '^layout:' build/layout/magic.log
 	@grep -q '^layout: wrote' build/layout/magic.log && test -s $@ || \
-		{ echo "magic did not finish $@, see build/layout/magic.log" >&2; exit 1; }
+		{ echo "magic did not finish $@, see build/layout/magic.log" >&2; rm -f $@; exit 1; }
+	$${PYTHON_EXE:-python3} layout/rhigh_layers.py $@ || { rm -f $@; exit 1; }
 
 # render the picture for the documents
 layout-png: $(LAYOUT_GDS)

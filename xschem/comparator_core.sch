@@ -169,31 +169,31 @@ C {lab_pin.sym} 620 970 0 0 {name=l125 lab=INN}
 C {lab_pin.sym} 580 1000 0 0 {name=l126 lab=AZB}
 C {lab_pin.sym} 620 1030 0 0 {name=l127 lab=INN}
 C {lab_pin.sym} 620 1000 0 0 {name=l128 lab=VSSA}
-T {C2 from A and its twin C1 from VREFN, 4 x 0.5 pF each} -40 1110 0 0 0.25 0.25 {}
+T {C2 from A and its twin C1 from VREFN, four 0.5 pF units each (18.2 um square). Top plates on A and VREFN, so the bottom-plate parasitic lands on INP and INN. Larger units lower the auto-zero noise but slow the column and the auto-zero loop, and 1 pF units held 4.7 LSB at tt} -40 1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C2a model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l129 lab=INP}
-C {lab_pin.sym} 0 1230 0 0 {name=l130 lab=A}
+C {lab_pin.sym} 0 1170 0 0 {name=l129 lab=A}
+C {lab_pin.sym} 0 1230 0 0 {name=l130 lab=INP}
 C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=C2b model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 0 {name=l131 lab=INP}
-C {lab_pin.sym} 200 1230 0 0 {name=l132 lab=A}
+C {lab_pin.sym} 200 1170 0 0 {name=l131 lab=A}
+C {lab_pin.sym} 200 1230 0 0 {name=l132 lab=INP}
 C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=C2c model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 0 {name=l133 lab=INP}
-C {lab_pin.sym} 400 1230 0 0 {name=l134 lab=A}
+C {lab_pin.sym} 400 1170 0 0 {name=l133 lab=A}
+C {lab_pin.sym} 400 1230 0 0 {name=l134 lab=INP}
 C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=C2d model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l135 lab=INP}
-C {lab_pin.sym} 600 1230 0 0 {name=l136 lab=A}
+C {lab_pin.sym} 600 1170 0 0 {name=l135 lab=A}
+C {lab_pin.sym} 600 1230 0 0 {name=l136 lab=INP}
 C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C1a model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l137 lab=INN}
-C {lab_pin.sym} 800 1230 0 0 {name=l138 lab=VREFN}
+C {lab_pin.sym} 800 1170 0 0 {name=l137 lab=VREFN}
+C {lab_pin.sym} 800 1230 0 0 {name=l138 lab=INN}
 C {sg13g2_pr/cap_cmim.sym} 1000 1200 0 0 {name=C1b model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 0 {name=l139 lab=INN}
-C {lab_pin.sym} 1000 1230 0 0 {name=l140 lab=VREFN}
+C {lab_pin.sym} 1000 1170 0 0 {name=l139 lab=VREFN}
+C {lab_pin.sym} 1000 1230 0 0 {name=l140 lab=INN}
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=C1c model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l141 lab=INN}
-C {lab_pin.sym} 1200 1230 0 0 {name=l142 lab=VREFN}
+C {lab_pin.sym} 1200 1170 0 0 {name=l141 lab=VREFN}
+C {lab_pin.sym} 1200 1230 0 0 {name=l142 lab=INN}
 C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=C1d model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1170 0 0 {name=l143 lab=INN}
-C {lab_pin.sym} 1400 1230 0 0 {name=l144 lab=VREFN}
+C {lab_pin.sym} 1400 1170 0 0 {name=l143 lab=VREFN}
+C {lab_pin.sym} 1400 1230 0 0 {name=l144 lab=INN}
 T {StrongARM latch, 20 um2 inputs so the latch offset over the preamp gain stays near 190 uV} -40 1310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MS0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=XT}
@@ -322,7 +322,7 @@ C {lab_pin.sym} 1820 1770 0 0 {name=l241 lab=DECB}
 C {lab_pin.sym} 1780 1800 0 0 {name=l242 lab=DEC}
 C {lab_pin.sym} 1820 1830 0 0 {name=l243 lab=VSSA}
 C {lab_pin.sym} 1820 1800 0 0 {name=l244 lab=VSSA}
-T {Wire loads come from the extracted layout} -40 1910 0 0 0.25 0.25 {}
+T {Wire loads, and the bottom plates of C2 and C1, come from the extracted layout} -40 1910 0 0 0.25 0.25 {}
 T {The control logic registers DEC in one flop and acts on it a cycle later. A compare that is still unresolved at that edge reads as the previous decision of its scan. This only happens within microvolts of the threshold, so it costs no more than that overdrive.} -40 2110 0 0 0.25 0.25 {}
 T {Common-mode reference, one load unit at about the current density of the loads} -40 2210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2300 0 0 {name=MRB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -398,3 +398,89 @@ C {ipin.sym} -400 -160 0 0 {name=p7 lab=AZ}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=AZB}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=STROBE}
 C {opin.sym} -400 -40 0 0 {name=p10 lab=DEC}
+T {Holder reference, on only while CLAMP is high. A flipped follower whose source CLS sits near the auto-zero level. MQX is sized so that the holders hold INP and INN within about 20 mV of that level at every corner. MQF is a quarter-scale holder fed through a quarter-scale resistor, with its bulk above its own switch like the holders. CQ steadies CLG against the gate charge of the holders, and MQP grounds CLG while released so that no node of the reference floats} -40 2610 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1600 2700 0 0 {name=RQ1 w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2670 0 0 {name=l1001 lab=VDDA}
+C {lab_pin.sym} 1600 2730 0 0 {name=l1002 lab=RQ1}
+C {sg13g2_pr/rhigh.sym} 1800 2700 0 0 {name=RQ2 w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2670 0 0 {name=l1003 lab=RQ1}
+C {lab_pin.sym} 1800 2730 0 0 {name=l1004 lab=RQ2}
+C {sg13g2_pr/rhigh.sym} 2000 2700 0 0 {name=RQ3 w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2670 0 0 {name=l1005 lab=RQ2}
+C {lab_pin.sym} 2000 2730 0 0 {name=l1006 lab=RQ3}
+C {sg13g2_pr/rhigh.sym} 2200 2700 0 0 {name=RQ4 w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 2670 0 0 {name=l1007 lab=RQ3}
+C {lab_pin.sym} 2200 2730 0 0 {name=l1008 lab=QB1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2700 0 0 {name=MQE1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2670 0 0 {name=l1009 lab=QB1}
+C {lab_pin.sym} 180 2700 0 0 {name=l1010 lab=CLAMPB}
+C {lab_pin.sym} 220 2730 0 0 {name=l1011 lab=CLS}
+C {lab_pin.sym} 220 2700 0 0 {name=l1012 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2700 0 0 {name=MQB2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2670 0 0 {name=l1013 lab=VDDA}
+C {lab_pin.sym} 380 2700 0 0 {name=l1014 lab=IBP}
+C {lab_pin.sym} 420 2730 0 0 {name=l1015 lab=QB2}
+C {lab_pin.sym} 420 2700 0 0 {name=l1016 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2700 0 0 {name=MQE2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2670 0 0 {name=l1017 lab=QB2}
+C {lab_pin.sym} 580 2700 0 0 {name=l1018 lab=CLAMPB}
+C {lab_pin.sym} 620 2730 0 0 {name=l1019 lab=CLG}
+C {lab_pin.sym} 620 2700 0 0 {name=l1020 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2700 0 0 {name=MQF l=0.45u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2670 0 0 {name=l1021 lab=CLS}
+C {lab_pin.sym} 780 2700 0 0 {name=l1022 lab=CLG}
+C {lab_pin.sym} 820 2730 0 0 {name=l1023 lab=VSSA}
+C {lab_pin.sym} 820 2700 0 0 {name=l1024 lab=QB1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 2700 0 0 {name=MQX l=2.6u w=0.68u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2670 0 0 {name=l1025 lab=CLG}
+C {lab_pin.sym} 980 2700 0 0 {name=l1026 lab=CLS}
+C {lab_pin.sym} 1020 2730 0 0 {name=l1027 lab=VSSA}
+C {lab_pin.sym} 1020 2700 0 0 {name=l1028 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 1200 2700 0 0 {name=CQ model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2670 0 0 {name=l1029 lab=CLG}
+C {lab_pin.sym} 1200 2730 0 0 {name=l1030 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2700 0 0 {name=MQP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2670 0 0 {name=l1031 lab=CLG}
+C {lab_pin.sym} 1380 2700 0 0 {name=l1032 lab=CLAMPB}
+C {lab_pin.sym} 1420 2730 0 0 {name=l1033 lab=VSSA}
+C {lab_pin.sym} 1420 2700 0 0 {name=l1034 lab=VSSA}
+T {Holder gate, on CLG while CLAMP is high and at VDDA otherwise} -40 2810 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=MGN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2870 0 0 {name=l1035 lab=HG}
+C {lab_pin.sym} -20 2900 0 0 {name=l1036 lab=CLAMP}
+C {lab_pin.sym} 20 2930 0 0 {name=l1037 lab=CLG}
+C {lab_pin.sym} 20 2900 0 0 {name=l1038 lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2900 0 0 {name=MGP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2870 0 0 {name=l1039 lab=VDDA}
+C {lab_pin.sym} 180 2900 0 0 {name=l1040 lab=CLAMP}
+C {lab_pin.sym} 220 2930 0 0 {name=l1041 lab=HG}
+C {lab_pin.sym} 220 2900 0 0 {name=l1042 lab=VDDA}
+T {Input holders, PMOS followers that sink the column rise through C2 while CLAMP is high, for about 0.35 V on INP at the steepest part of a 1.6 V rise. The well sits on HBP, which follows INP while holding and goes to VDDA when released, because a well on VDDA lifts the threshold above the auto-zero level. RHP and RHN give about 32 uA a side from VDDA, which also brings INP back up after the column discharge. A mirror on IBP is not used because its switched drains kicked IBP by 80 mV at release} -40 3010 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3100 0 0 {name=MHP l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3070 0 0 {name=l1043 lab=INP}
+C {lab_pin.sym} -20 3100 0 0 {name=l1044 lab=HG}
+C {lab_pin.sym} 20 3130 0 0 {name=l1045 lab=VSSA}
+C {lab_pin.sym} 20 3100 0 0 {name=l1046 lab=HBP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 3100 0 0 {name=MHN l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3070 0 0 {name=l1047 lab=INN}
+C {lab_pin.sym} 180 3100 0 0 {name=l1048 lab=HG}
+C {lab_pin.sym} 220 3130 0 0 {name=l1049 lab=VSSA}
+C {lab_pin.sym} 220 3100 0 0 {name=l1050 lab=HBN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 3100 0 0 {name=MSP l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3070 0 0 {name=l1051 lab=HBP}
+C {lab_pin.sym} 380 3100 0 0 {name=l1052 lab=CLAMPB}
+C {lab_pin.sym} 420 3130 0 0 {name=l1053 lab=INP}
+C {lab_pin.sym} 420 3100 0 0 {name=l1054 lab=HBP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3100 0 0 {name=MSN l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3070 0 0 {name=l1055 lab=HBN}
+C {lab_pin.sym} 580 3100 0 0 {name=l1056 lab=CLAMPB}
+C {lab_pin.sym} 620 3130 0 0 {name=l1057 lab=INN}
+C {lab_pin.sym} 620 3100 0 0 {name=l1058 lab=HBN}
+C {sg13g2_pr/rhigh.sym} 800 3100 0 0 {name=RHP w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 3070 0 0 {name=l1059 lab=VDDA}
+C {lab_pin.sym} 800 3130 0 0 {name=l1060 lab=HBP}
+C {sg13g2_pr/rhigh.sym} 1000 3100 0 0 {name=RHN w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 3070 0 0 {name=l1061 lab=VDDA}
+C {lab_pin.sym} 1000 3130 0 0 {name=l1062 lab=HBN}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=CLAMP}
+C {ipin.sym} -400 40 0 0 {name=p12 lab=CLAMPB}
