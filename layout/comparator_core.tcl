@@ -285,11 +285,11 @@ set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
     [unit MRB $PMOS 8 2 CMREF IBP VDDA] [unit MBB $PMOS 8 2 CMBIAS IBP VDDA] \
     [unit MF0 $PMOS 8 2 CMOUT CMOUT VDDA]]]
 
-# Track order in every channel and spine order from the core outwards: the quiet analog nets,
-# then the supplies as a shield, then the nets that swing rail to rail, with the latch
-# outputs LP and LN between mirrored neighbours
-set rank {INP INN OUT1 OUT2 D1 D2 TAIL TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL
-          HBP HBN CLG CLS QB1 QB2 HG RQ1 RQ2 RQ3 VSSA VDDA A VREFN
+# Track order in every channel and spine order from the core outwards: the quiet analog nets
+# mirrored about INP and INN, then the supplies as a shield, then the nets that swing, with the
+# latch outputs LP and LN between mirrored neighbours
+set rank {D1 HBP OUT1 INP TAIL INN OUT2 HBN D2 TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL
+          RQ1 RQ2 RQ3 VSSA VDDA A VREFN CLS QB1 QB2 CLG HG
           X1 LP SET STROBE RST LN X2 XT DEC DECB NR1 NR2 NR3 AZ AZB CLAMP CLAMPB}
 proc by_rank {a b} {
     global rank
@@ -328,7 +328,7 @@ proc channel {row base {direction 1}} {
     }
     dict for {net ty} $track_y {
         lassign [dict get $reach $net] low high
-        lappend tracks [list $net $ty [expr {$low - 0.25}] [expr {$high + 0.25}]]
+        lappend tracks [list $net $ty [expr {$low - 0.25}] [expr {$high + 0.25}] $row]
     }
     return [expr {$base + $direction * (0.5 + $index * 1.0)}]
 }
@@ -456,6 +456,26 @@ proc extend {net y} {
         dict set span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
     }
 }
+
+# Run both tracks of a differential pair to the same far end, so that each sees the same
+# neighbours over the same length
+set pairs {INP INN OUT1 OUT2 D1 D2 HBP HBN LP LN X1 X2 SET RST}
+set far {}
+foreach track $tracks {
+    lassign $track net ty low high row
+    set index [lsearch -exact $pairs $net]
+    if {$index < 0} { continue }
+    set key $row/[expr {$index / 2}]
+    if {![dict exists $far $key] || [dict get $far $key] < $high} { dict set far $key $high }
+}
+set balanced {}
+foreach track $tracks {
+    lassign $track net ty low high row
+    set index [lsearch -exact $pairs $net]
+    if {$index >= 0} { set high [dict get $far $row/[expr {$index / 2}]] }
+    lappend balanced [list $net $ty $low $high $row]
+}
+set tracks $balanced
 
 # join each track to its spine
 foreach track $tracks {
