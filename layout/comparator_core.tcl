@@ -457,7 +457,7 @@ proc extend {net y} {
     }
 }
 
-# Run both tracks of a differential pair to the same far end, so that each sees the same
+# Run both tracks of a differential pair to the same ends, so that each sees the same
 # neighbours over the same length
 set pairs {INP INN OUT1 OUT2 D1 D2 HBP HBN LP LN X1 X2 SET RST}
 set far {}
@@ -478,11 +478,21 @@ foreach track $tracks {
 set tracks $balanced
 
 # join each track to its spine
+proc partner {net} {
+    global pairs
+    set index [lsearch -exact $pairs $net]
+    if {$index < 0} { return $net }
+    return [lindex $pairs [expr {$index ^ 1}]]
+}
 foreach track $tracks {
     lassign $track net ty low high
     if {[dict exists $spine_x $net]} {
         set sx [dict get $spine_x $net]
-        hwire metal3 $ty [expr {$sx - 0.25}] $high 0.3
+        set start $sx
+        if {[dict exists $spine_x [partner $net]]} {
+            set start [expr {min($sx, [dict get $spine_x [partner $net]])}]
+        }
+        hwire metal3 $ty [expr {$start - 0.25}] $high 0.3
         cut via3 $sx $ty
         extend $net $ty
     } else {
@@ -499,6 +509,14 @@ dict for {row rail} $rails {
     extend $net $ry
 }
 
+# give both spines of a pair the same span
+dict for {net range} $span {
+    if {[dict exists $span [partner $net]]} {
+        lassign $range low high
+        lassign [dict get $span [partner $net]] other_low other_high
+        dict set span $net [list [expr {min($low, $other_low)}] [expr {max($high, $other_high)}]]
+    }
+}
 dict for {net range} $span {
     lassign $range low high
     vwire metal4 [dict get $spine_x $net] [expr {$low - 0.4}] [expr {$high + 0.4}] 0.6
