@@ -242,10 +242,10 @@ set switch [list \
     [unit MZ2 $NMOS 2 0.45 INN AZ OUT2] [unit MZD2 $NMOS 1 0.45 INN AZB INN] \
     [unit MXA $NMOS 1 0.45 VDDA OUT1 CMTAIL] [unit MXR1 $NMOS 1 0.45 CMOUT CMREF CMTAIL] \
     [unit MXR2 $NMOS 1 0.45 CMOUT CMREF CMTAIL] [unit MXB $NMOS 1 0.45 VDDA OUT2 CMTAIL] \
-    [unit MRR $NMOS 0.42 2.6 CMREF CMREF VSSA] [unit MNB $NMOS 4 2 CMBIAS CMBIAS VSSA] \
+    [unit MRR $NMOS 0.55 2.6 CMREF CMREF VSSA] [unit MNB $NMOS 4 2 CMBIAS CMBIAS VSSA] \
     [unit MXS1 $NMOS 4 2 CMTAIL CMBIAS VSSA] [unit MXS2 $NMOS 4 2 CMTAIL CMBIAS VSSA] \
     [unit MQX $NMOS 0.68 2.6 CLG CLS VSSA] [unit MQP $NMOS 1 0.45 CLG CLAMPB VSSA] \
-    [unit MGN $NMOS 1 0.45 HG CLAMP CLG]]
+    [unit MQP2 $NMOS 1 0.45 CLS CLAMPB VSSA] [unit MGN $NMOS 1 0.45 HG CLAMP CLG]]
 
 # Load units, OUT1 and OUT2 interleaved as ABBA
 set side1 {{ML1 2.5 OUT1} {MB1A1 2.5 OUT1} {MB1B1 2.8 OUT2} {MB1A2 2.5 OUT1}
@@ -283,7 +283,7 @@ set tail [dummies DTL 1 $PMOS 8 2 VDDA]
 for {set i 1} {$i <= 10} {incr i} { lappend tail [unit MT$i $PMOS 8 2 TAIL TAILGATE VDDA] }
 set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
     [unit MRB $PMOS 8 2 CMREF IBP VDDA] [unit MBB $PMOS 8 2 CMBIAS IBP VDDA] \
-    [unit MF0 $PMOS 8 2 CMOUT CMOUT VDDA]]]
+    [unit MF0 $PMOS 3 2 CMOUT CMOUT VDDA]]]
 
 # Track order in every channel and spine order from the core outwards: the quiet analog nets
 # mirrored about INP and INN, then the supplies as a shield, then the nets that swing, with the

@@ -324,13 +324,13 @@ C {lab_pin.sym} 1820 1830 0 0 {name=l243 lab=VSSA}
 C {lab_pin.sym} 1820 1800 0 0 {name=l244 lab=VSSA}
 T {Wire loads, and the bottom plates of C2 and C1, come from the extracted layout} -40 1910 0 0 0.25 0.25 {}
 T {The control logic registers DEC in one flop and acts on it a cycle later. A compare that is still unresolved at that edge reads as the previous decision of its scan. This only happens within microvolts of the threshold, so it costs no more than that overdrive.} -40 2110 0 0 0.25 0.25 {}
-T {Common-mode reference, one load unit at about the current density of the loads} -40 2210 0 0 0.25 0.25 {}
+T {Common-mode reference, a load unit widened to 0.55 um so that the outputs sit near their old level with the smaller MF0} -40 2210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2300 0 0 {name=MRB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 0 {name=l301 lab=VDDA}
 C {lab_pin.sym} -20 2300 0 0 {name=l302 lab=IBP}
 C {lab_pin.sym} 20 2330 0 0 {name=l303 lab=CMREF}
 C {lab_pin.sym} 20 2300 0 0 {name=l304 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2300 0 0 {name=MRR l=2.6u w=0.42u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2300 0 0 {name=MRR l=2.6u w=0.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2270 0 0 {name=l305 lab=CMREF}
 C {lab_pin.sym} 180 2300 0 0 {name=l306 lab=CMREF}
 C {lab_pin.sym} 220 2330 0 0 {name=l307 lab=VSSA}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 1020 2270 0 0 {name=l321 lab=CMTAIL}
 C {lab_pin.sym} 980 2300 0 0 {name=l322 lab=CMBIAS}
 C {lab_pin.sym} 1020 2330 0 0 {name=l323 lab=VSSA}
 C {lab_pin.sym} 1020 2300 0 0 {name=l324 lab=VSSA}
-T {Common-mode sense. OUT1 and OUT2 share one drain, so a differential output cancels, and 1 um gates keep the output time constant within 6 ns. A rise of the outputs takes current from CMOUT and so from the tail} -40 2410 0 0 0.25 0.25 {}
+T {Common-mode sense. OUT1 and OUT2 share one drain, so a differential output cancels, and 1 um gates keep the output time constant within 6 ns. A rise of the outputs takes current from CMOUT and so from the tail. MF0 is 3 um wide against 8 um tail units, for a common-mode loop gain near 5, because a gain of 2.5 left the output level drifting for 100 ns after the holders let go} -40 2410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=MXA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2470 0 0 {name=l325 lab=VDDA}
 C {lab_pin.sym} -20 2500 0 0 {name=l326 lab=OUT1}
@@ -377,7 +377,7 @@ C {lab_pin.sym} 620 2470 0 0 {name=l337 lab=CMOUT}
 C {lab_pin.sym} 580 2500 0 0 {name=l338 lab=CMREF}
 C {lab_pin.sym} 620 2530 0 0 {name=l339 lab=CMTAIL}
 C {lab_pin.sym} 620 2500 0 0 {name=l340 lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 2500 0 0 {name=MF0 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2500 0 0 {name=MF0 l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2470 0 0 {name=l341 lab=VDDA}
 C {lab_pin.sym} 780 2500 0 0 {name=l342 lab=CMOUT}
 C {lab_pin.sym} 820 2530 0 0 {name=l343 lab=CMOUT}
@@ -398,7 +398,7 @@ C {ipin.sym} -400 -160 0 0 {name=p7 lab=AZ}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=AZB}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=STROBE}
 C {opin.sym} -400 -40 0 0 {name=p10 lab=DEC}
-T {Holder reference, on only while CLAMP is high. A flipped follower whose source CLS sits near the auto-zero level. MQX is sized so that the holders hold INP and INN within about 20 mV of that level at every corner. MQF is a quarter-scale holder fed through a quarter-scale resistor, with its bulk above its own switch like the holders. CQ steadies CLG against the gate charge of the holders, and MQP grounds CLG while released so that no node of the reference floats} -40 2610 0 0 0.25 0.25 {}
+T {Holder reference, on only while CLAMP is high. A flipped follower whose source CLS sits near the auto-zero level. MQX is sized so that the holders hold INP and INN within about 20 mV of that level at every corner. MQF is a quarter-scale holder fed through a quarter-scale resistor, with its bulk above its own switch like the holders. CQ steadies CLG against the gate charge of the holders, and MQP and MQP2 ground CLG and CLS while released so that no node of the reference floats} -40 2610 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1600 2700 0 0 {name=RQ1 w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2670 0 0 {name=l1001 lab=VDDA}
 C {lab_pin.sym} 1600 2730 0 0 {name=l1002 lab=RQ1}
@@ -444,43 +444,48 @@ C {lab_pin.sym} 1420 2670 0 0 {name=l1031 lab=CLG}
 C {lab_pin.sym} 1380 2700 0 0 {name=l1032 lab=CLAMPB}
 C {lab_pin.sym} 1420 2730 0 0 {name=l1033 lab=VSSA}
 C {lab_pin.sym} 1420 2700 0 0 {name=l1034 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2700 0 0 {name=MQP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2670 0 0 {name=l1035 lab=CLS}
+C {lab_pin.sym} 1580 2700 0 0 {name=l1036 lab=CLAMPB}
+C {lab_pin.sym} 1620 2730 0 0 {name=l1037 lab=VSSA}
+C {lab_pin.sym} 1620 2700 0 0 {name=l1038 lab=VSSA}
 T {Holder gate, on CLG while CLAMP is high and at VDDA otherwise} -40 2810 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=MGN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2870 0 0 {name=l1035 lab=HG}
-C {lab_pin.sym} -20 2900 0 0 {name=l1036 lab=CLAMP}
-C {lab_pin.sym} 20 2930 0 0 {name=l1037 lab=CLG}
-C {lab_pin.sym} 20 2900 0 0 {name=l1038 lab=VSSA}
+C {lab_pin.sym} 20 2870 0 0 {name=l1039 lab=HG}
+C {lab_pin.sym} -20 2900 0 0 {name=l1040 lab=CLAMP}
+C {lab_pin.sym} 20 2930 0 0 {name=l1041 lab=CLG}
+C {lab_pin.sym} 20 2900 0 0 {name=l1042 lab=VSSA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 2900 0 0 {name=MGP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2870 0 0 {name=l1039 lab=VDDA}
-C {lab_pin.sym} 180 2900 0 0 {name=l1040 lab=CLAMP}
-C {lab_pin.sym} 220 2930 0 0 {name=l1041 lab=HG}
-C {lab_pin.sym} 220 2900 0 0 {name=l1042 lab=VDDA}
+C {lab_pin.sym} 220 2870 0 0 {name=l1043 lab=VDDA}
+C {lab_pin.sym} 180 2900 0 0 {name=l1044 lab=CLAMP}
+C {lab_pin.sym} 220 2930 0 0 {name=l1045 lab=HG}
+C {lab_pin.sym} 220 2900 0 0 {name=l1046 lab=VDDA}
 T {Input holders, PMOS followers that sink the column rise through C2 while CLAMP is high, for about 0.35 V on INP at the steepest part of a 1.6 V rise. The well sits on HBP, which follows INP while holding and goes to VDDA when released, because a well on VDDA lifts the threshold above the auto-zero level. RHP and RHN give about 32 uA a side from VDDA, which also brings INP back up after the column discharge. A mirror on IBP is not used because its switched drains kicked IBP by 80 mV at release} -40 3010 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3100 0 0 {name=MHP l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3070 0 0 {name=l1043 lab=INP}
-C {lab_pin.sym} -20 3100 0 0 {name=l1044 lab=HG}
-C {lab_pin.sym} 20 3130 0 0 {name=l1045 lab=VSSA}
-C {lab_pin.sym} 20 3100 0 0 {name=l1046 lab=HBP}
+C {lab_pin.sym} 20 3070 0 0 {name=l1047 lab=INP}
+C {lab_pin.sym} -20 3100 0 0 {name=l1048 lab=HG}
+C {lab_pin.sym} 20 3130 0 0 {name=l1049 lab=VSSA}
+C {lab_pin.sym} 20 3100 0 0 {name=l1050 lab=HBP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 3100 0 0 {name=MHN l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3070 0 0 {name=l1047 lab=INN}
-C {lab_pin.sym} 180 3100 0 0 {name=l1048 lab=HG}
-C {lab_pin.sym} 220 3130 0 0 {name=l1049 lab=VSSA}
-C {lab_pin.sym} 220 3100 0 0 {name=l1050 lab=HBN}
+C {lab_pin.sym} 220 3070 0 0 {name=l1051 lab=INN}
+C {lab_pin.sym} 180 3100 0 0 {name=l1052 lab=HG}
+C {lab_pin.sym} 220 3130 0 0 {name=l1053 lab=VSSA}
+C {lab_pin.sym} 220 3100 0 0 {name=l1054 lab=HBN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 3100 0 0 {name=MSP l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 3070 0 0 {name=l1051 lab=HBP}
-C {lab_pin.sym} 380 3100 0 0 {name=l1052 lab=CLAMPB}
-C {lab_pin.sym} 420 3130 0 0 {name=l1053 lab=INP}
-C {lab_pin.sym} 420 3100 0 0 {name=l1054 lab=HBP}
+C {lab_pin.sym} 420 3070 0 0 {name=l1055 lab=HBP}
+C {lab_pin.sym} 380 3100 0 0 {name=l1056 lab=CLAMPB}
+C {lab_pin.sym} 420 3130 0 0 {name=l1057 lab=INP}
+C {lab_pin.sym} 420 3100 0 0 {name=l1058 lab=HBP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 3100 0 0 {name=MSN l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3070 0 0 {name=l1055 lab=HBN}
-C {lab_pin.sym} 580 3100 0 0 {name=l1056 lab=CLAMPB}
-C {lab_pin.sym} 620 3130 0 0 {name=l1057 lab=INN}
-C {lab_pin.sym} 620 3100 0 0 {name=l1058 lab=HBN}
+C {lab_pin.sym} 620 3070 0 0 {name=l1059 lab=HBN}
+C {lab_pin.sym} 580 3100 0 0 {name=l1060 lab=CLAMPB}
+C {lab_pin.sym} 620 3130 0 0 {name=l1061 lab=INN}
+C {lab_pin.sym} 620 3100 0 0 {name=l1062 lab=HBN}
 C {sg13g2_pr/rhigh.sym} 800 3100 0 0 {name=RHP w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 3070 0 0 {name=l1059 lab=VDDA}
-C {lab_pin.sym} 800 3130 0 0 {name=l1060 lab=HBP}
+C {lab_pin.sym} 800 3070 0 0 {name=l1063 lab=VDDA}
+C {lab_pin.sym} 800 3130 0 0 {name=l1064 lab=HBP}
 C {sg13g2_pr/rhigh.sym} 1000 3100 0 0 {name=RHN w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 3070 0 0 {name=l1061 lab=VDDA}
-C {lab_pin.sym} 1000 3130 0 0 {name=l1062 lab=HBN}
+C {lab_pin.sym} 1000 3070 0 0 {name=l1065 lab=VDDA}
+C {lab_pin.sym} 1000 3130 0 0 {name=l1066 lab=HBN}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=CLAMP}
 C {ipin.sym} -400 40 0 0 {name=p12 lab=CLAMPB}
