@@ -365,7 +365,7 @@ foreach {row rail_net} {latch_p VDDA latch_n VSSA switch VSSA load VSSA cascode 
     set y [expr {[channel $row [expr {[dict get $row_top $row] + 0.6}]] + 2.6}]
 }
 
-# C1 and C2 units, common-centroid in two rows with a ring of dummies
+# C1 and C2 units, common-centroid in two rows with a ring of dummies, and CQ beside them
 # Each unit takes its top and bottom plates down to Metal4 stubs into the channel below its row.
 set cap_w 18.2
 set cap_nets {C2 {A INP} C1 {VREFN INN} D {VSSA VSSA} Q {CLG VSSA}}
@@ -406,7 +406,6 @@ foreach pattern $cap_rows {
         set row_high [expr {max($row_high, $ury)}]
         set cx [expr {($llx + $urx) / 2.0}]
         lassign [dict get $cap_nets $kind] top_net bottom_net
-        set half [expr {$cap_w / 2.0 - 0.2}]
 
         # top plate: TopMetal2 strap out of the MIM, down to TopMetal1 and Metal5 islands
         # TopMetal1 must keep 0.6 um from the MIM edge, so it cannot leave the plate itself.
