@@ -28,7 +28,7 @@ razb azbs azb 100
 * strobe request at 1.2 V, rising at the falling clock edge, through the real level shifter
 vrequest requests 0 pwl(0 0 550n 0 550.2n {vddd} 600n {vddd} 600.2n 0 650n 0 650.2n {vddd})
 rrequest requests request 100
-xshift vdda vddd vssa request strobe strobe_b level_shifter
+xshift vdda vddd vssa request strobe strobe_b switch_driver
 xsw vdda vssa col a sh shb colrst sample_switch
 
 * bank stand-in with two ramp steps, a preset at 500 ns and the test step at 600 ns

@@ -22,6 +22,7 @@ ccol col 0 2p
 vsh sh 0 pwl(0 {vddd} 400n {vddd} 400.3n 0)
 vaz az 0 pwl(0 {vddd} 200n {vddd} 200.3n 0)
 vcolrst colrst 0 0
+vclamp clamp 0 0
 vstrobe strobe 0 0
 vsel_n0 sel_n0 0 pwl(0 0 600n 0 600.3n {vddd})
 vsel_n1 sel_n1 0 pwl(0 0 600n 0 600.3n {vddd})
@@ -91,7 +92,7 @@ vtap_g15 tap_g15 0 0
 vtap_u15 tap_u15 0 0
 
 * converter
-xdut col vrefp vrefn iref vdda 0 vddd 0 colrst sh az strobe sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 sel_n16 sel_t0 sel_t1 sel_t2 sel_t3 sel_t4 sel_t5 sel_t6 sel_t7 sel_t8 sel_t9 sel_t10 sel_t11 sel_t12 sel_t13 sel_t14 sel_t15 sel_t16 tap_g0 tap_g1 tap_g2 tap_g3 tap_g4 tap_g5 tap_g6 tap_g7 tap_g8 tap_g9 tap_g10 tap_g11 tap_g12 tap_g13 tap_g14 tap_g15 tap_u0 tap_u1 tap_u2 tap_u3 tap_u4 tap_u5 tap_u6 tap_u7 tap_u8 tap_u9 tap_u10 tap_u11 tap_u12 tap_u13 tap_u14 tap_u15 dec kisrampcolumn
+xdut col vrefp vrefn iref vdda 0 vddd 0 colrst sh az strobe clamp sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 sel_n16 sel_t0 sel_t1 sel_t2 sel_t3 sel_t4 sel_t5 sel_t6 sel_t7 sel_t8 sel_t9 sel_t10 sel_t11 sel_t12 sel_t13 sel_t14 sel_t15 sel_t16 tap_g0 tap_g1 tap_g2 tap_g3 tap_g4 tap_g5 tap_g6 tap_g7 tap_g8 tap_g9 tap_g10 tap_g11 tap_g12 tap_g13 tap_g14 tap_g15 tap_u0 tap_u1 tap_u2 tap_u3 tap_u4 tap_u5 tap_u6 tap_u7 tap_u8 tap_u9 tap_u10 tap_u11 tap_u12 tap_u13 tap_u14 tap_u15 dec kisrampcolumn
 
 .option klu
 

@@ -62,7 +62,7 @@ xdriver_colrst vdda vddd 0 ctl_low colrst_h colrst_hb switch_driver
 xdriver_az vdda vddd 0 az_in az_h az_hb switch_driver
 xdriver_strobe vdda vddd 0 ctl_low strobe_h strobe_hb switch_driver
 xsample vdda 0 col a sh_h sh_hb colrst_h sample_switch
-xcomparator vdda 0 ibp vbc a vrefn az_h az_hb strobe_h dec comparator_core
+xcomparator vdda 0 ibp vbc a vrefn az_h az_hb strobe_h dec 0 vdda comparator_core
 xdecision vddd 0 dec dec_l decision_buffer
 
 * level shifters on the tap lines

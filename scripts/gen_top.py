@@ -7,7 +7,7 @@ GROUPS = 16
 TAPS = 16
 
 # name the 1.2 V control lines
-FRONT = ["COLRST", "SH", "AZ", "STROBE"]
+FRONT = ["COLRST", "SH", "AZ", "STROBE", "CLAMP"]
 SELECTS = [f"SEL_N{k}" for k in range(GROUPS + 1)] + [f"SEL_T{k}" for k in range(GROUPS + 1)]
 TAP_LINES = [f"TAPG{k}" for k in range(TAPS)] + [f"TAPU{k}" for k in range(TAPS)]
 CONTROL = FRONT + SELECTS + TAP_LINES
@@ -35,7 +35,7 @@ def lines():
     out += ["", "* front end",
             "xsample VDDA VSSA COL A SH_H SH_HB COLRST_H sample_switch",
             "xbias VDDA VSSA IREF COL IBP VBC bias",
-            "xcomparator VDDA VSSA IBP VBC A VREFN AZ_H AZ_HB STROBE_H DEC_H comparator_core",
+            "xcomparator VDDA VSSA IBP VBC A VREFN AZ_H AZ_HB STROBE_H DEC_H CLAMP_H CLAMP_HB comparator_core",
             "xdecision VDDD VSSD DEC_H DEC_L decision_buffer"]
 
     # bank and its bottom-plate switches
