@@ -54,9 +54,9 @@ save a dec strobe vdda
 
 * rising DEC: preset far from crossing, then bisect the test step
 alterparam vr1 = 0.05
-set low = 0.1
+set low = 0.02
 set high = 0.3
-repeat 14
+repeat 15
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam vr2 = $middle
@@ -74,6 +74,10 @@ repeat 14
   else
     set low = $middle
   end
+end
+if $low = 0.02 or $high = 0.3
+  echo "error: trip point outside the search window"
+  quit 1
 end
 let first = -1
 let second = -1
@@ -105,9 +109,9 @@ set rise_ns = "$&rise_ns"
 
 * falling DEC: preset crossed, then bisect the test step
 alterparam vr1 = 0.35
-set low = 0.1
+set low = 0.02
 set high = 0.3
-repeat 14
+repeat 15
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam vr2 = $middle
@@ -125,6 +129,10 @@ repeat 14
   else
     set low = $middle
   end
+end
+if $low = 0.02 or $high = 0.3
+  echo "error: trip point outside the search window"
+  quit 1
 end
 let test = $low - 100e-6 / $per_volt
 set test = "$&test"
