@@ -3,13 +3,8 @@ adc_ctrl cell netlist, logic power over one conversion
 .include $ROOT/build/synth/adc_ctrl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Supply through a 100 ns filter
-* The logic's edges draw current in spikes that a time point can miss, so the
-* charge is counted in the filter resistor, where the current is smooth, and
-* in the change of the filter capacitor.
-vsupply supply 0 {vddd}
-rsupply supply vddd 10
-csupply vddd 0 10n
+* Supply and inputs
+vsupply vddd 0 {vddd}
 vclk clk_src 0 pulse(0 {vddd} 49.9n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 119.9n 0 120.1n {vddd})
@@ -126,12 +121,14 @@ cl_code0 code0 0 5f
 cl_valid valid 0 5f
 cl_clamp clamp 0 5f
 
-* Use Gear with steps of at most 2 ns. Steps of 5 ns and more stopped some
-* runs with a timestep too small at a clock edge.
-.option noinit method=gear klu
+* Integrate with trapezoids, so that the average of the supply current over
+* the time points is the charge that the cells drew. Gear's charge between two
+* points is not the trapezoid of their currents, and read 15 % low. Steps of
+* 5 ns and more stopped some runs with a timestep too small at a clock edge.
+.option noinit method=trap klu
 
 .control
-save vsupply#branch supply vddd clk code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
+save vsupply#branch vddd clk code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
 tran 2n 5.8u 0 2n
 let last = length(time) - 1
 if time[last] < 5.79u
@@ -141,17 +138,12 @@ end
 
 * Average supply power over the 56 cycles from 150 ns
 let supply_current = 0
-let filter_start = 0
-let filter_end = 0
 meas tran supply_current avg i(vsupply) from=150n to=5750n
-meas tran filter_start find v(vddd) at=150n
-meas tran filter_end find v(vddd) at=5750n
-if filter_start <= 0 or filter_end <= 0 or supply_current >= 0
-  echo "logic power: supply not measured"
+if supply_current >= 0
+  echo "logic power: supply current not measured"
   quit 1
 end
-let charge = -supply_current * 5600n + 10n * (filter_start - filter_end)
-let logic_power_uw = v(supply)[last] * charge / 5600n * 1e6
+let logic_power_uw = -supply_current * v(vddd)[last] * 1e6
 if logic_power_uw <= 0
   echo "logic power not measured"
   quit 1

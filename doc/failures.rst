@@ -96,5 +96,5 @@ Bench pixel too slow for the column and the bank
 The bench follower was sized for gm + gmb of 350 uS on the 2 pF column, but while SH is closed it also drives the bank, about 7.25 pF in all. The reset level was still 1.52 LSB short 150 ns after the step at ss_hot (0.086 LSB at tt), as measured by the pixel_settling bench. At 20 uA the follower works near weak inversion, so width buys little: 150 um with a 60 um select switch gives 517 uS at ss_hot and leaves 0.107 LSB (``make pixel-settling``, schematic).
 
 Logic power undercounted between time points
----------------------------------------------
-The logic run averaged the current of an ideal VDDD source over its time points. The cells' edges draw current in spikes shorter than a step, and Gear's charge between two points is not the trapezoid of their currents, so over the first 1.2 us the average read 24.15 uW where the charge through a 100 ns supply filter gave 28.51 uW at the same 2 ns step (trapezoidal integration without the filter gave 27.18 uW). The logic run now counts the charge in the filter resistor, where the current is smooth, and in the change of the filter capacitor.
+--------------------------------------------
+The logic run averaged the current of the VDDD source over its time points with Gear integration. The cells' edges draw current in spikes shorter than a step, and Gear's charge between two points is not the trapezoid of their currents, so over the first 1.2 us the average read 24.15 uW where the charge through a 100 ns supply filter gave 28.51 uW at the same 2 ns step. The filter itself stopped the full run with a timestep too small at a clock edge, at 5 ns and at 2 ns steps. The logic run now integrates with trapezoids and a 2 ns step limit, which gave 28.11 uW over the whole conversion of code 2048 at tt (the decisions of a conversion run on the schematic, logic on the kit's cell netlists).
