@@ -217,8 +217,8 @@ foreach name $names
   let {$name} = 1e30
 end
 
-* Take step sizes 150 ns after the edge. A drifts up by about 8 uV/us in this bench, and over the whole
-* 400 ns hold the drift would shorten a unit step by a few percent.
+* Take step sizes 150 ns after the edge. A drifts up while it floats (16 uV/us at ss_hot with the real
+* sample switch), and over the whole 400 ns hold the drift would shorten a unit step by a few percent.
 meas tran a_start find a_rel at=199n
 meas tran a_coarse find a_rel at=350n
 meas tran a_first_before find a_rel at=1799n
