@@ -39,7 +39,8 @@ rstart rst_n start 50
 * leaves, and it gives INP the deepest kick when COLRST then discharges A.
 * The reference decoupling starts charged, so that its charging current stays
 * out of the power figure.
-.ic v(xdut.a)={col_reset_target - 1.0} v(xdut.xcomparator.inp)=0.3 v(xdut.xcomparator.inn)=1.3 v(vrefp)={vrefp}
+.param inp_start=0.3
+.ic v(xdut.a)={col_reset_target - 1.0} v(xdut.xcomparator.inp)={inp_start} v(xdut.xcomparator.inn)=1.3 v(vrefp)={vrefp}
 
 * column line and its pixel
 * The select driver and the replicas below are bench circuits on
