@@ -9,28 +9,31 @@ iref vdda iref 2u
 xbias vdda vssa iref icol ibp vbc bias
 vcolsink icol 0 1.5
 
-* column source, signal level until 300 ns, then the reset level
-vcols cols 0 pwl(0 {vsig} 300n {vsig} 305n {vrst})
+* The conversion starts at 20 ns with the column at the previous reset level:
+* COLRST empties the column, the source drives it up to the signal level at 70 ns
+* and to the reset level at 320 ns.
+vcols cols 0 pwl(0 {vrst} 20n {vrst} 21n 0 70n 0 75n {vsig} 320n {vsig} 325n {vrst})
 rcol cols col 2k
 xccol col vssa cap_cmim w=36.5u l=36.5u
 
-* control lines, 3.3 V edges of 1 ns through 100 ohm
-vsh shs 0 pwl(0 {vdd} 450n {vdd} 451n 0)
-rsh shs sh 100
-vshb shbs 0 pwl(0 0 450n 0 451n {vdd})
-rshb shbs shb 100
-vcolrst colrst 0 0
-vaz azs 0 pwl(0 {vdd} 250n {vdd} 251n 0)
-raz azs az 100
-vazb azbs 0 pwl(0 0 250n 0 251n {vdd})
-razb azbs azb 100
-vstrobe strobes 0 pwl(0 0 550n 0 551n {vdd})
-rstrobe strobes strobe 100
+* control lines from 1.2 V logic through the real level shifters; the holders let
+* go at 170 ns, AZ opens at 270 ns and SH at 470 ns
+vddd vddd 0 {vddd}
+vcolrst colrstl 0 pwl(0 0 20n 0 20.2n {vddd} 70n {vddd} 70.2n 0)
+xshift_colrst vdda vddd vssa colrstl colrst colrst_b level_shifter
+vclamp clampl 0 pwl(0 0 20n 0 20.2n {vddd} 170n {vddd} 170.2n 0)
+xshift_clamp vdda vddd vssa clampl clamp clampb level_shifter
+vaz azl 0 pwl(0 {vddd} 270n {vddd} 270.2n 0)
+xshift_az vdda vddd vssa azl az azb level_shifter
+vsh shl 0 pwl(0 {vddd} 470n {vddd} 470.2n 0)
+xshift_sh vdda vddd vssa shl sh shb level_shifter
+vstrobe strobel 0 pwl(0 0 570n 0 570.2n {vddd})
+xshift_strobe vdda vddd vssa strobel strobe strobe_b level_shifter
 xsw vdda vssa col a sh shb colrst sample_switch
 
-* bank stand-in, part of it stepped down at 500 ns like a ramp step
+* bank stand-in, part of it stepped down at 520 ns like a ramp step
 vrefp vrefp 0 {vrefp}
-vramp ramps 0 pwl(0 {vrefp} 500n {vrefp} 501n {vrefp - vr})
+vramp ramps 0 pwl(0 {vrefp} 520n {vrefp} 521n {vrefp - vr})
 rramp ramps ramp 100
 xbank1 a vrefp cap_cmim w=26.1u l=26.1u
 xbank2 a vrefp cap_cmim w=26.1u l=26.1u
@@ -39,31 +42,28 @@ xbank4 a vrefp cap_cmim w=26.1u l=26.1u
 xbank5 a ramp cap_cmim w=26.1u l=26.1u
 
 vrefn vrefn 0 0
-vclamp clamp 0 0
-vclampb clampb 0 {vdd}
 xdut vdda vssa ibp vbc a vrefn az azb strobe dec clamp clampb comparator_core
 
 * decision buffer to the 1.2 V logic
-vddd vddd 0 {vddd}
 xbuffer vddd vssa dec dec_l decision_buffer
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save a dec vdda
-set low = 0.05
-set high = 0.35
+set low = 0.085
+set high = 0.125
 
 * bisect the ramp step at which DEC goes high
-repeat 14
+repeat 9
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam vr = $middle
   reset
-  tran 0.5n 600n
+  tran 0.5n 620n
   let crossed = -1
   let ratio = v(dec) / v(vdda)
-  meas tran crossed find ratio at=598n
+  meas tran crossed find ratio at=618n
   if crossed < 0
     echo "error: decision not measured"
     quit 1
@@ -76,12 +76,20 @@ repeat 14
   echo "ramp step $middle V, crossed $&crossed"
 end
 
+* the trip must fall inside the search window
+let low_end = $low
+let high_end = $high
+if low_end < 0.0851 or high_end > 0.1249
+  echo "error: trip outside the search window"
+  quit 1
+end
+
 * descent of A at the trip
 let descent = -1
 let held = -1
 let after = -1
-meas tran held find v(a) at=495n
-meas tran after find v(a) at=545n
+meas tran held find v(a) at=515n
+meas tran after find v(a) at=565n
 let descent = held - after
 if descent < 0
   echo "error: descent of A not measured"
