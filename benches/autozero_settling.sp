@@ -77,9 +77,9 @@ xc2_copy4 a_copy fixed cap_cmim w=18.2u l=18.2u
 * Both lines come from 1.2 V logic through the real level shifters.
 vrefn vrefn 0 0
 vaz azl 0 pwl(0 {vddd} 350n {vddd} 350.2n 0)
-xshift_az vdda vddd vssa azl az azb level_shifter
+xshift_az vdda vddd vssa azl az azb switch_driver
 vclamp clampl 0 pwl(0 0 100n 0 100.2n {vddd} 250n {vddd} 250.2n 0)
-xshift_clamp vdda vddd vssa clampl clamp clampb level_shifter
+xshift_clamp vdda vddd vssa clampl clamp clampb switch_driver
 vstrobe strobes 0 0
 rstrobe strobes strobe 100
 xdut vdda vssa ibp vbc a vrefn az azb strobe dec clamp clampb comparator_core

@@ -20,15 +20,15 @@ xccol col vssa cap_cmim w=36.5u l=36.5u
 * go at 170 ns, AZ opens at 270 ns and SH at 470 ns
 vddd vddd 0 {vddd}
 vcolrst colrstl 0 pwl(0 0 20n 0 20.2n {vddd} 70n {vddd} 70.2n 0)
-xshift_colrst vdda vddd vssa colrstl colrst colrst_b level_shifter
+xshift_colrst vdda vddd vssa colrstl colrst colrst_b switch_driver
 vclamp clampl 0 pwl(0 0 20n 0 20.2n {vddd} 170n {vddd} 170.2n 0)
-xshift_clamp vdda vddd vssa clampl clamp clampb level_shifter
+xshift_clamp vdda vddd vssa clampl clamp clampb switch_driver
 vaz azl 0 pwl(0 {vddd} 270n {vddd} 270.2n 0)
-xshift_az vdda vddd vssa azl az azb level_shifter
+xshift_az vdda vddd vssa azl az azb switch_driver
 vsh shl 0 pwl(0 {vddd} 470n {vddd} 470.2n 0)
-xshift_sh vdda vddd vssa shl sh shb level_shifter
+xshift_sh vdda vddd vssa shl sh shb switch_driver
 vstrobe strobel 0 pwl(0 0 570n 0 570.2n {vddd})
-xshift_strobe vdda vddd vssa strobel strobe strobe_b level_shifter
+xshift_strobe vdda vddd vssa strobel strobe strobe_b switch_driver
 xsw vdda vssa col a sh shb colrst sample_switch
 
 * bank stand-in, part of it stepped down at 520 ns like a ramp step
