@@ -72,7 +72,7 @@ save a dec strobe vdda
 alterparam vr1 = 0.05
 set low = 0.02
 set high = 0.3
-repeat 15
+repeat 12
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam vr2 = $middle
@@ -127,7 +127,7 @@ set rise_ns = "$&rise_ns"
 alterparam vr1 = 0.35
 set low = 0.02
 set high = 0.3
-repeat 15
+repeat 12
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam vr2 = $middle

@@ -3,7 +3,7 @@ kisrampcolumn datasheet
 
 kisrampcolumn is one column of a 12-bit column-parallel ADC for a flat-panel X-ray detector, in IHP SG13G2 with 3.3 V sg13_hv devices and 1.2 V sg13g2_stdcell logic. It converts the reset-minus-signal difference of one pixel in 56 cycles of a 10 MHz clock by a three-scan thermometer code search on a capacitor bank.
 
-Every figure below comes from the schematic, because no block is drawn yet. Each names the bench whose run made it. The runs were made with ``signoff sim signoff/kisrampcolumn.toml BENCH --corner CORNER`` on this configuration (the offset with ``--samples 30``), and the conversion, ramp, comparator and logic figures were repeated in the CI run on commit fd9e5b3 with the same values. The whole configuration is judged by ``signoff run`` in CI.
+The comparator core is drawn, and every figure below comes from its extracted netlist with the other blocks on their schematics, unless it says otherwise. Each names the bench whose run made it. The figures come from one ``make test`` on this tree, which runs ``signoff run signoff/kisrampcolumn.toml`` and ``signoff run signoff/comparator_core.toml``.
 
 Operating conditions
 --------------------
@@ -42,7 +42,7 @@ Operating conditions
      - 0 C
      - bcs
 
-Full scale is 1.0 V at the column (1 LSB = 244.14 uV). VREFP is 1.02698 V at every corner, computed once from the typical netlist by ``make vrefp``, and VREFN is 0 V. The bench pixel's column sits at 1.6 V at reset, and the signal level lies between 0.6 V and 1.6 V. The column bias takes 2 uA from the bench into IREF.
+Full scale is 1.0 V at the column (1 LSB = 244.14 uV). VREFP is 1.05294 V at every corner, computed once from the typical netlist by ``make vrefp``, and VREFN is 0 V. The bench pixel's column sits at 1.6 V at reset, and the signal level lies between 0.6 V and 1.6 V. The column bias takes 2 uA from the bench into IREF.
 
 Ports
 -----
@@ -68,9 +68,9 @@ Ports
    * - VDDD, VSSD
      - supply
      - 1.2 V logic supply and ground
-   * - COLRST, SH, AZ, STROBE
+   * - COLRST, SH, AZ, STROBE, CLAMP
      - in, 1.2 V
-     - sampling and strobe lines from adc_ctrl
+     - sampling, input-hold and strobe lines from adc_ctrl
    * - SEL_N0..16, SEL_T0..16
      - in, 1.2 V
      - two control bits for each bottom plate (groups 1 to 16, then the unit)
@@ -94,49 +94,54 @@ Performance
      - Source
    * - Code error, eight inputs across full scale
      - 4 LSB
-     - 2.01 LSB worst (code 1075)
+     - 5.00 LSB worst (code 21), the others 2.0 to 4.0 LSB, all low
      - tt
-     - schematic, ``conversion`` bench
+     - extracted core, ``conversion`` bench
    * - Code error at 1075 and 3150 LSB
      - 4 LSB
-     - 2.01 and 1.96 LSB (ss_cold), 0.01 and 2.04 LSB (ff_cold), not measured at ss_hot (the bench stops)
-     - ss_cold, ff_cold, ss_hot
-     - schematic, ``conversion`` bench
+     - 0.01 and 7.00 LSB (ss_hot), 3.99 and 12.00 LSB (ss_cold), 0.99 and 5.00 LSB (ff_cold)
+     - ss_hot, ss_cold, ff_cold
+     - extracted core, ``conversion`` bench
    * - Power of one conversion
      - 0.4 mW
-     - 0.297 mW (logic 23.9 uW of it, from a hand rerun of the bench's logic deck)
+     - 0.348 mW (logic 29.2 uW of it)
      - tt
-     - schematic, ``power`` bench
+     - extracted core, ``power`` bench
    * - Ramp step error at 50 ns
      - 0.5 LSB
-     - 0.216 LSB worst
+     - 0.239 LSB worst
      - ss_hot
-     - schematic, ``ramp_settling`` bench
+     - extracted core, ``ramp_settling`` bench
    * - Comparator input-referred noise
      - 120 uV (stretch 90 uV)
-     - 113.2 uV
+     - 90.8 uV, and 124.8 uV with the auto-zero term
      - ss_hot
-     - schematic, ``comparator_noise`` bench (.noise estimate)
+     - extracted core, ``comparator_noise`` bench (.noise estimate)
    * - Residual offset, mismatch sigma
      - 400 uV
-     - 245.7 uV over 30 samples
+     - 468.1 uV over 30 samples
      - tt
-     - schematic, ``comparator_offset`` bench
+     - extracted core, ``comparator_offset`` bench
    * - Decision time at 100 uV
      - 40 ns
-     - 1.73 ns worst
+     - 4.52 ns worst
      - ss_hot
-     - schematic, ``comparator_decision`` bench
+     - extracted core, ``comparator_decision`` bench
    * - Auto-zero phase margin
      - 60 deg
-     - 94.9 deg worst
+     - 93.7 deg worst
      - ss_hot
-     - schematic, ``autozero_loop`` bench
+     - extracted core, ``autozero_loop`` bench
+   * - Common-mode loop phase margin
+     - 60 deg (project row)
+     - 56.7 deg worst
+     - ff_cold
+     - extracted core, ``autozero_loop`` bench
    * - Error stored at auto-zero
      - 0.5 LSB (project row)
-     - 1.84 LSB (tt), 7.04 LSB (ss_hot)
-     - tt, ss_hot
-     - schematic, ``autozero_settling`` bench
+     - 0.645 LSB (ss_hot), no value at tt (the run's operating point fails)
+     - ss_hot, tt
+     - extracted core, ``autozero_settling`` bench
    * - DNL and INL, worst of 200 columns
      - 0.8 and 2 LSB
      - not measured, the model is not built yet

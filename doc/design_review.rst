@@ -76,4 +76,119 @@ The plan went through a design review before design work, and each finding came 
      - The preamplifier common mode settles too slowly in auto-zero, so AZ stores an error of about 8 LSB after COLRST.
      - Blocks conversion_typ
      - Sample switch below 1 kOhm, signal level given 200 ns (AZ opens at 250 ns), and a common-mode loop on the tail during auto-zero. The held error is a row of the project's own configuration.
-     - autozero_settling: 1.84 LSB at tt, 7.04 at ss_hot, 3.05 at ss_cold, 0.15 at ff_cold, missed (limit 0.5) after three recorded attempts.
+     - See 12 for the repair. Before it, autozero_settling gave 1.84 LSB at tt, 7.04 at ss_hot, 3.05 at ss_cold and 0.15 at ff_cold after three recorded attempts.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was reviewed by reading its schematics, top level, logic and benches, with small ngspice checks. Its findings and the repairs that followed are kept below, with the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and outcome
+   * - 12
+     - The pixel's rise from the column discharge kicks INP through C2, and auto-zero stores 1.84 LSB at tt and 7.04 LSB at ss_hot.
+     - Blocks conversion_corners
+     - Two PMOS followers hold INP and INN near the auto-zero level while CLAMP is high (0 to 150 ns), and the common-mode loop gain is raised to about 4.8. The bench pixel is sized for the column and the bank (15).
+     - autozero_settling: 0.174, 0.206, 0.187 and 0.040 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.187, 0.238, 0.302 and 0.059 LSB at ss 0 C 3.0 V, ff 85 C 3.0 V, tt with wcs and tt with bcs passives (``make comparator-crossings``), schematic. Met. The old core with the new bench pixel held 1.08 LSB at ss_hot.
+   * - 13
+     - The two outputs of the SH and AZ level shifters crossed 1.2 ns apart, so the SH injection reached -2.17 LSB at ff_cold.
+     - Blocks conversion_corners at a crossing
+     - switch_driver derives both polarities from one node. The NMOS dummy of the sample switch is 4.5 um.
+     - ``make injection``: step on A +0.07, +0.30, +0.30 and -0.32 LSB at tt, ss_hot, ss_cold and ff_cold, +0.17 LSB at ff 85 C 3.0 V, skew at most 0.04 ns, schematic. The offset bench drives COLRST, CLAMP, AZ, SH and STROBE through switch drivers.
+   * - 14
+     - C2 and C1 had their bottom plates on A and VREFN.
+     - Risks the conversion rows on the extracted core
+     - Turned round, bottom plates on INP and INN. VREFP recomputed (``make vrefp``) to 1.05294 V on the netlist with the extracted core.
+     - LVS of the drawn core matches with the plates turned (``signoff run signoff/comparator_core.toml``).
+   * - 15
+     - The bench pixel drives 7.25 pF, not 2 pF, while SH is closed, and left 1.52 LSB of the reset step at ss_hot.
+     - Risks conversion_corners
+     - Follower 150 um and select switch 60 um, 517 uS at ss_hot.
+     - ``make pixel-settling``: 0, 0.107, 0.008 and 0 LSB at tt, ss_hot, ss_cold and ff_cold, 0.008 LSB at ff 85 C 3.0 V, schematic.
+   * - 16
+     - Auto-zero freezes the preamplifier's noise on C1 and C2, and the noise figure left that term out.
+     - The row keeps its definition
+     - The noise bench prints az_noise_uv and total_noise_uv beside the row's figure.
+     - comparator_noise at ss_hot, extracted core: row 90.8 uV, auto-zero term 85.6 uV, total 124.8 uV. The aim of 120 uV for the total is missed. Larger C1 and C2 lower the auto-zero term only slowly and hold 3.5 to 12 LSB at ss_hot (Design failures, Larger C1 and C2 slowed the column).
+   * - 17
+     - Ramp settling was judged at INP, but the latch reads the preamplifier output, which adds its own pole.
+     - Risks conversion_corners
+     - ramp_settling loads A with the real comparator and prints tap_out_error_lsb. Ladder segments shortened from 19 um to 15 um.
+     - ramp_settling with the schematic comparator: tap_out_error_lsb 0.078, 0.235, 0.166 and 0.003 LSB at tt, ss_hot, ss_cold and ff_cold. On the drawn core the output pole doubled (see R3-2).
+   * - 18
+     - A conversion run cost 10 to 15 CPU-minutes and the power run's logic 17, so CI did not fit 120 minutes on 2 cores.
+     - Blocks every landing
+     - One judged conversion per run from a set previous state, a leaner level shifter, group switches that decode their 1.2 V selects themselves (596 instead of 1,193 MOS in the control lines), the logic power run with 2 ns trapezoidal steps.
+     - Conversion at tt, code 1075: 750 CPU-s before, 245 CPU-s after (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, extracted core). The whole ``make test`` is given in the README.
+   * - 19
+     - The bench's replica servo stopped the conversion at ss_hot at 3.85 ns, so conversion_corners was unmeasured there.
+     - Blocks conversion_corners
+     - Integrating replica servos that settle before the pixel is selected.
+     - Conversion at ss_hot, codes 1075 and 3150, ran through in 225 CPU-s each (extracted core).
+   * - 20
+     - The common-mode loop on the tail had no stability figure.
+     - Minor
+     - Row cm_loop_stability of the project's own, 60 deg.
+     - autozero_loop: 62.5, 66.7, 63.7 and 61.4 deg at tt, ss_hot, ss_cold and ff_cold, and 63.7 to 65.1 deg at the crossings, schematic. Met, with little margin at ff_cold.
+
+Review of the changed plan
+--------------------------
+
+The changed plan (holders on INP and INN, CLAMP in the sequence, turned C1 and C2, switch drivers, lean control cells, the new bench pixel and the single-conversion run) was reviewed by one reviewer who read only the specification and the changed plan, worked the cases by hand and checked numbers with small ngspice decks on the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and outcome
+   * - R3-1
+     - As the plan described it, nothing pulls the VREFP switch gate of a group switch low, so a group can never leave VREFP.
+     - Blocks every conversion row, as described
+     - None needed in the cell. The plan's text left out the select pull-downs on the VREFP gate, which the cell has.
+     - ``make switch-overlap`` walks one group switch through P, N, P, T, P, N, T and both selects moving on one edge at every corner: each transition completes, the highest pair of gates is 0.29 to 0.45 V, and the plate reaches VREFN within 3.2 ns at ss_hot (schematic).
+   * - R3-2
+     - The extracted preamplifier output time constant is 10.2 ns at ss_hot, so a 256 LSB coarse step leaves about 1.9 LSB at the strobe, and codes just below a multiple of 256 can go missing.
+     - Risks dnl and codes near k x 256
+     - Open. Longer cross-gated loads brought the pole to 6.7 ns but lowered the gain to 8.2 and moved the codes further (Design failures, Output pole doubled by the drawn wiring). An output short after each step edge needs a control line that the sequence does not have yet.
+     - Not covered yet. ``make review-1023`` (1023.7 LSB at ss_hot must give 1023) was not rerun on the drawn core.
+   * - R3-3
+     - A single NMOS between CLS and CLG fixes their difference but not the hold level, so the holders could drag the inputs 0.4 V below the auto-zero level.
+     - Risks the conversion rows, as described
+     - None needed. The plan's text left out the bias of the reference (MQB2 from IBP through MQE2), which sets the level.
+     - autozero_settling holds INP and INN within about 20 mV of the auto-zero level and stores at most 0.21 LSB at the four corners (schematic).
+   * - R3-4
+     - The released holders add 10 to 11 fF of MOS capacitance to each input, which reaches A through C2 and moves full scale over the cap corners.
+     - Risks conversion_corners
+     - Open. The holders are not yet counted in the MOS budget on A.
+     - The crossings tt_wcs and tt_bcs at code 4070 (``make crossings``), not yet run.
+   * - R3-5
+     - The reference chain draws 7.5 to 15 uA from VDDA all the time.
+     - Minor, as described
+     - None needed. MQE1, gated by CLAMPB, is in series with the chain, so it draws current only while CLAMP is high.
+     - The power row.
+   * - R3-6
+     - The holder bias is 15 to 34 uA over the corners, not 32 uA.
+     - Minor
+     - The figure is restated in the README.
+     - autozero_settling at the four corners.
+   * - R3-7
+     - A start from a previous code near full scale is the mildest case for the holders, because a previous code of 0 leaves INP at its auto-zero level when COLRST pulls A down by 1.6 V.
+     - Minor
+     - The conversion bench now starts from the state that a conversion of code 0 leaves.
+     - Conversion of code 21 at tt, extracted core: 16 from the code-0 state and 15 from the old state (input 21.5 LSB).
+   * - R3-8
+     - The plan gave no sizes for the level shifter's pull-downs against the cross-coupled PMOS at 1.08 V.
+     - Minor until sized
+     - Pull-downs are 3 um against 0.5 um PMOS of 1 um length.
+     - ``make power-up`` and ``make switch-overlap`` at ss_cold and ss_hot.

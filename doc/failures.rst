@@ -98,3 +98,75 @@ The bench follower was sized for gm + gmb of 350 uS on the 2 pF column, but whil
 Logic power undercounted between time points
 --------------------------------------------
 The logic run averaged the current of the VDDD source over its time points with Gear integration. The cells' edges draw current in spikes shorter than a step, and Gear's charge between two points is not the trapezoid of their currents, so over the first 1.2 us the average read 24.15 uW where the charge through a 100 ns supply filter gave 28.51 uW at the same 2 ns step. The filter itself stopped the full run with a timestep too small at a clock edge, at 5 ns and at 2 ns steps. The logic run now integrates with trapezoids and a 2 ns step limit, which gave 28.11 uW over the whole conversion of code 2048 at tt (the decisions of a conversion run on the schematic, logic on the kit's cell netlists).
+
+Holder well on VDDA
+-------------------
+The first input holders had their wells on VDDA. With INP near 1.3 V the body effect put the threshold above the auto-zero level, and a 5 um holder passed only about 1 uA at a gate drive of 1.3 V. The holders could not reach the hold level, and 20 LSB was held at tt. Each holder's well now sits on its own bias node, which follows INP while holding and goes to VDDA when released.
+
+Holder bias kicked IBP
+----------------------
+The holders were first biased by 16 mirror units on IBP with switched drains. At release the drains kicked IBP by 80 mV, which took more than 100 ns to recover, moved the common-mode reference and left 0.9 LSB held at tt. The holders are now fed from VDDA through rhigh, which gave 0.17 LSB at tt.
+
+Tail held while clamping
+------------------------
+A second tail hold switch on CLAMP kept the tail at its old value while holding. CMOUT drifted while the loop was open and kicked the tail when it closed again, which raised the held error. The common-mode loop is now left closed while holding. Breaking the auto-zero path while holding did not work either, because the holders only sink and the bias alone could not bring INP back up after the column discharge (1.4 LSB at tt).
+
+Larger C1 and C2 slowed the column
+----------------------------------
+Four 1 pF units per side lowered the auto-zero noise from 84.6 uV to 67.5 uV at ss_hot, but held 12.0 LSB at ss_hot, and four 0.75 pF units held 3.5 LSB. A larger C2 loads the column while it settles and slows the auto-zero loop, so the units stay at 0.5 pF.
+
+Common-mode drift after the holders let go
+------------------------------------------
+With the holders alone, 1.04 LSB was still held at ss_hot. After release the output common mode drifted for about 100 ns (common-mode loop gain 2.5, about 5 MHz) and dragged A through C2. MF0 of 3 um and MRR of 0.55 um raise the loop gain to about 4.8, with at least 61 deg of margin, and leave 0.21 LSB at ss_hot.
+
+Settling bench stopped at ff_cold
+---------------------------------
+The auto-zero settling bench stopped with a time step too small at ff_cold on the operating point of a run after a reset. Grounding the reference nodes while released (MQP, MQP2) was not enough, so the bench sets rshunt=1e13, which moves INP by nanovolts over the run.
+
+Offset grew with the holders
+----------------------------
+With the whole sampling sequence through real level shifters, the residual offset was 463.2 uV sigma of 30 samples at tt on the schematic (limit 400 uV). Each sample holds INP and INN at a level set by its own holder mismatch, while its auto-zero level is set by its own load mismatch, so the common-mode step at release differs from sample to sample and drags A through C2 while the common-mode loop settles. A common-mode loop about twice as fast gave 210 uV on 10 samples but held 0.74 LSB at ss_hot, so the row stays open.
+
+Whole-converter run stopped at its first time step
+--------------------------------------------------
+With the three-way latch in the group switch, the conversion run, which starts from zero with uic, stopped at 1.2 fs with a time step too small on a group switch gate. The links between the stacked PMOS had only junction capacitance, and all three gates of every decoder start together from 0 V. Each link now carries a 1 fF estimated wire load.
+
+Tap switches on while VDDD was off
+----------------------------------
+The first lean level shifter had four devices. With VDDD at 0 V nothing held OUT low, it settled at 0.75 V, and every tap switch conducted, so VREFP carried 22.7 uA instead of the ladder's 12.9 uA in the power-up run. NMOS hold-downs cross-coupled to the outputs, and a weaker pull-up on the more heavily loaded OUT, make the latch come up with OUT low.
+
+Sampling edges 1.2 ns apart
+---------------------------
+The level shifter's OUTB rose about 1.2 ns before OUT fell, so when SH opened, the PMOS of the sample switch turned off while its NMOS still tied A to COL, and the charge of the NMOS and of the PMOS dummy reached A uncancelled: +0.31 LSB at ss_hot, -0.79 at tt and -2.17 at ff_cold. SH, AZ, CLAMP, COLRST and STROBE now use switch_driver, which derives both polarities from one node (skew at most 0.04 ns at every corner), and the NMOS dummy is 4.5 um. The step on A is between -0.33 and +0.30 LSB at the four corners and at ff, 85 C, 3.0 V (``make injection``, schematic).
+
+Mid-tap step still moving at the preamplifier output
+----------------------------------------------------
+With the real comparator on A, the mid-tap step at ss_hot left 0.25 LSB at INP but 0.51 LSB at the preamplifier output at the strobe instant, because the preamplifier's own time constant adds to the ladder's. The ladder segments were shortened from 19 um to 15 um (3.4 uA more ladder current), which gives 0.08 LSB at INP and 0.23 LSB at the output (ramp_settling at ss_hot, schematic comparator).
+
+Ramp bench lost its operating point with the real loads
+--------------------------------------------------------
+With the real sample switch and comparator on A, A held only through 1e12 Ohm had no defined operating point at ss_hot, because the switch's leakage outweighs the hold resistor. SH now stays closed until 151 ns, so A starts at the column level. A second bank with its own sample switch, kept for the full-scale step, took 18 Newton iterations per time point, so the full-scale figure is now sixteen coarse steps on A.
+
+Extracted comparator core tripped outside the decision bench's search window
+-------------------------------------------------------------------------------
+The decision bench searched its test step from 0.1 V up, and the schematic trips at 0.1004 V. The drawn latch loads LP and LN, and X1 and X2, unevenly (43.3 against 45.4 fF, 37.8 against 39.3 fF), which moved the trip point to 0.0960 V at tt, and matching the latch tracks brought it to 0.0980 V. The search now starts at 0.02 V and the bench fails when the trip point lies outside its window.
+
+Output pole doubled by the drawn wiring
+---------------------------------------
+The extracted preamplifier output time constant is 10.2 ns at ss_hot against 5.4 ns on the schematic (comparator_noise, extracted core). OUT1 and OUT2 carry about 60 fF of wiring each against the 5 fF that the schematic estimated, mostly the tracks along the 14-unit load row and the spine to the StrongARM inputs. Splitting the load row saved only 2 to 3 fF. Longer cross-gated loads (3.6 um and 4.4 um) brought it to 7.6 ns and 6.7 ns but lowered the gain to 10.1 and 8.2, raised the noise to 104.8 and 112.5 uV and moved code 21 at tt from -5.0 LSB to -7.0 and -8.0 LSB, so they were not kept.
+
+Metal areas of narrow generated devices
+---------------------------------------
+The kit's generator leaves the Metal1 contact of a 0.3 um wide transistor at 0.063 um2 and the Metal2 of a gate contact at 0.067 um2, which fail M1.d and M2.d. Turning the bottom gate contact off breaks the pSD enclosure of the gate instead, so the layout script pads these shapes to the minimum areas.
+
+Codes low on the drawn core
+---------------------------
+With the extracted comparator core every code at tt came out low: -5.0 LSB at code 21, -2.0 to -3.0 LSB from 555 to 3150 and -4.0 LSB at 4070. The same run with the schematic core gave -1.0 LSB at code 21. The drawn latch and output nets are unequal (LP 43.3 against LN 45.4 fF, X1 37.8 against X2 39.3 fF, OUT1 58.8 against OUT2 62.8 fF, D1 23.0 against D2 25.2 fF). Equal capacitors added to the lighter nets in a copy of the extracted netlist moved code 1075 from -2.0 to -1.0 LSB and code 21 from -5.0 to -4.0 LSB, so about 1 LSB comes from that imbalance. The rest near zero input is not explained yet. Starting from the state of a previous code 0 or of a previous full-scale code changed code 21 by one LSB only, and leaving CLAMP low changed it by none, so the holders do not cause it.
+
+Full scale follows the MIM corner less than the bank does
+---------------------------------------------------------
+On the extracted core the conversion of code 4070 at tt moved to -16.0 LSB with wcs passives and +10.0 LSB with bcs passives, and code 3150 gave -12.0 LSB at ss_cold, -7.0 at ss_hot and +5.0 at ff_cold. The wiring of the drawn core on A (54 fF) and on INP and INN (103 and 111 fF, reaching A through C2), and the MOS capacitance of the released holders, do not follow the MIM corner, while VREFP is set once at tt. This capacitance must be cut, or moved to MIM, before conversion_corners can close.
+
+Single holder not taken into the drawn core
+-------------------------------------------
+A variant with one holder on INP and a 2 um NMOS that shorts INN to INP while holding removes the holder mismatch between the inputs. On the schematic it gave 399.0 uV offset sigma over 30 samples at tt and 0.085, 0.42, 0.097 and 0.083 LSB of held error at tt, ss_hot, ss_cold and ff_cold. It came after the core was drawn, so the drawn core and this configuration keep the two matched holders, and the variant waits for the layout to follow it.

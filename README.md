@@ -11,48 +11,62 @@ The search is a multi-slope thermometer code search on a capacitor bank, after t
                                   |           |  (AZ)  |                                           |
                         cap_bank top plates  INN--C1--VREFN                                        |
                   16 groups x 16 Cu + 1 Cu                                                         |
-                  bottom plates B1..B16, BU <--group_switch x17 <--level_shifter x70 <-------------+
-                                 VREFP / VREFN / TAPG / TAPU
-                  ladder (16 x rppd) --> tap_mux G, tap_mux U
+                  bottom plates B1..B16, BU <--group_switch x17 <--SEL_N, SEL_T (1.2 V) <-----------+
+                                 VREFP / VREFN / TAPG / TAPU                                               |
+                  ladder (16 x rppd) --> tap_mux G, tap_mux U <--level_shifter x32 <-----------------------+
+                  SH, AZ, CLAMP, COLRST, STROBE <--switch_driver x5 <--------------------------------------+
 ```
 
-The bank is both the hold capacitor of the reset sample and the ramp generator. C2 stores the signal level and the comparator offset during auto-zero (double-delta sampling), and C1 is its matched twin on the reference input.
+The bank is both the hold capacitor of the reset sample and the ramp generator. C2 stores the signal level and the comparator offset during auto-zero (double-delta sampling), and C1 is its matched twin on the reference input. Both have their bottom plates on the comparator inputs, so the bottom plate's substrate capacitance stays off A.
+
+While the pixel drives A up from the column discharge, two PMOS followers in the comparator core hold INP and INN near the auto-zero level (CLAMP high), so the rise of A does not kick INP through C2. They let go at 150 ns and the auto-zero loop settles the inputs for the last 100 ns before AZ opens. Every switch pair that samples (SH and SHB, AZ and AZB, CLAMP and CLAMPB) comes from a switch_driver, which derives both polarities from one node, so the two edges are within 0.04 ns of each other.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). Each names the run that made it.
+The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Unless a line says otherwise, each figure comes from one `make test` on this tree, that is from `signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md.
 
-| Row | Limit | Figure | Corner | Run | Status |
+| Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| conversion_typ | 4 LSB | worst 2.01 LSB of the eight codes (21: 2.00, 555: 2.00, 1075: 2.01, 1590: 1.02, 2110: 1.04, 2630: 1.03, 3150: 0.04, 4070: 0.05) | tt | `signoff sim signoff/kisrampcolumn.toml conversion --corner tt` | met |
-| conversion_corners | 4 LSB | 1075: 2.01, 3150: 1.96 (ss_cold); 1075: 0.01, 3150: 2.04 (ff_cold); ss_hot not measured, see below | ss_cold, ff_cold, ss_hot | `signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot,ss_cold,ff_cold --at code=1075,3150` | open at ss_hot |
-| power | 0.4 mW | 0.297 mW: VDDA 259.1 uW (column, comparator, bias, level shifters), VREFP 13.7 uW, VDDD 0.1 uW, logic 23.9 uW | tt | `signoff sim signoff/kisrampcolumn.toml power --corner tt`; the logic part was rerun by hand from the same run's decisions after the edge-only fix | met, not yet in one signoff run |
-| ramp_settling | 0.5 LSB | 0.087, 0.216, 0.204, 0.038 LSB | tt, ss_hot, ss_cold, ff_cold | `signoff sim signoff/kisrampcolumn.toml ramp_settling --corner X` | met |
-| comparator_noise | 120 uV | 113.2 uV (stretch 90 uV missed) | ss_hot | `signoff sim signoff/kisrampcolumn.toml comparator_noise --corner ss_hot` | met |
-| comparator_offset | 400 uV sigma | 245.7 uV sigma, 30 samples | tt | `signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 30` | met |
-| decision_time | 40 ns | 1.53, 1.73, 1.68, 1.47 ns | tt, ss_hot, ss_cold, ff_cold | `signoff sim signoff/kisrampcolumn.toml comparator_decision --corner X` | met |
-| autozero_stability | 60 deg | 95.3, 94.9, 95.5, 95.4 deg | tt, ss_hot, ss_cold, ff_cold | `signoff sim signoff/kisrampcolumn.toml autozero_loop --corner X` | met |
-| autozero_settling (project row) | 0.5 LSB | 1.84, 7.04, 3.05, 0.15 LSB | tt, ss_hot, ss_cold, ff_cold | `signoff sim signoff/kisrampcolumn.toml autozero_settling --corner X` | open |
-| logic_bench_icarus, logic_bench_verilator, logic_reset | 0 | 0 failures in each, 0 unknown outputs, 226 codes checked | tt | `signoff sim signoff/kisrampcolumn.toml logic_bench` | met |
+| conversion_typ | 4 LSB | 21: -5.00, 555: -3.00, 1075: -1.99, 1590: -2.02, 2110: -2.01, 2630: -3.00, 3150: -3.00, 4070: -4.00 LSB | tt | extracted core | open |
+| conversion_corners | 4 LSB | 1075: 0.01, 3150: -7.00 (ss_hot); 1075: -3.99, 3150: -12.00 (ss_cold); 1075: -0.99, 3150: +5.00 (ff_cold); 1075: -1.99, 3150: -3.00 (tt) | every corner | extracted core | open |
+| power | 0.4 mW | 0.348 mW: VDDA 301.5 uW, VREFP 17.6 uW, VDDD 0.0 uW, logic 29.2 uW | tt | extracted core, logic on the kit's cell netlists | met |
+| ramp_settling | 0.5 LSB | 0.165, 0.239, 0.190, 0.152 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core on A | met |
+| comparator_noise | 120 uV (stretch 90) | 90.8 uV (stretch missed by 0.8 uV) | ss_hot | extracted core | met |
+| comparator_offset | 400 uV sigma | 468.1 uV over 30 samples | tt | extracted core | open |
+| decision_time | 40 ns | 3.68, 4.52, 4.12, 3.24 ns | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
+| decision_time (comparator_core) | 40 ns | 3.77, 4.57, 4.20, 3.36 ns | tt, ss_hot, ss_cold, ff_cold | extracted core alone | met |
+| autozero_stability | 60 deg | 94.3, 93.7, 94.5, 94.4 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
+| autozero_settling (own row) | 0.5 LSB | no value at tt (the operating point after a reset fails), 0.645, 0.416, 0.006 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core | open |
+| cm_loop_stability (own row) | 60 deg | 57.7, 61.6, 58.6, 56.7 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | open |
+| logic_bench_icarus, logic_bench_verilator, logic_reset | 0 | 0 failures in each, 0 unknown outputs | tt | RTL | met |
 | dnl, inl, model_agreement | 0.8, 2, 2 LSB | the real-number model is not built yet | | | open |
 | flow rows | 0 | the OpenROAD flow of adc_ctrl is not built yet | | | open |
 
-![Code error of the eight conversions at tt, schematic](doc/conversion_error_tt.png)
+The drawn core passes DRC with no violation and matches in LVS (97 devices, 12 ports). It covers 69,560 um2 and adds 1,343 fF of wiring. The planted layout fault, one C1 unit wired as a C2 unit, is caught by LVS.
 
-The plot is made by `make plot-conversion` (scripts/plot_conversion.py) from the conversion runs at tt.
+![Comparator core layout, drawn by layout/comparator_core.tcl](doc/comparator_core_layout.png)
 
-At ss_hot the conversion bench does not run through: the replica servo that sets the bench pixel's gate levels stops the transient at 3.85 ns, so conversion_corners is not measured there. The converter is expected to miss at ss_hot in any case, because auto-zero stores up to 7.04 LSB there while the pixel drives A up from the column discharge (autozero_settling bench). Its cause and the three recorded attempts are given in the Design failures document, under Held error after the column discharge. The comparator core is not drawn yet, so no row has been judged on an extracted netlist.
+![Code error of the eight conversions at tt, extracted core](doc/conversion_error_tt.png)
+
+The plot is made by `make plot-conversion`. This one was made by scripts/plot_conversion.py from the run logs of the conversions at tt in the `make test` above.
+
+The project's own figures printed beside the rows, from the same run: the comparator noise with the auto-zero term is 124.8 uV at ss_hot (auto-zero term 85.6 uV), so the noise that lands in a conversion is above the 120 uV aim. The tap step at the preamplifier output leaves 0.276, 0.656, 0.390 and 0.102 LSB at the strobe (tt, ss_hot, ss_cold, ff_cold), above the 0.5 LSB aim at ss_hot, because the drawn output wiring doubles the preamplifier's output time constant (10.2 ns at ss_hot against 5.4 ns on the schematic).
+
+The conversions are all low on the drawn core. About 1 LSB of that comes from unequal latch and output nets in the layout, and the spread over the corners comes from wiring and MOS capacitance on A and INP that does not follow the MIM corner. The schematic core gave -1.0 LSB at code 21. Both causes and what was tried are in the Design failures document, and every open item stands in signoff/pending.
+
+On the schematic, before the core was drawn, the comparator rows gave: autozero_settling 0.174, 0.206, 0.187 and 0.040 LSB, comparator_noise 114.4 uV, comparator_offset 463.2 uV sigma, cm_loop_stability 61.4 to 66.7 deg (`signoff sim signoff/kisrampcolumn.toml BENCH --corner X --schematic`).
 
 ## Run times
 
-One conversion run (two conversions of 56 cycles, about 1,400 PSP devices, KLU solver) took 894 s of CPU at tt in its first form, and 10 to 15 minutes for the final design at tt with other runs sharing the machine. At ss_hot the runs stall near the start (see above). The power run adds the synthesised adc_ctrl on the kit's cell netlists (488 cells, about 4,000 PSP devices), whose 56 cycles took 17.4 CPU-minutes in the logic's own run. These are well above the 5 CPU-minutes that the plan allowed for a conversion. A whole `signoff run` ran for more than an hour on 8 cores, so CI does not yet fit a machine with 2 cores.
+One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner, and the power run about 20 CPU-minutes, of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, 2 ns trapezoidal steps) takes about 15. One whole `make test` took 165 CPU-minutes (9,849 s user and 47 s system) and 42.7 minutes of wall time on 8 cores, measured with `/usr/bin/time -v make test` while other simulations shared the machine. That is above the 150 CPU-minutes that keep CI within 120 minutes on 2 cores with margin. On 2 cores it needs about 85 minutes.
 
 ## Conversion sequence
 
 | Time | Clock edge | Event |
 |---|---|---|
-| 0 ns | rising, cycle 0 | SH, AZ and COLRST on, every bottom plate to VREFP |
+| 0 ns | rising, cycle 0 | SH, AZ, CLAMP and COLRST on, every bottom plate to VREFP |
 | 50 ns | falling, cycle 0 | COLRST off, PIXSEL on, the follower drives COL and A up to the signal level |
+| 150 ns | falling, cycle 1 | CLAMP off, the auto-zero loop settles INP and INN |
 | 250 ns | falling, cycle 2 | AZ off, signal level and offset held on C2 |
 | 300 ns | rising, cycle 3 | PIXRST, the pixel moves to its reset level |
 | 450 ns | falling, cycle 4 | SH off, reset level held on A |
@@ -70,29 +84,38 @@ A step is switched at the rising clock edge and decided at the falling edge, and
 
 | Block | Source | Ports |
 |---|---|---|
-| comparator_core | xschem/comparator_core.sch | VDDA VSSA IBP VBC A VREFN AZ AZB STROBE DEC |
+| comparator_core | xschem/comparator_core.sch, drawn by layout/comparator_core.tcl | VDDA VSSA IBP VBC A VREFN AZ AZB STROBE DEC CLAMP CLAMPB |
 | sample_switch | xschem/sample_switch.sch | VDDA VSSA COL A SH SHB COLRST |
 | bias | xschem/bias.sch | VDDA VSSA IREF ICOL IBP VBC |
 | cap_bank | xschem/cap_bank.sch (written by scripts/gen_cap_bank.py) | A B1..B16 BU VSSA |
-| group_switch | xschem/group_switch.sch | VDDA VSSA B VREFP VREFN TAP SEL_N SEL_T |
+| group_switch | xschem/group_switch.sch | VDDA VDDD VSSA B VREFP VREFN TAP SEL_N SEL_T |
 | ladder | xschem/ladder.sch | VREFP VREFN VSSA T1..T15 |
 | tap_mux | xschem/tap_mux.sch | VSSA T0..T15 OUT S0..S15 |
-| level_shifter | xschem/level_shifter.sch | VDDA VDDD VSSA IN OUT OUTB |
+| level_shifter | xschem/level_shifter.sch, 32 copies for the tap lines | VDDA VDDD VSSA IN OUT OUTB |
+| switch_driver | xschem/switch_driver.sch, for COLRST, SH, AZ, STROBE and CLAMP | VDDA VDDD VSSA IN OUT OUTB |
 | decision_buffer | xschem/decision_buffer.sch | VDDD VSSA IN OUT |
 | kisrampcolumn | spice/kisrampcolumn.spice (written by scripts/gen_top.py) | COL VREFP VREFN IREF VDDA VSSA VDDD VSSD, the 1.2 V control lines, DEC_L |
-| adc_ctrl | rtl/adc_ctrl.sv | clk rst_n start dec, colrst sh az strobe pixrst pixsel, sel_n sel_t tap_g tap_u, code valid |
+| adc_ctrl | rtl/adc_ctrl.sv | clk rst_n start dec, colrst sh az strobe pixrst pixsel, sel_n sel_t tap_g tap_u, code valid clamp |
 
-The bench pixel (benches/bench_pixel.spice) is an sg13_hv_nmos source follower and select switch on a 2 pF column. It is part of the benches, not of the IP.
+The group switches take their two selects at 1.2 V and shift and decode them in one three-way latch, so exactly one bottom-plate switch is on in every state, power-up included.
+
+The bench pixel (benches/bench_pixel.spice) is an sg13_hv_nmos source follower (150 um) and select switch (60 um) on a 2 pF column. It is part of the benches, not of the IP.
+
+## Pixel drive
+
+While SH is closed the pixel drives the column and the bank, about 7.25 pF. The converter needs a pixel output conductance (gm + gmb of the follower with its select switch) of at least 480 uS at the column sink's 20 uA, which settles each level within 15 ns at the slow hot corner. The bench pixel gives 517 uS at ss_hot and leaves 0.107 LSB of the reset step unsettled when SH opens (``make pixel-settling``, schematic). A pixel of 350 uS left 1.52 LSB.
 
 ## Using it
 
-You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), xschem, Icarus Verilog, Verilator, Yosys, make, Python 3 with pytest, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), xschem, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout with its Python module, make, Python 3 with pytest, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make convert CODE=N` | converts one input of N LSB at tt on transistors and prints the code, the ideal and the error (N from 0 to 4095) |
 | `make test` | builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/ and prints the open items |
 | `make vrefp` | recomputes VREFP from the full-scale run at tt |
-| `make preamp-op`, `make inp-bend`, `make power-up`, `make bank-corners`, `make decision-path` | runs of the design review |
+| `make preamp-op`, `make inp-bend`, `make power-up`, `make bank-corners`, `make decision-path`, `make injection`, `make switch-overlap`, `make pixel-settling` | runs of the design review |
+| `make crossings`, `make comparator-crossings` | the short benches and two conversions at the crossings of the specification's ranges (review/crossings.toml), outside CI |
+| `make layout`, `make layout-png` | draws the comparator core in Magic (build/layout/comparator_core.gds) and its picture |
 | `make logic-tb` | the self-checking testbench of adc_ctrl in Icarus and Verilator |
 
