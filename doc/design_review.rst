@@ -96,7 +96,7 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - The pixel's rise from the column discharge kicks INP through C2, and auto-zero stores 1.84 LSB at tt and 7.04 LSB at ss_hot.
      - Blocks conversion_corners
      - Two PMOS followers hold INP and INN near the auto-zero level while CLAMP is high (0 to 150 ns), and the common-mode loop gain is raised to about 4.8. The bench pixel is sized for the column and the bank (15).
-     - autozero_settling: 0.174, 0.206, 0.187 and 0.040 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.187, 0.238, 0.302 and 0.059 LSB at ss 0 C 3.0 V, ff 85 C 3.0 V, tt with wcs and tt with bcs passives (``make comparator-crossings``), schematic. Met. The old core with the new bench pixel held 1.08 LSB at ss_hot.
+     - autozero_settling on the schematic: 0.174, 0.206, 0.187 and 0.040 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.187, 0.238, 0.302 and 0.059 LSB at ss 0 C 3.0 V, ff 85 C 3.0 V, tt with wcs and tt with bcs passives (``make comparator-crossings``). The old core with the new bench pixel held 1.08 LSB at ss_hot. On the extracted core (``make test``): 0.645 LSB at ss_hot, 0.416 at ss_cold, 0.006 at ff_cold, and no value at tt, where the operating point of the run after a reset fails. Open.
    * - 13
      - The two outputs of the SH and AZ level shifters crossed 1.2 ns apart, so the SH injection reached -2.17 LSB at ff_cold.
      - Blocks conversion_corners at a crossing
@@ -126,7 +126,7 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - A conversion run cost 10 to 15 CPU-minutes and the power run's logic 17, so CI did not fit 120 minutes on 2 cores.
      - Blocks every landing
      - One judged conversion per run from a set previous state, a leaner level shifter, group switches that decode their 1.2 V selects themselves (596 instead of 1,193 MOS in the control lines), the logic power run with 2 ns trapezoidal steps.
-     - Conversion at tt, code 1075: 750 CPU-s before, 245 CPU-s after (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, extracted core). The whole ``make test`` is given in the README.
+     - Conversion at tt, code 1075: 750 CPU-s before, 245 CPU-s after (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, extracted core). One whole ``make test``: 165 CPU-minutes and 42.7 minutes on 8 cores, above the 150 CPU-minute aim. Open.
    * - 19
      - The bench's replica servo stopped the conversion at ss_hot at 3.85 ns, so conversion_corners was unmeasured there.
      - Blocks conversion_corners
@@ -192,3 +192,40 @@ The changed plan (holders on INP and INN, CLAMP in the sequence, turned C1 and C
      - Minor until sized
      - Pull-downs are 3 um against 0.5 um PMOS of 1 um length.
      - ``make power-up`` and ``make switch-overlap`` at ss_cold and ss_hot.
+
+Crossings
+---------
+
+``make crossings`` runs the short benches and two conversions at the crossings of the specification's ranges (review/crossings.toml), once and outside CI. The table gives what was run, with the extracted comparator core. The slow and cold corner at 3.0 V is a corner of CI (ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt, passives wcs
+     - tt, passives bcs
+   * - autozero_settling (0.5 LSB)
+     - 0.540 LSB, missed; INP bend 2.25 LSB
+     - no value, the operating point after a reset fails
+   * - cm_loop_stability (60 deg)
+     - 57.7 deg, missed
+     - 57.7 deg, missed
+   * - autozero_stability (60 deg)
+     - 94.6 deg
+     - 94.0 deg
+   * - decision_time (40 ns)
+     - 3.69 ns
+     - 3.68 ns
+   * - ramp_settling (0.5 LSB), tap step at the preamplifier output
+     - 0.204 LSB, 0.409 LSB
+     - 0.149 LSB, 0.184 LSB
+   * - pixel_settling
+     - 0.004 LSB
+     - 0 LSB
+   * - conversion of 1075 and 4070 LSB (4 LSB)
+     - -4.99 and -16.00 LSB, 4070 missed
+     - +1.01 and +10.00 LSB, 4070 missed
+
+The full-scale step of the sixteen coarse steps on A is 968.7 mV with wcs passives and 960.8 mV with bcs passives. The conversion of 4070 LSB moves by 26 LSB between the two, far above the 3 LSB at which the MOS and wiring capacitance on A must be cut, so that repair stands open in signoff/pending. On the schematic the crossings of autozero_settling and cm_loop_stability were met (``make comparator-crossings``). The fast and hot corner at 3.0 V is recorded in build/crossings_ff_hot_low/summary.txt by ``make crossings CROSSINGS_CORNERS=ff_hot_low`` where it was run, and the injection bench gave +0.17 LSB there (``make injection``, schematic).
+
+The INP bend that autozero_settling prints rose from 0.46 LSB on the schematic to 2.2 to 2.7 LSB on the extracted core (tt_wcs and the ss_hot, ss_cold and ff_cold runs of ``make test``). It adds to the code errors and is open with them.
