@@ -204,28 +204,36 @@ Crossings
    * - Bench
      - tt, passives wcs
      - tt, passives bcs
+     - ff, 85 C, 3.0 V, passives bcs
    * - autozero_settling (0.5 LSB)
-     - 0.540 LSB, missed; INP bend 2.25 LSB
+     - 0.540 LSB, missed
      - no value, the operating point after a reset fails
+     - 0.183 LSB
    * - cm_loop_stability (60 deg)
      - 57.7 deg, missed
      - 57.7 deg, missed
+     - 60.4 deg
    * - autozero_stability (60 deg)
      - 94.6 deg
      - 94.0 deg
+     - 93.6 deg
    * - decision_time (40 ns)
      - 3.69 ns
      - 3.68 ns
+     - 3.69 ns
    * - ramp_settling (0.5 LSB), tap step at the preamplifier output
      - 0.204 LSB, 0.409 LSB
      - 0.149 LSB, 0.184 LSB
+     - 0.241 LSB, 0.290 LSB
    * - pixel_settling
      - 0.004 LSB
      - 0 LSB
+     - 0.008 LSB
    * - conversion of 1075 and 4070 LSB (4 LSB)
      - -4.99 and -16.00 LSB, 4070 missed
      - +1.01 and +10.00 LSB, 4070 missed
+     - +1.01 and +10.00 LSB, 4070 missed
 
-The full-scale step of the sixteen coarse steps on A is 968.7 mV with wcs passives and 960.8 mV with bcs passives. The conversion of 4070 LSB moves by 26 LSB between the two, far above the 3 LSB at which the MOS and wiring capacitance on A must be cut, so that repair stands open in signoff/pending. On the schematic the crossings of autozero_settling and cm_loop_stability were met (``make comparator-crossings``). The fast and hot corner at 3.0 V is recorded in build/crossings_ff_hot_low/summary.txt by ``make crossings CROSSINGS_CORNERS=ff_hot_low`` where it was run, and the injection bench gave +0.17 LSB there (``make injection``, schematic).
+The full-scale step of the sixteen coarse steps on A is 968.7 mV with wcs passives and 960.8 mV with bcs passives. The conversion of 4070 LSB moves by 26 LSB between the two, far above the 3 LSB at which the MOS and wiring capacitance on A must be cut, so that repair stands open in signoff/pending. On the schematic the crossings of autozero_settling and cm_loop_stability were met (``make comparator-crossings``). The injection bench gave +0.17 LSB at the fast and hot corner at 3.0 V (``make injection``, schematic). The slow and cold corner with bcs passives (ss_cold_bcs) was not run.
 
-The INP bend that autozero_settling prints rose from 0.46 LSB on the schematic to 2.2 to 2.7 LSB on the extracted core (tt_wcs and the ss_hot, ss_cold and ff_cold runs of ``make test``). It adds to the code errors and is open with them.
+The INP bend that autozero_settling prints rose from 0.46 LSB on the schematic to 2.2 to 2.7 LSB on the extracted core (2.25 LSB at tt_wcs, 2.20 LSB at ff_hot_low, 2.2 to 2.7 LSB in the runs of ``make test``). It adds to the code errors and is open with them.
