@@ -124,7 +124,7 @@ Performance
      - extracted core, ``comparator_offset`` bench
    * - Decision time at 100 uV
      - 40 ns
-     - 4.52 ns worst
+     - 4.50 ns worst
      - ss_hot
      - extracted core, ``comparator_decision`` bench
    * - Auto-zero phase margin

@@ -23,7 +23,7 @@ While the pixel drives A up from the column discharge, two PMOS followers in the
 
 ## Results
 
-The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Unless a line says otherwise, each figure comes from one `make test` on this tree, that is from `signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md.
+The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Unless a line says otherwise, each figure comes from `make test` (`signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md). The run was made twice, once in the work tree and once as `.ci/run` on a clean clone, and gave the same figures apart from the decision times, whose search was cut from 15 to 12 steps between the two. The decision times below are from the clean clone.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -33,8 +33,8 @@ The comparator core is drawn (layout/comparator_core.tcl) and every row of signo
 | ramp_settling | 0.5 LSB | 0.165, 0.239, 0.190, 0.152 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core on A | met |
 | comparator_noise | 120 uV (stretch 90) | 90.8 uV (stretch missed by 0.8 uV) | ss_hot | extracted core | met |
 | comparator_offset | 400 uV sigma | 468.1 uV over 30 samples | tt | extracted core | open |
-| decision_time | 40 ns | 3.68, 4.52, 4.12, 3.24 ns | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
-| decision_time (comparator_core) | 40 ns | 3.77, 4.57, 4.20, 3.36 ns | tt, ss_hot, ss_cold, ff_cold | extracted core alone | met |
+| decision_time | 40 ns | 3.67, 4.50, 4.11, 3.23 ns | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
+| decision_time (comparator_core) | 40 ns | 3.77, 4.55, 4.18, 3.35 ns | tt, ss_hot, ss_cold, ff_cold | extracted core alone | met |
 | autozero_stability | 60 deg | 94.3, 93.7, 94.5, 94.4 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
 | autozero_settling (own row) | 0.5 LSB | no value at tt (the operating point after a reset fails), 0.645, 0.416, 0.006 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core | open |
 | cm_loop_stability (own row) | 60 deg | 57.7, 61.6, 58.6, 56.7 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | open |
@@ -58,7 +58,7 @@ On the schematic, before the core was drawn, the comparator rows gave: autozero_
 
 ## Run times
 
-One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner, and the power run about 20 CPU-minutes, of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, 2 ns trapezoidal steps) takes about 15. One whole `make test` took 165 CPU-minutes (9,849 s user and 47 s system) and 42.7 minutes of wall time on 8 cores, measured with `/usr/bin/time -v make test` while other simulations shared the machine. That is above the 150 CPU-minutes that keep CI within 120 minutes on 2 cores with margin. On 2 cores it needs about 85 minutes.
+One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner, and the power run about 20 CPU-minutes, of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, 2 ns trapezoidal steps) takes about 15. The whole `.ci/run` on a clean clone (with `make test` inside it) took 132.6 CPU-minutes (7,919 s user and 36 s system) and 29.3 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, so it stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 70 minutes there). An earlier `make test` in the work tree, with a 15-step decision search and other simulations sharing the machine, took 165 CPU-minutes and 42.7 minutes.
 
 ## Conversion sequence
 
