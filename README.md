@@ -19,7 +19,7 @@ The search is a multi-slope thermometer code search on a capacitor bank, after t
 
 The bank is both the hold capacitor of the reset sample and the ramp generator. C2 stores the signal level and the comparator offset during auto-zero (double-delta sampling), and C1 is its matched twin on the reference input. Both have their bottom plates on the comparator inputs, so the bottom plate's substrate capacitance stays off A.
 
-While the pixel drives A up from the column discharge, two PMOS followers in the comparator core hold INP and INN near the auto-zero level (CLAMP high), so the rise of A does not kick INP through C2. They let go at 150 ns and the auto-zero loop settles the inputs for the last 100 ns before AZ opens. Every switch pair that samples (SH and SHB, AZ and AZB, CLAMP and CLAMPB) comes from a switch_driver, which derives both polarities from one node, so the two edges are within 0.04 ns of each other.
+While the pixel drives A up from the column discharge, two PMOS followers in the comparator core hold INP and INN near the auto-zero level (CLAMP high), so the rise of A does not kick INP through C2. They let go at 150 ns and the auto-zero loop settles the inputs for the last 100 ns before AZ opens. Each holder is biased from VDDA through an rhigh resistor, 15 to 34 uA over the corners (about 24 uA at tt), and only while CLAMP is high. Every switch pair that samples (SH and SHB, AZ and AZB, CLAMP and CLAMPB) comes from a switch_driver, which derives both polarities from one node, so the two edges are within 0.04 ns of each other.
 
 ## Results
 
@@ -54,7 +54,7 @@ The project's own figures printed beside the rows, from the same run: the compar
 
 The conversions are all low on the drawn core. About 1 LSB of that comes from unequal latch and output nets in the layout, and the spread over the corners comes from wiring and MOS capacitance on A and INP that does not follow the MIM corner. The schematic core gave -1.0 LSB at code 21. Both causes and what was tried are in the Design failures document, and every open item stands in signoff/pending.
 
-On the schematic, before the core was drawn, the comparator rows gave: autozero_settling 0.174, 0.206, 0.187 and 0.040 LSB, comparator_noise 114.4 uV, comparator_offset 463.2 uV sigma, cm_loop_stability 61.4 to 66.7 deg (`signoff sim signoff/kisrampcolumn.toml BENCH --corner X --schematic`).
+On the schematic, before the core was drawn, the comparator rows gave: autozero_settling 0.174, 0.206, 0.187 and 0.040 LSB, comparator_noise 114.4 uV, comparator_offset 463.2 uV sigma, cm_loop_stability 61.4 to 66.7 deg (`signoff sim signoff/kisrampcolumn.toml BENCH --corner X` on the schematic with estimated wire loads, before the core was given its layout).
 
 ## Run times
 
