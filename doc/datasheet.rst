@@ -42,7 +42,7 @@ Operating conditions
      - 0 C
      - bcs
 
-Full scale is 1.0 V at the column (1 LSB = 244.14 uV). VREFP is 1.05294 V at every corner, computed once from the typical netlist by ``make vrefp``, and VREFN is 0 V. The bench pixel's column sits at 1.6 V at reset, and the signal level lies between 0.6 V and 1.6 V. The column bias takes 2 uA from the bench into IREF.
+Full scale is 1.0 V at the column (1 LSB = 244.14 uV). VREFP is 1.05294 V at every corner, computed once by ``make vrefp`` from the typical netlist with the extracted comparator core, and VREFN is 0 V. The bench pixel's column sits at 1.6 V at reset, and the signal level lies between 0.6 V and 1.6 V. The column bias takes 2 uA from the bench into IREF.
 
 Ports
 -----
@@ -147,5 +147,12 @@ Performance
      - not measured, the model is not built yet
      -
      - model
+
+Comparator core layout
+----------------------
+
+The comparator core is drawn by layout/comparator_core.tcl in Magic with the kit's device generators: the input pair and the StrongARM pair common-centroid with dummies, the load units interleaved, and C1 and C2 in a common-centroid array inside a ring of dummy units. ``signoff run signoff/comparator_core.toml`` finds no DRC violation, matches it in LVS (97 devices, 12 ports) and gives 69,560 um2 and 1,343 fF of extracted wiring.
+
+.. image:: comparator_core_layout.png
 
 The noise is an estimate from .noise of the preamplifier output, integrated from 1 kHz to 1 GHz and divided by its DC gain, because ngspice has no periodic noise analysis and its devices are silent in transient.

@@ -89,7 +89,7 @@ The power bench first passed every time point of the converter's decision output
 
 Two conversions in every conversion run
 ---------------------------------------
-Each conversion run converted 4095 - code first, so that the judged conversion started from a real previous state, and took 750 CPU-seconds at tt for code 1075. The run now converts once. It starts from zero with every bottom plate on VREFN, A a full-scale step below the previous reset level and INP at its auto-zero level, which is the state that a conversion near full scale leaves, and the plates' return to VREFP then lifts A to about 1.6 V before COLRST. The same code then took 303 CPU-seconds (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, schematic, before the leaner control cells).
+Each conversion run converted 4095 - code first, so that the judged conversion started from a real previous state, and took 750 CPU-seconds at tt for code 1075. The run now converts once. It starts from zero with every bottom plate on VREFN, and A and INP start one full-scale step below the previous reset level and the auto-zero level, so the plates' return to VREFP leaves A at about 1.6 V and INP at its auto-zero level before COLRST. That is the state a conversion of code 0 leaves, which gives INP the deepest kick when COLRST pulls A down (the first single-conversion form started INP a full-scale step higher, as after a conversion near full scale). The same code took 303 CPU-seconds in the single-conversion form (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, schematic, before the leaner control cells), and 225 to 250 CPU-seconds at every corner in the final design with the extracted core.
 
 Bench pixel too slow for the column and the bank
 ------------------------------------------------
