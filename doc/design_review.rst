@@ -141,7 +141,7 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
 Review of the changed plan
 --------------------------
 
-The changed plan (holders on INP and INN, CLAMP in the sequence, turned C1 and C2, switch drivers, lean control cells, the new bench pixel and the single-conversion run) was reviewed by one reviewer who read only the specification and the changed plan, worked the cases by hand and checked numbers with small ngspice decks on the kit's devices.
+The changed plan (holders on INP and INN, CLAMP in the sequence, turned C1 and C2, switch drivers, lean control cells, the new bench pixel and the single-conversion run) went through a review that read only the specification and the changed plan, worked the cases by hand and checked numbers with small ngspice decks on the kit's devices.
 
 .. list-table::
    :header-rows: 1
