@@ -460,32 +460,24 @@ C {lab_pin.sym} 220 2870 0 0 {name=l1043 lab=VDDA}
 C {lab_pin.sym} 180 2900 0 0 {name=l1044 lab=CLAMP}
 C {lab_pin.sym} 220 2930 0 0 {name=l1045 lab=HG}
 C {lab_pin.sym} 220 2900 0 0 {name=l1046 lab=VDDA}
-T {Input holders, PMOS followers that sink the column rise through C2 while CLAMP is high, for about 0.35 V on INP at the steepest part of a 1.6 V rise. The well sits on HBP, which follows INP while holding and goes to VDDA when released, because a well on VDDA lifts the threshold above the auto-zero level. RHP and RHN give about 32 uA a side from VDDA, which also brings INP back up after the column discharge. A mirror on IBP is not used because its switched drains kicked IBP by 80 mV at release} -40 3010 0 0 0.25 0.25 {}
+T {Input holder, a PMOS follower on INP that sinks the column rise through C2 while CLAMP is high, for about 0.35 V on INP at the steepest part of a 1.6 V rise. MSH shorts INN to INP while holding, so the inputs are released at one level and the mismatch of a second holder is not stored. The well sits on HBP, which follows INP while holding and goes to VDDA when released, because a well on VDDA lifts the threshold above the auto-zero level. RHP gives about 32 uA from VDDA, which also brings INP back up after the column discharge. A mirror on IBP is not used because its switched drains kicked IBP by 80 mV at release} -40 3010 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3100 0 0 {name=MHP l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3070 0 0 {name=l1047 lab=INP}
 C {lab_pin.sym} -20 3100 0 0 {name=l1048 lab=HG}
 C {lab_pin.sym} 20 3130 0 0 {name=l1049 lab=VSSA}
 C {lab_pin.sym} 20 3100 0 0 {name=l1050 lab=HBP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 3100 0 0 {name=MHN l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3100 0 0 {name=MSH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 3070 0 0 {name=l1051 lab=INN}
-C {lab_pin.sym} 180 3100 0 0 {name=l1052 lab=HG}
-C {lab_pin.sym} 220 3130 0 0 {name=l1053 lab=VSSA}
-C {lab_pin.sym} 220 3100 0 0 {name=l1054 lab=HBN}
+C {lab_pin.sym} 180 3100 0 0 {name=l1052 lab=CLAMP}
+C {lab_pin.sym} 220 3130 0 0 {name=l1053 lab=INP}
+C {lab_pin.sym} 220 3100 0 0 {name=l1054 lab=VSSA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 3100 0 0 {name=MSP l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 3070 0 0 {name=l1055 lab=HBP}
 C {lab_pin.sym} 380 3100 0 0 {name=l1056 lab=CLAMPB}
 C {lab_pin.sym} 420 3130 0 0 {name=l1057 lab=INP}
 C {lab_pin.sym} 420 3100 0 0 {name=l1058 lab=HBP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 3100 0 0 {name=MSN l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3070 0 0 {name=l1059 lab=HBN}
-C {lab_pin.sym} 580 3100 0 0 {name=l1060 lab=CLAMPB}
-C {lab_pin.sym} 620 3130 0 0 {name=l1061 lab=INN}
-C {lab_pin.sym} 620 3100 0 0 {name=l1062 lab=HBN}
 C {sg13g2_pr/rhigh.sym} 800 3100 0 0 {name=RHP w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 3070 0 0 {name=l1063 lab=VDDA}
-C {lab_pin.sym} 800 3130 0 0 {name=l1064 lab=HBP}
-C {sg13g2_pr/rhigh.sym} 1000 3100 0 0 {name=RHN w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 3070 0 0 {name=l1065 lab=VDDA}
-C {lab_pin.sym} 1000 3130 0 0 {name=l1066 lab=HBN}
+C {lab_pin.sym} 800 3070 0 0 {name=l1059 lab=VDDA}
+C {lab_pin.sym} 800 3130 0 0 {name=l1060 lab=HBP}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=CLAMP}
 C {ipin.sym} -400 40 0 0 {name=p12 lab=CLAMPB}
