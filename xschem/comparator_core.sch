@@ -398,7 +398,7 @@ C {ipin.sym} -400 -160 0 0 {name=p7 lab=AZ}
 C {ipin.sym} -400 -120 0 0 {name=p8 lab=AZB}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=STROBE}
 C {opin.sym} -400 -40 0 0 {name=p10 lab=DEC}
-T {Holder reference, on only while CLAMP is high. A flipped follower whose source CLS sits near the auto-zero level. MQX is sized so that the holders hold INP and INN within about 20 mV of that level at every corner. MQF is a quarter-scale holder fed through a quarter-scale resistor, with its bulk above its own switch like the holders. CQ steadies CLG against the gate charge of the holders, and MQP and MQP2 ground CLG and CLS while released so that no node of the reference floats} -40 2610 0 0 0.25 0.25 {}
+T {Holder reference, on only while CLAMP is high. A flipped follower whose source CLS sits near the auto-zero level. MQX is sized so that the holder holds INP within about 20 mV of that level at every corner. MQF is a quarter-scale holder fed through a quarter-scale resistor, with its bulk above its own switch like the holder. CQ steadies CLG against the gate charge of the holder, and MQP and MQP2 ground CLG and CLS while released so that no node of the reference floats} -40 2610 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1600 2700 0 0 {name=RQ1 w=0.5u l=23u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2670 0 0 {name=l1001 lab=VDDA}
 C {lab_pin.sym} 1600 2730 0 0 {name=l1002 lab=RQ1}
