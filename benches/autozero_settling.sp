@@ -12,10 +12,15 @@ iref vdda iref 2u
 xbias vdda vssa iref col ibp vbc bias
 
 * replicas find the pixel gate levels for the signal and previous reset columns
+* Each replica gate is an integrator on 1 pF rather than a steep tanh servo,
+* because the tanh stopped the operating point of the tt run after a reset with
+* a time step too small at IREF. The run checks afterwards that both settled.
 vtarget_signal target_signal 0 {level}
 vtarget_reset target_reset 0 {reset_level}
-bservo_signal gate_signal 0 v = 1.5 + 1.5*tanh(1e5*(v(target_signal) - v(col_signal)))
-bservo_reset gate_reset 0 v = 1.5 + 1.5*tanh(1e5*(v(target_reset) - v(col_reset)))
+bservo_signal 0 gate_signal i = 2e-4*(v(target_signal) - v(col_signal))
+bservo_reset 0 gate_reset i = 2e-4*(v(target_reset) - v(col_reset))
+cservo_signal gate_signal 0 1p
+cservo_reset gate_reset 0 1p
 xreplica_signal vdda vssa gate_signal vdda col_signal bench_pixel
 xreplica_reset vdda vssa gate_reset vdda col_reset bench_pixel
 xsink_signal vdda vssa iref_signal col_signal ibp_signal vbc_signal bias
@@ -91,8 +96,10 @@ xbuffer vddd vssa dec dec_l decision_buffer
 .control
 set num_threads=1
 save a a_copy xdut.inp xdut.out1 xdut.out2
++ target_signal col_signal target_reset col_reset
 set worst = 0
 set worst_column = 0
+set worst_servo = 0
 
 * both ends of the signal range
 foreach signal 1.6 0.6
@@ -101,6 +108,21 @@ foreach signal 1.6 0.6
   alterparam sweep = 0
   reset
   tran 0.2n 560n
+
+  * check that both replicas held their targets
+  let servo_error = vecmax(abs(v(target_signal) - v(col_signal)))
+  let servo_reset = vecmax(abs(v(target_reset) - v(col_reset)))
+  if servo_reset > servo_error
+    let servo_error = servo_reset
+  end
+  if servo_error > 1e-5
+    echo "error: replica servo not settled, $&servo_error V off"
+    quit 1
+  end
+  if servo_error > $worst_servo
+    set worst_servo = "$&servo_error"
+  end
+
   let outd = v(xdut.out1) - v(xdut.out2)
   let out_step = 1e3
   let a_step = 1e3
@@ -123,6 +145,21 @@ foreach signal 1.6 0.6
   end
   reset
   tran 1n 1760n
+
+  * check that both replicas held their targets
+  let servo_error = vecmax(abs(v(target_signal) - v(col_signal)))
+  let servo_reset = vecmax(abs(v(target_reset) - v(col_reset)))
+  if servo_reset > servo_error
+    let servo_error = servo_reset
+  end
+  if servo_error > 1e-5
+    echo "error: replica servo not settled, $&servo_error V off"
+    quit 1
+  end
+  if servo_error > $worst_servo
+    set worst_servo = "$&servo_error"
+  end
+
   let outd = v(xdut.out1) - v(xdut.out2)
   let out_ref = 1e3
   let a_ref = 1e3
@@ -178,6 +215,7 @@ foreach signal 1.6 0.6
 end
 let column_error_lsb = $worst_column
 let held_error_lsb = $worst
-print column_error_lsb held_error_lsb
+let servo_error_v = $worst_servo
+print column_error_lsb held_error_lsb servo_error_v
 .endc
 .end
