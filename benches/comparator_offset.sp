@@ -61,6 +61,21 @@ repeat 9
   alterparam vr = $middle
   reset
   tran 0.5n 620n
+  * A trial that lands within microvolts of the trip can stall the solver at the
+  * strobe edge. It is run again with a finer step, twice at most; a third stall
+  * leaves DEC unmeasured and fails the bench.
+  let stop = time[length(time) - 1]
+  if stop < 619n
+    echo "ramp step $middle V stalled the solver, run again at 0.4 ns"
+    reset
+    tran 0.4n 620n
+  end
+  let stop = time[length(time) - 1]
+  if stop < 619n
+    echo "ramp step $middle V stalled the solver, run again at 0.3 ns"
+    reset
+    tran 0.3n 620n
+  end
   let crossed = -1
   let ratio = v(dec) / v(vdda)
   meas tran crossed find ratio at=618n
