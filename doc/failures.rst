@@ -170,3 +170,11 @@ On the extracted core the conversion of code 4070 at tt moved to -16.0 LSB with 
 Single holder not taken into the drawn core
 -------------------------------------------
 A variant with one holder on INP and a 2 um NMOS that shorts INN to INP while holding removes the holder mismatch between the inputs. On the schematic it gave 399.0 uV offset sigma over 30 samples at tt and 0.085, 0.42, 0.097 and 0.083 LSB of held error at tt, ss_hot, ss_cold and ff_cold. It came after the core was drawn, so the drawn core and this configuration keep the two matched holders, and the variant waits for the layout to follow it.
+
+Operating point lost in the auto-zero settling bench
+----------------------------------------------------
+The bench's replica pixels were servoed to their column targets by tanh sources of gain 1e5. With the extracted core at tt every DC operating point method failed on them, and the fallback transient operating point stopped at IREF, so the run after a reset gave no value. Each replica gate is now an integrator (2e-4 A/V into 1 pF) that settles to the target before the transient, and the bench fails when a replica is more than 10 uV off. The held errors that did settle before moved by less than 0.01 LSB.
+
+Offset bench stalled at the strobe edge
+---------------------------------------
+Sample 16 of the offset bench on the schematic stopped 1.6 ns after the strobe with a time step too small (reported at IREF) on the ninth trial of its search, which lay within about 15 uV of the trip at A. The same trial stalled again with the step 0.1 uV larger, so the stall follows the time points and not the overdrive. A trial that ends early is now run again with a 0.4 ns and then a 0.3 ns step, which passed, and a third stall fails the bench.
