@@ -218,7 +218,7 @@ set latch_n [concat \
           [unit MS2B $NMOS 10 1 X2 OUT2 XT] [unit MS1B $NMOS 10 1 X1 OUT1 XT]] \
     [dummies DSR 1 $NMOS 10 1 VSSA] \
     [list [unit MS0 $NMOS 4 0.45 XT STROBE VSSA] \
-          [unit MS3 $NMOS 2 0.45 LP LN X1] [unit MS4 $NMOS 2 0.45 LN LP X2] \
+          [unit MS3 $NMOS 4 0.9 LP LN X1] [unit MS4 $NMOS 4 0.9 LN LP X2] \
           [unit MV2 $NMOS 1 0.45 SET LP VSSA] [unit MV4 $NMOS 1 0.45 RST LN VSSA] \
           [unit MR4 $NMOS 1 0.45 DEC RST VSSA] [unit MR5 $NMOS 1 0.45 DEC DECB VSSA] \
           [unit MR6 $NMOS 1 0.45 DEC AZ VSSA] [unit MR9 $NMOS 1 0.45 DECB SET VSSA] \
@@ -226,7 +226,7 @@ set latch_n [concat \
 
 # PMOS half of the latch, inverters and NOR latch, all in VDDA
 set latch_p [list \
-    [unit MS5 $PMOS 2 0.45 LP LN VDDA] [unit MS6 $PMOS 2 0.45 LN LP VDDA] \
+    [unit MS5 $PMOS 4 0.9 LP LN VDDA] [unit MS6 $PMOS 4 0.9 LN LP VDDA] \
     [unit MS7 $PMOS 1 0.45 LP STROBE VDDA] [unit MS8 $PMOS 1 0.45 LN STROBE VDDA] \
     [unit MS9 $PMOS 1 0.45 X1 STROBE VDDA] [unit MS10 $PMOS 1 0.45 X2 STROBE VDDA] \
     [unit MV1 $PMOS 2 0.45 SET LP VDDA] [unit MV3 $PMOS 2 0.45 RST LN VDDA] \
@@ -239,6 +239,7 @@ set latch_p [list \
 # Auto-zero switches with their dummies outside, then the common-mode sense and its bias
 set switch [list \
     [unit MZD1 $NMOS 1 0.45 INP AZB INP] [unit MZ1 $NMOS 2 0.45 INP AZ OUT1] \
+    [unit MSH $NMOS 2 0.45 INN CLAMP INP] \
     [unit MZ2 $NMOS 2 0.45 INN AZ OUT2] [unit MZD2 $NMOS 1 0.45 INN AZB INN] \
     [unit MXA $NMOS 1 0.45 VDDA OUT1 CMTAIL] [unit MXR1 $NMOS 1 0.45 CMOUT CMREF CMTAIL] \
     [unit MXR2 $NMOS 1 0.45 CMOUT CMREF CMTAIL] [unit MXB $NMOS 1 0.45 VDDA OUT2 CMTAIL] \
@@ -288,7 +289,7 @@ set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
 # Track order in every channel and spine order from the core outwards: the quiet analog nets
 # mirrored about INP and INN, then the supplies as a shield, then the nets that swing, with the
 # latch outputs LP and LN between mirrored neighbours
-set rank {D1 HBP OUT1 INP TAIL INN OUT2 HBN D2 TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL
+set rank {D1 HBP OUT1 INP TAIL INN OUT2 D2 TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL
           RQ1 RQ2 RQ3 VSSA VDDA A VREFN CLS QB1 QB2 CLG HG
           X1 LP SET STROBE RST LN X2 XT DEC DECB NR1 NR2 NR3 AZ AZB CLAMP CLAMPB}
 proc by_rank {a b} {
@@ -333,15 +334,14 @@ proc channel {row base {direction 1}} {
     return [expr {$base + $direction * (0.5 + $index * 1.0)}]
 }
 
-# Input holders in four fingers each, their well switches in the middle, then the replica
+# Input holder in four fingers, its well switch, then the replica
 set hold {}
 foreach i {4 3 2 1} { lappend hold [unit MHP$i $PMOS 5 0.45 VSSA HG INP HBP] }
-lappend hold [unit MSP $PMOS 8 0.45 INP CLAMPB HBP] [unit MSN $PMOS 8 0.45 INN CLAMPB HBN]
-foreach i {1 2 3 4} { lappend hold [unit MHN$i $PMOS 5 0.45 VSSA HG INN HBN] }
+lappend hold [unit MSP $PMOS 8 0.45 INP CLAMPB HBP]
 lappend hold [unit MQF $PMOS 5 0.45 VSSA CLG CLS QB1]
 
-# High-resistance poly: the holder wells' feeds at the ends, the reference chain between
-set resistors {{RHP VDDA HBP} {RQ1 VDDA RQ1} {RQ2 RQ1 RQ2} {RQ3 RQ2 RQ3} {RQ4 RQ3 QB1} {RHN VDDA HBN}}
+# High-resistance poly: the holder well's feed, then the reference chain
+set resistors {{RHP VDDA HBP} {RQ1 VDDA RQ1} {RQ2 RQ1 RQ2} {RQ3 RQ2 RQ3} {RQ4 RQ3 QB1}}
 
 # Place the transistor rows, each with its channel above
 set y 0.0
@@ -458,7 +458,7 @@ proc extend {net y} {
 
 # Run both tracks of a differential pair to the same ends, so that each sees the same
 # neighbours over the same length
-set pairs {INP INN OUT1 OUT2 D1 D2 HBP HBN LP LN X1 X2 SET RST}
+set pairs {INP INN OUT1 OUT2 D1 D2 LP LN X1 X2 SET RST}
 set far {}
 foreach track $tracks {
     lassign $track net ty low high row
