@@ -208,41 +208,42 @@ set PMOS sg13_hv_pmos
 
 # Rows from the bottom: latch PMOS, latch NMOS, switches, loads, cascodes, pair, tail, holders
 # and resistors
+# A unit listed with drain and source exchanged is drawn mirrored. Each pair is placed as a
+# mirror image about its middle, so both halves see the same neighbours.
 set x0 0.0
 set rows {latch_n latch_p switch load cascode pair tail}
 
 # Strobed NMOS half of the StrongARM latch, with the SR latch and inverter NMOS
 set latch_n [concat \
     [dummies DSL 1 $NMOS 10 1 VSSA] \
-    [list [unit MS1A $NMOS 10 1 X1 OUT1 XT] [unit MS2A $NMOS 10 1 X2 OUT2 XT] \
-          [unit MS2B $NMOS 10 1 X2 OUT2 XT] [unit MS1B $NMOS 10 1 X1 OUT1 XT]] \
+    [list [unit MS1A $NMOS 10 1 XT OUT1 X1] [unit MS2A $NMOS 10 1 X2 OUT2 XT] \
+          [unit MS2B $NMOS 10 1 XT OUT2 X2] [unit MS1B $NMOS 10 1 X1 OUT1 XT]] \
     [dummies DSR 1 $NMOS 10 1 VSSA] \
     [list [unit MS0 $NMOS 4 0.45 XT STROBE VSSA] \
-          [unit MS3 $NMOS 4 0.9 LP LN X1] [unit MS4 $NMOS 4 0.9 LN LP X2] \
-          [unit MV2 $NMOS 1 0.45 SET LP VSSA] [unit MV4 $NMOS 1 0.45 RST LN VSSA] \
-          [unit MR4 $NMOS 1 0.45 DEC RST VSSA] [unit MR5 $NMOS 1 0.45 DEC DECB VSSA] \
+          [unit MV2 $NMOS 1 0.45 SET LP VSSA] [unit MS3 $NMOS 4 0.9 LP LN X1] \
+          [unit MS4 $NMOS 4 0.9 X2 LP LN] [unit MV4 $NMOS 1 0.45 VSSA LN RST] \
+          [unit MR4 $NMOS 1 0.45 VSSA RST DEC] [unit MR5 $NMOS 1 0.45 DEC DECB VSSA] \
           [unit MR6 $NMOS 1 0.45 DEC AZ VSSA] [unit MR9 $NMOS 1 0.45 DECB SET VSSA] \
           [unit MR10 $NMOS 1 0.45 DECB DEC VSSA]]]
 
-# PMOS half of the latch, inverters and NOR latch, all in VDDA
+# PMOS half of the latch and its inverters mirrored about the middle, a NOR half at each end
 set latch_p [list \
-    [unit MS5 $PMOS 4 0.9 LP LN VDDA] [unit MS6 $PMOS 4 0.9 LN LP VDDA] \
-    [unit MS7 $PMOS 1 0.45 LP STROBE VDDA] [unit MS8 $PMOS 1 0.45 LN STROBE VDDA] \
-    [unit MS9 $PMOS 1 0.45 X1 STROBE VDDA] [unit MS10 $PMOS 1 0.45 X2 STROBE VDDA] \
-    [unit MV1 $PMOS 2 0.45 SET LP VDDA] [unit MV3 $PMOS 2 0.45 RST LN VDDA] \
+    [unit MR8 $PMOS 2 0.45 DECB DEC NR3] [unit MR7 $PMOS 2 0.45 VDDA SET NR3] \
+    [unit MV1 $PMOS 2 0.45 SET LP VDDA] [unit MS9 $PMOS 1 0.45 X1 STROBE VDDA] \
+    [unit MS7 $PMOS 1 0.45 LP STROBE VDDA] [unit MS5 $PMOS 4 0.9 LP LN VDDA] \
+    [unit MS6 $PMOS 4 0.9 VDDA LP LN] [unit MS8 $PMOS 1 0.45 VDDA STROBE LN] \
+    [unit MS10 $PMOS 1 0.45 VDDA STROBE X2] [unit MV3 $PMOS 2 0.45 VDDA LN RST] \
     [unit MR1 $PMOS 2 0.45 NR1 RST VDDA] [unit MR2 $PMOS 2 0.45 NR2 DECB NR1] \
-    [unit MR3 $PMOS 2 0.45 DEC AZ NR2] [unit MR7 $PMOS 2 0.45 NR3 SET VDDA] \
-    [unit MR8 $PMOS 2 0.45 DECB DEC NR3] [unit MH $PMOS 1 0.45 TAILGATE AZB CMOUT] \
-    [unit MGP $PMOS 1 0.45 HG CLAMP VDDA] [unit MQB2 $PMOS 2 0.5 QB2 IBP VDDA] \
-    [unit MQE1 $PMOS 1 0.45 CLS CLAMPB QB1] [unit MQE2 $PMOS 1 0.45 CLG CLAMPB QB2]]
+    [unit MR3 $PMOS 2 0.45 DEC AZ NR2]]
 
-# Auto-zero switches with their dummies outside, then the common-mode sense and its bias
+# Auto-zero switches with their dummies outside and MSH between, then the common-mode sense and
+# its bias, then the holder gate drive
 set switch [list \
-    [unit MZD1 $NMOS 1 0.45 INP AZB INP] [unit MZ1 $NMOS 2 0.45 INP AZ OUT1] \
-    [unit MSH $NMOS 2 0.45 INN CLAMP INP] \
+    [unit MZD1 $NMOS 1 0.45 INP AZB INP] [unit MZ1 $NMOS 2 0.45 OUT1 AZ INP] \
+    [unit MSH $NMOS 2 0.45 INP CLAMP INN] \
     [unit MZ2 $NMOS 2 0.45 INN AZ OUT2] [unit MZD2 $NMOS 1 0.45 INN AZB INN] \
     [unit MXA $NMOS 1 0.45 VDDA OUT1 CMTAIL] [unit MXR1 $NMOS 1 0.45 CMOUT CMREF CMTAIL] \
-    [unit MXR2 $NMOS 1 0.45 CMOUT CMREF CMTAIL] [unit MXB $NMOS 1 0.45 VDDA OUT2 CMTAIL] \
+    [unit MXR2 $NMOS 1 0.45 CMTAIL CMREF CMOUT] [unit MXB $NMOS 1 0.45 CMTAIL OUT2 VDDA] \
     [unit MRR $NMOS 0.55 2.6 CMREF CMREF VSSA] [unit MNB $NMOS 4 2 CMBIAS CMBIAS VSSA] \
     [unit MXS1 $NMOS 4 2 CMTAIL CMBIAS VSSA] [unit MXS2 $NMOS 4 2 CMTAIL CMBIAS VSSA] \
     [unit MQX $NMOS 0.68 2.6 CLG CLS VSSA] [unit MQP $NMOS 1 0.45 CLG CLAMPB VSSA] \
@@ -271,7 +272,7 @@ foreach side $order {
 lappend load {*}[dummies DLR 1 $NMOS 0.3 2.5 VSSA]
 
 # Cascodes, each in its own well tied to its source
-set cascode [list [unit MC1 $PMOS 12 0.45 OUT1 VBC D1] [unit MC2 $PMOS 12 0.45 OUT2 VBC D2]]
+set cascode [list [unit MC1 $PMOS 12 0.45 OUT1 VBC D1] [unit MC2 $PMOS 12 0.45 D2 VBC OUT2 D2]]
 
 # Input pair as ABBA halves in one well on TAIL, a dummy at each end
 set pair [concat [dummies DIL 1 $PMOS 10 0.45 TAIL] \
@@ -279,38 +280,67 @@ set pair [concat [dummies DIL 1 $PMOS 10 0.45 TAIL] \
           [unit MI2B $PMOS 10 0.45 D2 INN TAIL] [unit MI1B $PMOS 10 0.45 D1 INP TAIL]] \
     [dummies DIR 1 $PMOS 10 0.45 TAIL]]
 
-# Tail units with a dummy at each end, then the bias mirrors and the common-mode load
+# Tail units with a dummy at each end, then the bias mirrors, the common-mode load and the
+# holder bias
 set tail [dummies DTL 1 $PMOS 8 2 VDDA]
 for {set i 1} {$i <= 10} {incr i} { lappend tail [unit MT$i $PMOS 8 2 TAIL TAILGATE VDDA] }
 set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
     [unit MRB $PMOS 8 2 CMREF IBP VDDA] [unit MBB $PMOS 8 2 CMBIAS IBP VDDA] \
-    [unit MF0 $PMOS 3 2 CMOUT CMOUT VDDA]]]
+    [unit MF0 $PMOS 3 2 CMOUT CMOUT VDDA] [unit MH $PMOS 1 0.45 TAILGATE AZB CMOUT] \
+    [unit MGP $PMOS 1 0.45 HG CLAMP VDDA] [unit MQB2 $PMOS 2 0.5 QB2 IBP VDDA] \
+    [unit MQE1 $PMOS 1 0.45 CLS CLAMPB QB1] [unit MQE2 $PMOS 1 0.45 CLG CLAMPB QB2]]]
 
-# Track order in every channel and spine order from the core outwards: the quiet analog nets
-# mirrored about INP and INN, then the supplies as a shield, then the nets that swing, with the
-# latch outputs LP and LN between mirrored neighbours
-set rank {D1 HBP OUT1 INP TAIL INN OUT2 D2 TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL
-          RQ1 RQ2 RQ3 VSSA VDDA A VREFN CLS QB1 QB2 CLG HG
-          X1 LP SET STROBE RST LN X2 XT DEC DECB NR1 NR2 NR3 AZ AZB CLAMP CLAMPB}
-proc by_rank {a b} {
-    global rank
-    set ia [lsearch -exact $rank $a]
-    set ib [lsearch -exact $rank $b]
-    if {$ia < 0} { set ia 1000 }
-    if {$ib < 0} { set ib 1000 }
-    if {$ia != $ib} { return [expr {$ia - $ib}] }
-    return [string compare $a $b]
+# Track order in every channel and spine order from the core outwards, in groups
+# A VSSA shield is drawn between two groups and at the ends, wherever a group beside it has a
+# track or a spine, so a differential pair sees only its partner and a shield.
+set rank {
+    shield X1 X2 shield LP LN shield SET RST shield STROBE XT DEC DECB NR1 NR2 NR3
+    shield OUT1 OUT2 shield INP INN shield D1 D2
+    shield TAIL TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL
+    shield A VREFN
+    shield HBP CLS QB1 QB2 CLG HG RQ1 RQ2 RQ3
+    shield AZ AZB CLAMP CLAMPB shield VDDA VSSA
+}
+set groups {}
+set group {}
+foreach entry $rank {
+    if {$entry eq "shield"} {
+        lappend groups $group
+        set group {}
+    } else {
+        lappend group $entry
+    }
+}
+lappend groups $group
+
+# Order the given nets by rank, with the shields they need
+proc slots {present} {
+    global groups
+    foreach net $present {
+        if {[lsearch -exact [concat {*}$groups] $net] < 0} { error "layout: net $net has no rank" }
+    }
+    set result {}
+    set count [llength $groups]
+    set here [lmap net [lindex $groups 0] { if {$net ni $present} continue; set net }]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result {*}$here
+        if {$i == $count - 1} { break }
+        set next [lmap net [lindex $groups [expr {$i + 1}]] { if {$net ni $present} continue; set net }]
+        if {[llength $here] || [llength $next]} { lappend result shield$i }
+        set here $next
+    }
+    return $result
 }
 
 # Draw the stubs of one row's channel and its tracks, return the channel's far edge
 set tracks {}
 proc channel {row base {direction 1}} {
-    global stubs tracks
-    set nets [lsort -command by_rank -unique [lmap stub [dict get $stubs $row] {lindex $stub 0}]]
+    global stubs tracks groups
+    set order [slots [lsort -unique [lmap stub [dict get $stubs $row] {lindex $stub 0}]]]
     set index 0
     set track_y {}
-    foreach net $nets {
-        dict set track_y $net [expr {$base + $direction * (0.7 + $index * 1.0)}]
+    foreach slot $order {
+        dict set track_y $slot [expr {$base + $direction * (0.7 + $index * 1.0)}]
         incr index
     }
     set reach {}
@@ -327,9 +357,21 @@ proc channel {row base {direction 1}} {
             dict set reach $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
         }
     }
-    dict for {net ty} $track_y {
-        lassign [dict get $reach $net] low high
-        lappend tracks [list $net $ty [expr {$low - 0.25}] [expr {$high + 0.25}] $row]
+    dict for {slot ty} $track_y {
+        if {[string match shield* $slot]} {
+            # a shield reaches as far as the groups beside it
+            set i [string range $slot 6 end]
+            set high -1e9
+            foreach net [concat [lindex $groups $i] [lindex $groups [expr {$i + 1}]]] {
+                if {[dict exists $reach $net]} {
+                    set high [expr {max($high, [lindex [dict get $reach $net] 1] + 0.25)}]
+                }
+            }
+            lappend tracks [list VSSA $ty {} $high $row $slot]
+        } else {
+            lassign [dict get $reach $slot] low high
+            lappend tracks [list $slot $ty [expr {$low - 0.25}] [expr {$high + 0.25}] $row]
+        }
     }
     return [expr {$base + $direction * (0.5 + $index * 1.0)}]
 }
@@ -430,22 +472,28 @@ foreach pattern $cap_rows {
 }
 
 # Metal4 spines on the left for the ports and every net that spans more than one channel
+set spine_pitch 1.6
+set spine_width 0.6
 set ports {VDDA VSSA IBP VBC A VREFN AZ AZB STROBE DEC CLAMP CLAMPB}
 set channels {}
-foreach track $tracks { dict incr channels [lindex $track 0] }
+foreach track $tracks {
+    if {[llength $track] < 6} { dict incr channels [lindex $track 0] }
+}
 dict for {row rail} $rails { dict incr channels [lindex $rail 0] }
 set nets {}
 dict for {net count} $channels {
     if {$count > 1 || $net in $ports} { lappend nets $net }
 }
-set nets [lsort -command by_rank $nets]
 set spine_x {}
 set span {}
 set index 0
-foreach net $nets {
-    dict set spine_x $net [expr {$x0 - 3.0 - $index * 1.6}]
+foreach net [slots $nets] {
+    dict set spine_x $net [expr {$x0 - 3.0 - $index * $spine_pitch}]
     incr index
 }
+
+# Every shield track starts on the VSSA spine, so VSSA must run outermost.
+if {[lindex [slots $nets] end] ne "VSSA"} { error "layout: VSSA is not the outermost spine" }
 proc extend {net y} {
     global span
     if {![dict exists $span $net]} {
@@ -471,8 +519,8 @@ set balanced {}
 foreach track $tracks {
     lassign $track net ty low high row
     set index [lsearch -exact $pairs $net]
-    if {$index >= 0} { set high [dict get $far $row/[expr {$index / 2}]] }
-    lappend balanced [list $net $ty $low $high $row]
+    if {$index >= 0} { lset track 3 [dict get $far $row/[expr {$index / 2}]] }
+    lappend balanced $track
 }
 set tracks $balanced
 
@@ -484,7 +532,19 @@ proc partner {net} {
     return [lindex $pairs [expr {$index ^ 1}]]
 }
 foreach track $tracks {
-    lassign $track net ty low high
+    lassign $track net ty low high row shield
+    if {$shield ne ""} {
+        # shield tracks run from the VSSA spine and tie to their own shield spine
+        set sx [dict get $spine_x VSSA]
+        hwire metal3 $ty [expr {$sx - 0.25}] $high 0.3
+        cut via3 $sx $ty
+        extend VSSA $ty
+        if {[dict exists $spine_x $shield]} {
+            cut via3 [dict get $spine_x $shield] $ty
+            extend $shield $ty
+        }
+        continue
+    }
     if {[dict exists $spine_x $net]} {
         set sx [dict get $spine_x $net]
         set start $sx
@@ -516,9 +576,24 @@ dict for {net range} $span {
         dict set span $net [list [expr {min($low, $other_low)}] [expr {max($high, $other_high)}]]
     }
 }
+
+# give each shield spine the span of the spines beside it
+dict for {net x} $spine_x {
+    if {![string match shield* $net]} { continue }
+    set i [string range $net 6 end]
+    lassign [dict get $span $net] low high
+    foreach other [concat [lindex $groups $i] [lindex $groups [expr {$i + 1}]]] {
+        if {[dict exists $span $other]} {
+            lassign [dict get $span $other] other_low other_high
+            set low [expr {min($low, $other_low)}]
+            set high [expr {max($high, $other_high)}]
+        }
+    }
+    dict set span $net [list $low $high]
+}
 dict for {net range} $span {
     lassign $range low high
-    vwire metal4 [dict get $spine_x $net] [expr {$low - 0.4}] [expr {$high + 0.4}] 0.6
+    vwire metal4 [dict get $spine_x $net] [expr {$low - 0.4}] [expr {$high + 0.4}] $spine_width
 }
 
 # Label the ports at the top of their spines
@@ -526,8 +601,9 @@ set index 1
 foreach net $ports {
     set sx [dict get $spine_x $net]
     set high [lindex [dict get $span $net] 1]
-    paint_box metal4 [expr {$sx - 0.3}] [expr {$high + 0.4}] [expr {$sx + 0.3}] [expr {$high + 2.0}]
-    box [um [expr {$sx - 0.3}]] [um [expr {$high + 1.0}]] [um [expr {$sx + 0.3}]] [um [expr {$high + 2.0}]]
+    set half [expr {$spine_width / 2.0}]
+    paint_box metal4 [expr {$sx - $half}] [expr {$high + 0.4}] [expr {$sx + $half}] [expr {$high + 2.0}]
+    box [um [expr {$sx - $half}]] [um [expr {$high + 1.0}]] [um [expr {$sx + $half}]] [um [expr {$high + 2.0}]]
     label $net c metal4
     port make $index
     incr index
