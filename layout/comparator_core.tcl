@@ -291,16 +291,19 @@ set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
     [unit MQE1 $PMOS 1 0.45 CLS CLAMPB QB1] [unit MQE2 $PMOS 1 0.45 CLG CLAMPB QB2]]]
 
 # Track order in every channel and spine order from the core outwards, in groups
-# A VSSA shield is drawn between two groups and at the ends, wherever a group beside it has a
-# track or a spine, so a differential pair sees only its partner and a shield.
+# A VSSA shield is drawn between two groups, and at the open end of a group that holds a
+# differential pair, so each pair sees only its partner and a shield. Two shields are drawn
+# where the rank doubles them, because one shield still lets the nearer half of a pair couple
+# more to the next group. A gap keeps one free slot between the halves of a pair whose
+# coupling would load its differential mode.
 set rank {
-    shield X1 X2 shield LP LN shield SET RST shield STROBE XT DEC DECB NR1 NR2 NR3
-    shield OUT1 OUT2 shield INP INN shield D1 D2
-    shield TAIL TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL
-    shield A VREFN
-    shield HBP CLS QB1 QB2 CLG HG RQ1 RQ2 RQ3
-    shield AZ AZB CLAMP CLAMPB shield VDDA VSSA
+    VSSA VDDA shield
+    OUT1 gap OUT2 shield INP gap INN shield A VREFN shield D1 D2 shield
+    X1 X2 shield shield LP LN shield shield SET RST shield shield STROBE XT DEC DECB NR1 NR2 NR3 shield
+    TAIL TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL shield
+    HBP CLS QB1 QB2 CLG HG RQ1 RQ2 RQ3 AZ AZB CLAMP CLAMPB
 }
+set pairs {INP INN OUT1 OUT2 D1 D2 LP LN X1 X2 SET RST}
 set groups {}
 set group {}
 foreach entry $rank {
@@ -313,21 +316,61 @@ foreach entry $rank {
 }
 lappend groups $group
 
-# Order the given nets by rank, with the shields they need
+# Order the given nets by rank, with the shields and gaps they need
 proc slots {present} {
-    global groups
+    global groups pairs
     foreach net $present {
         if {[lsearch -exact [concat {*}$groups] $net] < 0} { error "layout: net $net has no rank" }
     }
     set result {}
-    set count [llength $groups]
-    set here [lmap net [lindex $groups 0] { if {$net ni $present} continue; set net }]
-    for {set i 0} {$i < $count} {incr i} {
-        lappend result {*}$here
-        if {$i == $count - 1} { break }
-        set next [lmap net [lindex $groups [expr {$i + 1}]] { if {$net ni $present} continue; set net }]
-        if {[llength $here] || [llength $next]} { lappend result shield$i }
-        set here $next
+    set paired 0
+    set double 0
+    set index 0
+    foreach group $groups {
+        if {[llength $group] == 0} {
+            set double [llength $result]
+            incr index
+            continue
+        }
+        set members {}
+        foreach entry $group {
+            if {$entry eq "gap" || $entry in $present} { lappend members $entry }
+        }
+        # keep a gap only between two present nets
+        while {[lindex $members 0] eq "gap"} { set members [lrange $members 1 end] }
+        while {[lindex $members end] eq "gap"} { set members [lrange $members 0 end-1] }
+        if {[llength $members]} {
+            set has_pair [expr {[llength [lmap net $members { if {$net ni $pairs} continue; set net }]] > 0}]
+            if {$double} { lappend result shield[expr {$index - 1}] }
+            if {[llength $result] || $has_pair} { lappend result shield$index }
+            lappend result {*}$members
+            set double 0
+            set paired $has_pair
+        }
+        incr index
+    }
+    if {$paired} { lappend result shield$index }
+    if {[lindex $result 0] eq "shield0"} { set result [lrange $result 1 end] }
+    return $result
+}
+
+# Other half of a pair, or the net itself
+proc partner {net} {
+    global pairs
+    set index [lsearch -exact $pairs $net]
+    if {$index < 0} { return $net }
+    return [lindex $pairs [expr {$index ^ 1}]]
+}
+
+# Nets on either side of the shield at position k of an ordered slot list, up to the next shields
+proc beside {order k} {
+    set result {}
+    foreach step {-1 1} {
+        for {set i [expr {$k + $step}]} {$i >= 0 && $i < [llength $order]} {incr i $step} {
+            set slot [lindex $order $i]
+            if {[string match shield* $slot]} { break }
+            if {$slot ne "gap"} { lappend result $slot }
+        }
     }
     return $result
 }
@@ -335,7 +378,7 @@ proc slots {present} {
 # Draw the stubs of one row's channel and its tracks, return the channel's far edge
 set tracks {}
 proc channel {row base {direction 1}} {
-    global stubs tracks groups
+    global stubs tracks pairs
     set order [slots [lsort -unique [lmap stub [dict get $stubs $row] {lindex $stub 0}]]]
     set index 0
     set track_y {}
@@ -343,12 +386,19 @@ proc channel {row base {direction 1}} {
         dict set track_y $slot [expr {$base + $direction * (0.7 + $index * 1.0)}]
         incr index
     }
+    # A stub of either half of a pair runs on to the farther track of the two, so both halves
+    # have stubs of one length and each crosses its partner's track.
     set reach {}
     foreach stub [dict get $stubs $row] {
         lassign $stub net x y width layer
         if {$layer eq ""} { set layer metal2 }
         set ty [dict get $track_y $net]
-        vwire $layer $x $y [expr {$ty + $direction * 0.2}] $width
+        set end $ty
+        set other [partner $net]
+        if {[dict exists $track_y $other]} {
+            set end [expr {$direction * max($direction * $ty, $direction * [dict get $track_y $other])}]
+        }
+        vwire $layer $x $y [expr {$end + $direction * 0.2}] $width
         if {$layer eq "metal2"} { cut via2 $x $ty } else { cut via3 $x $ty }
         if {![dict exists $reach $net]} {
             dict set reach $net [list $x $x]
@@ -357,21 +407,75 @@ proc channel {row base {direction 1}} {
             dict set reach $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
         }
     }
-    dict for {slot ty} $track_y {
-        if {[string match shield* $slot]} {
-            # a shield reaches as far as the groups beside it
-            set i [string range $slot 6 end]
-            set high -1e9
-            foreach net [concat [lindex $groups $i] [lindex $groups [expr {$i + 1}]]] {
-                if {[dict exists $reach $net]} {
-                    set high [expr {max($high, [lindex [dict get $reach $net] 1] + 0.25)}]
+
+    # Tracks run from the spines on the left, so a stub left of a mirrored pair crosses it and
+    # its mirror image on the right may not. Carry each pair's tracks on to the right until every
+    # pair farther from the row crosses it with as many stubs of one half as of the other.
+    set far {}
+    set level {}
+    for {set k 0} {$k < [llength $pairs]} {incr k 2} {
+        set high -1e9
+        foreach net [lrange $pairs $k [expr {$k + 1}]] {
+            if {[dict exists $reach $net]} {
+                set high [expr {max($high, [lindex [dict get $reach $net] 1])}]
+                dict set level $k [lsearch -exact $order $net]
+            }
+        }
+        if {$high > -1e9} { dict set far $k $high }
+    }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        dict for {k high} $far {
+            dict for {j other} $far {
+                if {[dict get $level $j] <= [dict get $level $k]} { continue }
+                set crossing {}
+                set beyond {}
+                foreach net [lrange $pairs $j [expr {$j + 1}]] {
+                    dict set crossing $net 0
+                    dict set beyond $net 1e9
+                }
+                foreach stub [dict get $stubs $row] {
+                    lassign $stub net x
+                    if {![dict exists $crossing $net]} { continue }
+                    if {$x <= $high} {
+                        dict incr crossing $net
+                    } else {
+                        dict set beyond $net [expr {min([dict get $beyond $net], $x)}]
+                    }
+                }
+                lassign [dict values $crossing] first second
+                lassign [dict values $beyond] first_beyond second_beyond
+                set next [expr {$first < $second ? $first_beyond : ($second < $first ? $second_beyond : 1e9)}]
+                if {$next < 1e9} {
+                    set high $next
+                    dict set far $k $high
+                    set changed 1
                 }
             }
-            lappend tracks [list VSSA $ty {} $high $row $slot]
-        } else {
+        }
+    }
+    dict for {k high} $far {
+        foreach net [lrange $pairs $k [expr {$k + 1}]] {
+            if {[dict exists $reach $net]} { dict set reach $net [list [lindex [dict get $reach $net] 0] $high] }
+        }
+    }
+
+    set position 0
+    foreach slot $order {
+        set ty [dict get $track_y $slot]
+        if {[string match shield* $slot]} {
+            # a shield reaches as far as the groups beside it
+            set high -1e9
+            foreach net [beside $order $position] {
+                set high [expr {max($high, [lindex [dict get $reach $net] 1] + 0.25)}]
+            }
+            lappend tracks [list VSSA $ty [beside $order $position] $high $row $slot]
+        } elseif {$slot ne "gap"} {
             lassign [dict get $reach $slot] low high
             lappend tracks [list $slot $ty [expr {$low - 0.25}] [expr {$high + 0.25}] $row]
         }
+        incr position
     }
     return [expr {$base + $direction * (0.5 + $index * 1.0)}]
 }
@@ -472,7 +576,7 @@ foreach pattern $cap_rows {
 }
 
 # Metal4 spines on the left for the ports and every net that spans more than one channel
-set spine_pitch 1.6
+set spine_pitch 1.2
 set spine_width 0.6
 set ports {VDDA VSSA IBP VBC A VREFN AZ AZB STROBE DEC CLAMP CLAMPB}
 set channels {}
@@ -484,16 +588,17 @@ set nets {}
 dict for {net count} $channels {
     if {$count > 1 || $net in $ports} { lappend nets $net }
 }
+set spine_order [slots $nets]
 set spine_x {}
 set span {}
 set index 0
-foreach net [slots $nets] {
-    dict set spine_x $net [expr {$x0 - 3.0 - $index * $spine_pitch}]
+foreach net $spine_order {
+    if {$net ne "gap"} { dict set spine_x $net [expr {$x0 - 3.0 - $index * $spine_pitch}] }
     incr index
 }
 
-# Every shield track starts on the VSSA spine, so VSSA must run outermost.
-if {[lindex [slots $nets] end] ne "VSSA"} { error "layout: VSSA is not the outermost spine" }
+# Every shield track starts on the VSSA spine, so VSSA must run innermost.
+if {[lindex $spine_order 0] ne "VSSA"} { error "layout: VSSA is not the innermost spine" }
 proc extend {net y} {
     global span
     if {![dict exists $span $net]} {
@@ -506,7 +611,6 @@ proc extend {net y} {
 
 # Run both tracks of a differential pair to the same ends, so that each sees the same
 # neighbours over the same length
-set pairs {INP INN OUT1 OUT2 D1 D2 LP LN X1 X2 SET RST}
 set far {}
 foreach track $tracks {
     lassign $track net ty low high row
@@ -525,24 +629,20 @@ foreach track $tracks {
 set tracks $balanced
 
 # join each track to its spine
-proc partner {net} {
-    global pairs
-    set index [lsearch -exact $pairs $net]
-    if {$index < 0} { return $net }
-    return [lindex $pairs [expr {$index ^ 1}]]
-}
 foreach track $tracks {
     lassign $track net ty low high row shield
     if {$shield ne ""} {
-        # shield tracks run from the VSSA spine and tie to their own shield spine
+        # a shield starts as far out as the tracks beside it
         set sx [dict get $spine_x VSSA]
-        hwire metal3 $ty [expr {$sx - 0.25}] $high 0.3
+        set start $sx
+        foreach other $low {
+            foreach net [list $other [partner $other]] {
+                if {[dict exists $spine_x $net]} { set start [expr {min($start, [dict get $spine_x $net])}] }
+            }
+        }
+        hwire metal3 $ty [expr {$start - 0.25}] $high 0.3
         cut via3 $sx $ty
         extend VSSA $ty
-        if {[dict exists $spine_x $shield]} {
-            cut via3 [dict get $spine_x $shield] $ty
-            extend $shield $ty
-        }
         continue
     }
     if {[dict exists $spine_x $net]} {
@@ -577,19 +677,31 @@ dict for {net range} $span {
     }
 }
 
-# give each shield spine the span of the spines beside it
+# Give each shield spine the span of the spines beside it, and tie it to VSSA by carrying the
+# lowest shield track in that span out to it
 dict for {net x} $spine_x {
     if {![string match shield* $net]} { continue }
-    set i [string range $net 6 end]
-    lassign [dict get $span $net] low high
-    foreach other [concat [lindex $groups $i] [lindex $groups [expr {$i + 1}]]] {
-        if {[dict exists $span $other]} {
-            lassign [dict get $span $other] other_low other_high
-            set low [expr {min($low, $other_low)}]
-            set high [expr {max($high, $other_high)}]
+    set low 1e9
+    set high -1e9
+    foreach other [beside $spine_order [lsearch -exact $spine_order $net]] {
+        lassign [dict get $span $other] other_low other_high
+        set low [expr {min($low, $other_low)}]
+        set high [expr {max($high, $other_high)}]
+    }
+    set tie {}
+    foreach track $tracks {
+        set ty [lindex $track 1]
+        if {[lindex $track 5] eq ""} { continue }
+        set distance [expr {max($low - $ty, $ty - $high, 0)}]
+        if {$tie eq "" || $distance < [lindex $tie 0] ||
+            ($distance == [lindex $tie 0] && $ty < [lindex $tie 1])} {
+            set tie [list $distance $ty]
         }
     }
-    dict set span $net [list $low $high]
+    set ty [lindex $tie 1]
+    hwire metal3 $ty [expr {$x - 0.25}] [dict get $spine_x VSSA] 0.3
+    cut via3 $x $ty
+    dict set span $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
 }
 dict for {net range} $span {
     lassign $range low high
