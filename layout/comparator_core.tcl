@@ -206,12 +206,11 @@ proc dummies {prefix count model w l net} {
 set NMOS sg13_hv_nmos
 set PMOS sg13_hv_pmos
 
-# Rows from the bottom: latch PMOS, latch NMOS, switches, loads, cascodes, pair, tail, holders
+# Rows from the bottom: latch PMOS, latch NMOS, loads, cascodes, switches, pair, tail, holders
 # and resistors
 # A unit listed with drain and source exchanged is drawn mirrored. Each pair is placed as a
 # mirror image about its middle, so both halves see the same neighbours.
 set x0 0.0
-set rows {latch_n latch_p switch load cascode pair tail}
 
 # Strobed NMOS half of the StrongARM latch, with the SR latch and inverter NMOS
 set latch_n [concat \
@@ -491,7 +490,7 @@ set resistors {{RHP VDDA HBP} {RQ1 VDDA RQ1} {RQ2 RQ1 RQ2} {RQ3 RQ2 RQ3} {RQ4 RQ
 
 # Place the transistor rows, each with its channel above
 set y 0.0
-foreach {row rail_net} {latch_p VDDA latch_n VSSA switch VSSA load VSSA cascode source pair source
+foreach {row rail_net} {latch_p VDDA latch_n VSSA load VSSA cascode source switch VSSA pair source
                         tail VDDA hold source resistors VSSA} {
     puts "layout: row $row"
     if {$row eq "resistors"} {
@@ -577,7 +576,7 @@ foreach pattern $cap_rows {
 
 # Metal4 spines on the left for the ports and every net that spans more than one channel
 set spine_pitch 1.2
-set spine_width 0.6
+set spine_width 0.4
 set ports {VDDA VSSA IBP VBC A VREFN AZ AZB STROBE DEC CLAMP CLAMPB}
 set channels {}
 foreach track $tracks {
