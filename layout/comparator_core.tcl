@@ -587,8 +587,12 @@ set nets {}
 dict for {net count} $channels {
     if {$count > 1 || $net in $ports} { lappend nets $net }
 }
-set spine_order [slots $nets]
-set spine_x {}
+
+# A joins its two capacitor channels by a spine in the gap between the middle columns, which
+# keeps its tracks to the span of the C2 units.
+set inner_spines [dict create A [expr {$x0 + 3 * $cap_pitch - ($cap_pitch - 18.2) / 2.0}]]
+set spine_x $inner_spines
+set spine_order [slots [lmap net $nets { if {[dict exists $inner_spines $net]} continue; set net }]]
 set span {}
 set index 0
 foreach net $spine_order {
@@ -650,7 +654,7 @@ foreach track $tracks {
         if {[dict exists $spine_x [partner $net]]} {
             set start [expr {min($sx, [dict get $spine_x [partner $net]])}]
         }
-        hwire metal3 $ty [expr {$start - 0.25}] $high 0.3
+        hwire metal3 $ty [expr {min($start - 0.25, $low)}] [expr {max($high, $start + 0.25)}] 0.3
         cut via3 $sx $ty
         extend $net $ty
     } else {
