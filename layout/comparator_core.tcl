@@ -127,7 +127,7 @@ proc mos_row {row x0 y rail_net devices {gap 2.6}} {
             }
             set xo [expr {$xc + $side * $out}]
             hwire metal2 [expr {$yc + $py}] [expr {$xc + $px}] [expr {$xo + $side * 0.15}] 0.29
-            dict lappend stubs $row [list $net $xo [expr {$yc + $py - 0.145}] 0.3]
+            dict lappend stubs $row [list $net $xo [expr {$yc + $py - 0.145}] 0.23]
         }
 
         # take a gate on another net straight up, or tie it to the ring top
@@ -654,11 +654,11 @@ foreach track $tracks {
         if {[dict exists $spine_x [partner $net]]} {
             set start [expr {min($sx, [dict get $spine_x [partner $net]])}]
         }
-        hwire metal3 $ty [expr {min($start - 0.25, $low)}] [expr {max($high, $start + 0.25)}] 0.3
+        hwire metal3 $ty [expr {min($start - 0.25, $low)}] [expr {max($high, $start + 0.25)}] 0.2
         cut via3 $sx $ty
         extend $net $ty
     } else {
-        hwire metal3 $ty $low $high 0.3
+        hwire metal3 $ty $low $high 0.2
     }
 }
 
