@@ -214,12 +214,12 @@ set x0 0.0
 
 # Strobed NMOS half of the StrongARM latch, with the SR latch and inverter NMOS
 set latch_n [concat \
+    [list [unit MS0 $NMOS 4 0.45 VSSA STROBE XT]] \
     [dummies DSL 1 $NMOS 10 1 VSSA] \
     [list [unit MS1A $NMOS 10 1 XT OUT1 X1] [unit MS2A $NMOS 10 1 X2 OUT2 XT] \
           [unit MS2B $NMOS 10 1 XT OUT2 X2] [unit MS1B $NMOS 10 1 X1 OUT1 XT]] \
     [dummies DSR 1 $NMOS 10 1 VSSA] \
-    [list [unit MS0 $NMOS 4 0.45 XT STROBE VSSA] \
-          [unit MV2 $NMOS 1 0.45 SET LP VSSA] [unit MS3 $NMOS 4 0.9 LP LN X1] \
+    [list [unit MV2 $NMOS 1 0.45 SET LP VSSA] [unit MS3 $NMOS 4 0.9 LP LN X1] \
           [unit MS4 $NMOS 4 0.9 X2 LP LN] [unit MV4 $NMOS 1 0.45 VSSA LN RST] \
           [unit MR4 $NMOS 1 0.45 VSSA RST DEC] [unit MR5 $NMOS 1 0.45 DEC DECB VSSA] \
           [unit MR6 $NMOS 1 0.45 DEC AZ VSSA] [unit MR9 $NMOS 1 0.45 DECB SET VSSA] \
