@@ -208,11 +208,12 @@ set PMOS sg13_hv_pmos
 
 # Rows from the bottom: latch PMOS, latch NMOS, loads, cascodes, switches, pair, tail, holders
 # and resistors
-# A unit listed with drain and source exchanged is drawn mirrored. Each pair is placed as a
-# mirror image about its middle, so both halves see the same neighbours.
 set x0 0.0
 
 # Strobed NMOS half of the StrongARM latch, with the SR latch and inverter NMOS
+# A unit listed with drain and source exchanged is drawn mirrored, which LVS accepts. Each pair
+# in these rows is placed as a mirror image about its middle, so both halves see the same
+# neighbours.
 set latch_n [concat \
     [list [unit MS0 $NMOS 4 0.45 VSSA STROBE XT]] \
     [dummies DSL 1 $NMOS 10 1 VSSA] \
@@ -298,7 +299,8 @@ set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
 set rank {
     VSSA VDDA shield
     OUT1 gap OUT2 shield INP gap INN shield A VREFN shield D1 D2 shield
-    X1 X2 shield shield LP LN shield shield SET RST shield shield STROBE XT DEC DECB NR1 NR2 NR3 shield
+    X1 X2 shield shield LP LN shield shield SET RST shield shield
+    STROBE XT DEC DECB NR1 NR2 NR3 shield
     TAIL TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL shield
     HBP CLS QB1 QB2 CLG HG RQ1 RQ2 RQ3 AZ AZB CLAMP CLAMPB
 }
@@ -426,7 +428,7 @@ proc channel {row base {direction 1}} {
     while {$changed} {
         set changed 0
         dict for {k high} $far {
-            dict for {j other} $far {
+            foreach j [dict keys $far] {
                 if {[dict get $level $j] <= [dict get $level $k]} { continue }
                 set crossing {}
                 set beyond {}
@@ -469,7 +471,7 @@ proc channel {row base {direction 1}} {
             foreach net [beside $order $position] {
                 set high [expr {max($high, [lindex [dict get $reach $net] 1] + 0.25)}]
             }
-            lappend tracks [list VSSA $ty [beside $order $position] $high $row $slot]
+            lappend tracks [list VSSA $ty {} $high $row $slot [beside $order $position]]
         } elseif {$slot ne "gap"} {
             lassign [dict get $reach $slot] low high
             lappend tracks [list $slot $ty [expr {$low - 0.25}] [expr {$high + 0.25}] $row]
@@ -633,12 +635,12 @@ set tracks $balanced
 
 # join each track to its spine
 foreach track $tracks {
-    lassign $track net ty low high row shield
+    lassign $track net ty low high row shield neighbours
     if {$shield ne ""} {
         # a shield starts as far out as the tracks beside it
         set sx [dict get $spine_x VSSA]
         set start $sx
-        foreach other $low {
+        foreach other $neighbours {
             foreach net [list $other [partner $other]] {
                 if {[dict exists $spine_x $net]} { set start [expr {min($start, [dict get $spine_x $net])}] }
             }
