@@ -127,7 +127,7 @@ proc mos_row {row x0 y rail_net devices {gap 2.6}} {
             }
             set xo [expr {$xc + $side * $out}]
             hwire metal2 [expr {$yc + $py}] [expr {$xc + $px}] [expr {$xo + $side * 0.15}] 0.29
-            dict lappend stubs $row [list $net $xo [expr {$yc + $py - 0.145}] 0.3]
+            dict lappend stubs $row [list $net $xo [expr {$yc + $py - 0.145}] 0.23]
         }
 
         # take a gate on another net straight up, or tie it to the ring top
@@ -206,42 +206,44 @@ proc dummies {prefix count model w l net} {
 set NMOS sg13_hv_nmos
 set PMOS sg13_hv_pmos
 
-# Rows from the bottom: latch PMOS, latch NMOS, switches, loads, cascodes, pair, tail, holders
+# Rows from the bottom: latch PMOS, latch NMOS, loads, cascodes, switches, pair, tail, holders
 # and resistors
 set x0 0.0
-set rows {latch_n latch_p switch load cascode pair tail}
 
 # Strobed NMOS half of the StrongARM latch, with the SR latch and inverter NMOS
+# A unit listed with drain and source exchanged is drawn mirrored, which LVS accepts. Each pair
+# in these rows is placed as a mirror image about its middle, so both halves see the same
+# neighbours.
 set latch_n [concat \
+    [list [unit MS0 $NMOS 4 0.45 VSSA STROBE XT]] \
     [dummies DSL 1 $NMOS 10 1 VSSA] \
-    [list [unit MS1A $NMOS 10 1 X1 OUT1 XT] [unit MS2A $NMOS 10 1 X2 OUT2 XT] \
-          [unit MS2B $NMOS 10 1 X2 OUT2 XT] [unit MS1B $NMOS 10 1 X1 OUT1 XT]] \
+    [list [unit MS1A $NMOS 10 1 XT OUT1 X1] [unit MS2A $NMOS 10 1 X2 OUT2 XT] \
+          [unit MS2B $NMOS 10 1 XT OUT2 X2] [unit MS1B $NMOS 10 1 X1 OUT1 XT]] \
     [dummies DSR 1 $NMOS 10 1 VSSA] \
-    [list [unit MS0 $NMOS 4 0.45 XT STROBE VSSA] \
-          [unit MS3 $NMOS 2 0.45 LP LN X1] [unit MS4 $NMOS 2 0.45 LN LP X2] \
-          [unit MV2 $NMOS 1 0.45 SET LP VSSA] [unit MV4 $NMOS 1 0.45 RST LN VSSA] \
-          [unit MR4 $NMOS 1 0.45 DEC RST VSSA] [unit MR5 $NMOS 1 0.45 DEC DECB VSSA] \
+    [list [unit MV2 $NMOS 1 0.45 SET LP VSSA] [unit MS3 $NMOS 4 0.9 LP LN X1] \
+          [unit MS4 $NMOS 4 0.9 X2 LP LN] [unit MV4 $NMOS 1 0.45 VSSA LN RST] \
+          [unit MR4 $NMOS 1 0.45 VSSA RST DEC] [unit MR5 $NMOS 1 0.45 DEC DECB VSSA] \
           [unit MR6 $NMOS 1 0.45 DEC AZ VSSA] [unit MR9 $NMOS 1 0.45 DECB SET VSSA] \
           [unit MR10 $NMOS 1 0.45 DECB DEC VSSA]]]
 
-# PMOS half of the latch, inverters and NOR latch, all in VDDA
+# PMOS half of the latch and its inverters mirrored about the middle, a NOR half at each end
 set latch_p [list \
-    [unit MS5 $PMOS 2 0.45 LP LN VDDA] [unit MS6 $PMOS 2 0.45 LN LP VDDA] \
-    [unit MS7 $PMOS 1 0.45 LP STROBE VDDA] [unit MS8 $PMOS 1 0.45 LN STROBE VDDA] \
-    [unit MS9 $PMOS 1 0.45 X1 STROBE VDDA] [unit MS10 $PMOS 1 0.45 X2 STROBE VDDA] \
-    [unit MV1 $PMOS 2 0.45 SET LP VDDA] [unit MV3 $PMOS 2 0.45 RST LN VDDA] \
+    [unit MR8 $PMOS 2 0.45 DECB DEC NR3] [unit MR7 $PMOS 2 0.45 VDDA SET NR3] \
+    [unit MV1 $PMOS 2 0.45 SET LP VDDA] [unit MS9 $PMOS 1 0.45 X1 STROBE VDDA] \
+    [unit MS7 $PMOS 1 0.45 LP STROBE VDDA] [unit MS5 $PMOS 4 0.9 LP LN VDDA] \
+    [unit MS6 $PMOS 4 0.9 VDDA LP LN] [unit MS8 $PMOS 1 0.45 VDDA STROBE LN] \
+    [unit MS10 $PMOS 1 0.45 VDDA STROBE X2] [unit MV3 $PMOS 2 0.45 VDDA LN RST] \
     [unit MR1 $PMOS 2 0.45 NR1 RST VDDA] [unit MR2 $PMOS 2 0.45 NR2 DECB NR1] \
-    [unit MR3 $PMOS 2 0.45 DEC AZ NR2] [unit MR7 $PMOS 2 0.45 NR3 SET VDDA] \
-    [unit MR8 $PMOS 2 0.45 DECB DEC NR3] [unit MH $PMOS 1 0.45 TAILGATE AZB CMOUT] \
-    [unit MGP $PMOS 1 0.45 HG CLAMP VDDA] [unit MQB2 $PMOS 2 0.5 QB2 IBP VDDA] \
-    [unit MQE1 $PMOS 1 0.45 CLS CLAMPB QB1] [unit MQE2 $PMOS 1 0.45 CLG CLAMPB QB2]]
+    [unit MR3 $PMOS 2 0.45 DEC AZ NR2]]
 
-# Auto-zero switches with their dummies outside, then the common-mode sense and its bias
+# Auto-zero switches with their dummies outside and MSH between, then the common-mode sense and
+# its bias, then the holder gate drive
 set switch [list \
-    [unit MZD1 $NMOS 1 0.45 INP AZB INP] [unit MZ1 $NMOS 2 0.45 INP AZ OUT1] \
+    [unit MZD1 $NMOS 1 0.45 INP AZB INP] [unit MZ1 $NMOS 2 0.45 OUT1 AZ INP] \
+    [unit MSH $NMOS 2 0.45 INP CLAMP INN] \
     [unit MZ2 $NMOS 2 0.45 INN AZ OUT2] [unit MZD2 $NMOS 1 0.45 INN AZB INN] \
     [unit MXA $NMOS 1 0.45 VDDA OUT1 CMTAIL] [unit MXR1 $NMOS 1 0.45 CMOUT CMREF CMTAIL] \
-    [unit MXR2 $NMOS 1 0.45 CMOUT CMREF CMTAIL] [unit MXB $NMOS 1 0.45 VDDA OUT2 CMTAIL] \
+    [unit MXR2 $NMOS 1 0.45 CMTAIL CMREF CMOUT] [unit MXB $NMOS 1 0.45 CMTAIL OUT2 VDDA] \
     [unit MRR $NMOS 0.55 2.6 CMREF CMREF VSSA] [unit MNB $NMOS 4 2 CMBIAS CMBIAS VSSA] \
     [unit MXS1 $NMOS 4 2 CMTAIL CMBIAS VSSA] [unit MXS2 $NMOS 4 2 CMTAIL CMBIAS VSSA] \
     [unit MQX $NMOS 0.68 2.6 CLG CLS VSSA] [unit MQP $NMOS 1 0.45 CLG CLAMPB VSSA] \
@@ -270,7 +272,7 @@ foreach side $order {
 lappend load {*}[dummies DLR 1 $NMOS 0.3 2.5 VSSA]
 
 # Cascodes, each in its own well tied to its source
-set cascode [list [unit MC1 $PMOS 12 0.45 OUT1 VBC D1] [unit MC2 $PMOS 12 0.45 OUT2 VBC D2]]
+set cascode [list [unit MC1 $PMOS 12 0.45 OUT1 VBC D1] [unit MC2 $PMOS 12 0.45 D2 VBC OUT2 D2]]
 
 # Input pair as ABBA halves in one well on TAIL, a dummy at each end
 set pair [concat [dummies DIL 1 $PMOS 10 0.45 TAIL] \
@@ -278,46 +280,126 @@ set pair [concat [dummies DIL 1 $PMOS 10 0.45 TAIL] \
           [unit MI2B $PMOS 10 0.45 D2 INN TAIL] [unit MI1B $PMOS 10 0.45 D1 INP TAIL]] \
     [dummies DIR 1 $PMOS 10 0.45 TAIL]]
 
-# Tail units with a dummy at each end, then the bias mirrors and the common-mode load
+# Tail units with a dummy at each end, then the bias mirrors, the common-mode load and the
+# holder bias
 set tail [dummies DTL 1 $PMOS 8 2 VDDA]
 for {set i 1} {$i <= 10} {incr i} { lappend tail [unit MT$i $PMOS 8 2 TAIL TAILGATE VDDA] }
 set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
     [unit MRB $PMOS 8 2 CMREF IBP VDDA] [unit MBB $PMOS 8 2 CMBIAS IBP VDDA] \
-    [unit MF0 $PMOS 3 2 CMOUT CMOUT VDDA]]]
+    [unit MF0 $PMOS 3 2 CMOUT CMOUT VDDA] [unit MH $PMOS 1 0.45 TAILGATE AZB CMOUT] \
+    [unit MGP $PMOS 1 0.45 HG CLAMP VDDA] [unit MQB2 $PMOS 2 0.5 QB2 IBP VDDA] \
+    [unit MQE1 $PMOS 1 0.45 CLS CLAMPB QB1] [unit MQE2 $PMOS 1 0.45 CLG CLAMPB QB2]]]
 
-# Track order in every channel and spine order from the core outwards: the quiet analog nets
-# mirrored about INP and INN, then the supplies as a shield, then the nets that swing, with the
-# latch outputs LP and LN between mirrored neighbours
-set rank {D1 HBP OUT1 INP TAIL INN OUT2 HBN D2 TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL
-          RQ1 RQ2 RQ3 VSSA VDDA A VREFN CLS QB1 QB2 CLG HG
-          X1 LP SET STROBE RST LN X2 XT DEC DECB NR1 NR2 NR3 AZ AZB CLAMP CLAMPB}
-proc by_rank {a b} {
-    global rank
-    set ia [lsearch -exact $rank $a]
-    set ib [lsearch -exact $rank $b]
-    if {$ia < 0} { set ia 1000 }
-    if {$ib < 0} { set ib 1000 }
-    if {$ia != $ib} { return [expr {$ia - $ib}] }
-    return [string compare $a $b]
+# Track order in every channel and spine order from the core outwards, in groups
+# A VSSA shield is drawn between two groups, and at the open end of a group that holds a
+# differential pair, so each pair sees only its partner and a shield. Two shields are drawn
+# where the rank doubles them, because one shield still lets the nearer half of a pair couple
+# more to the next group. A gap keeps one free slot between the halves of a pair whose
+# coupling would load its differential mode.
+set rank {
+    VSSA VDDA shield
+    OUT1 gap OUT2 shield INP gap INN shield A VREFN shield D1 D2 shield
+    X1 X2 shield shield LP LN shield shield SET RST shield shield
+    STROBE XT DEC DECB NR1 NR2 NR3 shield
+    TAIL TAILGATE VBC IBP CMOUT CMREF CMBIAS CMTAIL shield
+    HBP CLS QB1 QB2 CLG HG RQ1 RQ2 RQ3 AZ AZB CLAMP CLAMPB
+}
+set pairs {INP INN OUT1 OUT2 D1 D2 LP LN X1 X2 SET RST}
+set groups {}
+set group {}
+foreach entry $rank {
+    if {$entry eq "shield"} {
+        lappend groups $group
+        set group {}
+    } else {
+        lappend group $entry
+    }
+}
+lappend groups $group
+
+# Order the given nets by rank, with the shields and gaps they need
+proc slots {present} {
+    global groups pairs
+    foreach net $present {
+        if {[lsearch -exact [concat {*}$groups] $net] < 0} { error "layout: net $net has no rank" }
+    }
+    set result {}
+    set paired 0
+    set double 0
+    set index 0
+    foreach group $groups {
+        if {[llength $group] == 0} {
+            set double [llength $result]
+            incr index
+            continue
+        }
+        set members {}
+        foreach entry $group {
+            if {$entry eq "gap" || $entry in $present} { lappend members $entry }
+        }
+        # keep a gap only between two present nets
+        while {[lindex $members 0] eq "gap"} { set members [lrange $members 1 end] }
+        while {[lindex $members end] eq "gap"} { set members [lrange $members 0 end-1] }
+        if {[llength $members]} {
+            set has_pair [expr {[llength [lmap net $members { if {$net ni $pairs} continue; set net }]] > 0}]
+            if {$double} { lappend result shield[expr {$index - 1}] }
+            if {[llength $result] || $has_pair} { lappend result shield$index }
+            lappend result {*}$members
+            set double 0
+            set paired $has_pair
+        }
+        incr index
+    }
+    if {$paired} { lappend result shield$index }
+    if {[lindex $result 0] eq "shield0"} { set result [lrange $result 1 end] }
+    return $result
+}
+
+# Other half of a pair, or the net itself
+proc partner {net} {
+    global pairs
+    set index [lsearch -exact $pairs $net]
+    if {$index < 0} { return $net }
+    return [lindex $pairs [expr {$index ^ 1}]]
+}
+
+# Nets on either side of the shield at position k of an ordered slot list, up to the next shields
+proc beside {order k} {
+    set result {}
+    foreach step {-1 1} {
+        for {set i [expr {$k + $step}]} {$i >= 0 && $i < [llength $order]} {incr i $step} {
+            set slot [lindex $order $i]
+            if {[string match shield* $slot]} { break }
+            if {$slot ne "gap"} { lappend result $slot }
+        }
+    }
+    return $result
 }
 
 # Draw the stubs of one row's channel and its tracks, return the channel's far edge
 set tracks {}
 proc channel {row base {direction 1}} {
-    global stubs tracks
-    set nets [lsort -command by_rank -unique [lmap stub [dict get $stubs $row] {lindex $stub 0}]]
+    global stubs tracks pairs
+    set order [slots [lsort -unique [lmap stub [dict get $stubs $row] {lindex $stub 0}]]]
     set index 0
     set track_y {}
-    foreach net $nets {
-        dict set track_y $net [expr {$base + $direction * (0.7 + $index * 1.0)}]
+    foreach slot $order {
+        dict set track_y $slot [expr {$base + $direction * (0.7 + $index * 1.0)}]
         incr index
     }
+    # A stub of either half of a pair runs on to the farther track of the two, so both halves
+    # have stubs of one length and each crosses its partner's track.
     set reach {}
     foreach stub [dict get $stubs $row] {
         lassign $stub net x y width layer
         if {$layer eq ""} { set layer metal2 }
         set ty [dict get $track_y $net]
-        vwire $layer $x $y [expr {$ty + $direction * 0.2}] $width
+        set end $ty
+        set other [partner $net]
+        if {[dict exists $track_y $other]} {
+            set end [expr {$direction * max($direction * $ty, $direction * [dict get $track_y $other])}]
+        }
+        vwire $layer $x $y [expr {$end + $direction * 0.2}] $width
         if {$layer eq "metal2"} { cut via2 $x $ty } else { cut via3 $x $ty }
         if {![dict exists $reach $net]} {
             dict set reach $net [list $x $x]
@@ -326,26 +408,91 @@ proc channel {row base {direction 1}} {
             dict set reach $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
         }
     }
-    dict for {net ty} $track_y {
-        lassign [dict get $reach $net] low high
-        lappend tracks [list $net $ty [expr {$low - 0.25}] [expr {$high + 0.25}] $row]
+
+    # Tracks run from the spines on the left, so a stub left of a mirrored pair crosses it and
+    # its mirror image on the right may not. Carry each pair's tracks on to the right until every
+    # pair farther from the row crosses it with as many stubs of one half as of the other.
+    set far {}
+    set level {}
+    for {set k 0} {$k < [llength $pairs]} {incr k 2} {
+        set high -1e9
+        foreach net [lrange $pairs $k [expr {$k + 1}]] {
+            if {[dict exists $reach $net]} {
+                set high [expr {max($high, [lindex [dict get $reach $net] 1])}]
+                dict set level $k [lsearch -exact $order $net]
+            }
+        }
+        if {$high > -1e9} { dict set far $k $high }
+    }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        dict for {k high} $far {
+            foreach j [dict keys $far] {
+                if {[dict get $level $j] <= [dict get $level $k]} { continue }
+                set crossing {}
+                set beyond {}
+                foreach net [lrange $pairs $j [expr {$j + 1}]] {
+                    dict set crossing $net 0
+                    dict set beyond $net 1e9
+                }
+                foreach stub [dict get $stubs $row] {
+                    lassign $stub net x
+                    if {![dict exists $crossing $net]} { continue }
+                    if {$x <= $high} {
+                        dict incr crossing $net
+                    } else {
+                        dict set beyond $net [expr {min([dict get $beyond $net], $x)}]
+                    }
+                }
+                lassign [dict values $crossing] first second
+                lassign [dict values $beyond] first_beyond second_beyond
+                set next [expr {$first < $second ? $first_beyond : ($second < $first ? $second_beyond : 1e9)}]
+                if {$next < 1e9} {
+                    set high $next
+                    dict set far $k $high
+                    set changed 1
+                }
+            }
+        }
+    }
+    dict for {k high} $far {
+        foreach net [lrange $pairs $k [expr {$k + 1}]] {
+            if {[dict exists $reach $net]} { dict set reach $net [list [lindex [dict get $reach $net] 0] $high] }
+        }
+    }
+
+    set position 0
+    foreach slot $order {
+        set ty [dict get $track_y $slot]
+        if {[string match shield* $slot]} {
+            # a shield reaches as far as the groups beside it
+            set high -1e9
+            foreach net [beside $order $position] {
+                set high [expr {max($high, [lindex [dict get $reach $net] 1] + 0.25)}]
+            }
+            lappend tracks [list VSSA $ty {} $high $row $slot [beside $order $position]]
+        } elseif {$slot ne "gap"} {
+            lassign [dict get $reach $slot] low high
+            lappend tracks [list $slot $ty [expr {$low - 0.25}] [expr {$high + 0.25}] $row]
+        }
+        incr position
     }
     return [expr {$base + $direction * (0.5 + $index * 1.0)}]
 }
 
-# Input holders in four fingers each, their well switches in the middle, then the replica
+# Input holder in four fingers, its well switch, then the replica
 set hold {}
 foreach i {4 3 2 1} { lappend hold [unit MHP$i $PMOS 5 0.45 VSSA HG INP HBP] }
-lappend hold [unit MSP $PMOS 8 0.45 INP CLAMPB HBP] [unit MSN $PMOS 8 0.45 INN CLAMPB HBN]
-foreach i {1 2 3 4} { lappend hold [unit MHN$i $PMOS 5 0.45 VSSA HG INN HBN] }
+lappend hold [unit MSP $PMOS 8 0.45 INP CLAMPB HBP]
 lappend hold [unit MQF $PMOS 5 0.45 VSSA CLG CLS QB1]
 
-# High-resistance poly: the holder wells' feeds at the ends, the reference chain between
-set resistors {{RHP VDDA HBP} {RQ1 VDDA RQ1} {RQ2 RQ1 RQ2} {RQ3 RQ2 RQ3} {RQ4 RQ3 QB1} {RHN VDDA HBN}}
+# High-resistance poly: the holder well's feed, then the reference chain
+set resistors {{RHP VDDA HBP} {RQ1 VDDA RQ1} {RQ2 RQ1 RQ2} {RQ3 RQ2 RQ3} {RQ4 RQ3 QB1}}
 
 # Place the transistor rows, each with its channel above
 set y 0.0
-foreach {row rail_net} {latch_p VDDA latch_n VSSA switch VSSA load VSSA cascode source pair source
+foreach {row rail_net} {latch_p VDDA latch_n VSSA load VSSA cascode source switch VSSA pair source
                         tail VDDA hold source resistors VSSA} {
     puts "layout: row $row"
     if {$row eq "resistors"} {
@@ -430,22 +577,33 @@ foreach pattern $cap_rows {
 }
 
 # Metal4 spines on the left for the ports and every net that spans more than one channel
+set spine_pitch 1.2
+set spine_width 0.4
 set ports {VDDA VSSA IBP VBC A VREFN AZ AZB STROBE DEC CLAMP CLAMPB}
 set channels {}
-foreach track $tracks { dict incr channels [lindex $track 0] }
+foreach track $tracks {
+    if {[llength $track] < 6} { dict incr channels [lindex $track 0] }
+}
 dict for {row rail} $rails { dict incr channels [lindex $rail 0] }
 set nets {}
 dict for {net count} $channels {
     if {$count > 1 || $net in $ports} { lappend nets $net }
 }
-set nets [lsort -command by_rank $nets]
-set spine_x {}
+
+# A joins its two capacitor channels by a spine in the gap between the middle columns, which
+# keeps its tracks to the span of the C2 units.
+set inner_spines [dict create A [expr {$x0 + 3 * $cap_pitch - ($cap_pitch - 18.2) / 2.0}]]
+set spine_x $inner_spines
+set spine_order [slots [lmap net $nets { if {[dict exists $inner_spines $net]} continue; set net }]]
 set span {}
 set index 0
-foreach net $nets {
-    dict set spine_x $net [expr {$x0 - 3.0 - $index * 1.6}]
+foreach net $spine_order {
+    if {$net ne "gap"} { dict set spine_x $net [expr {$x0 - 3.0 - $index * $spine_pitch}] }
     incr index
 }
+
+# Every shield track starts on the VSSA spine, so VSSA must run innermost.
+if {[lindex $spine_order 0] ne "VSSA"} { error "layout: VSSA is not the innermost spine" }
 proc extend {net y} {
     global span
     if {![dict exists $span $net]} {
@@ -458,7 +616,6 @@ proc extend {net y} {
 
 # Run both tracks of a differential pair to the same ends, so that each sees the same
 # neighbours over the same length
-set pairs {INP INN OUT1 OUT2 D1 D2 HBP HBN LP LN X1 X2 SET RST}
 set far {}
 foreach track $tracks {
     lassign $track net ty low high row
@@ -471,31 +628,39 @@ set balanced {}
 foreach track $tracks {
     lassign $track net ty low high row
     set index [lsearch -exact $pairs $net]
-    if {$index >= 0} { set high [dict get $far $row/[expr {$index / 2}]] }
-    lappend balanced [list $net $ty $low $high $row]
+    if {$index >= 0} { lset track 3 [dict get $far $row/[expr {$index / 2}]] }
+    lappend balanced $track
 }
 set tracks $balanced
 
 # join each track to its spine
-proc partner {net} {
-    global pairs
-    set index [lsearch -exact $pairs $net]
-    if {$index < 0} { return $net }
-    return [lindex $pairs [expr {$index ^ 1}]]
-}
 foreach track $tracks {
-    lassign $track net ty low high
+    lassign $track net ty low high row shield neighbours
+    if {$shield ne ""} {
+        # a shield starts as far out as the tracks beside it
+        set sx [dict get $spine_x VSSA]
+        set start $sx
+        foreach other $neighbours {
+            foreach net [list $other [partner $other]] {
+                if {[dict exists $spine_x $net]} { set start [expr {min($start, [dict get $spine_x $net])}] }
+            }
+        }
+        hwire metal3 $ty [expr {$start - 0.25}] $high 0.3
+        cut via3 $sx $ty
+        extend VSSA $ty
+        continue
+    }
     if {[dict exists $spine_x $net]} {
         set sx [dict get $spine_x $net]
         set start $sx
         if {[dict exists $spine_x [partner $net]]} {
             set start [expr {min($sx, [dict get $spine_x [partner $net]])}]
         }
-        hwire metal3 $ty [expr {$start - 0.25}] $high 0.3
+        hwire metal3 $ty [expr {min($start - 0.25, $low)}] [expr {max($high, $start + 0.25)}] 0.2
         cut via3 $sx $ty
         extend $net $ty
     } else {
-        hwire metal3 $ty $low $high 0.3
+        hwire metal3 $ty $low $high 0.2
     }
 }
 
@@ -516,9 +681,36 @@ dict for {net range} $span {
         dict set span $net [list [expr {min($low, $other_low)}] [expr {max($high, $other_high)}]]
     }
 }
+
+# Give each shield spine the span of the spines beside it, and tie it to VSSA by carrying the
+# lowest shield track in that span out to it
+dict for {net x} $spine_x {
+    if {![string match shield* $net]} { continue }
+    set low 1e9
+    set high -1e9
+    foreach other [beside $spine_order [lsearch -exact $spine_order $net]] {
+        lassign [dict get $span $other] other_low other_high
+        set low [expr {min($low, $other_low)}]
+        set high [expr {max($high, $other_high)}]
+    }
+    set tie {}
+    foreach track $tracks {
+        set ty [lindex $track 1]
+        if {[lindex $track 5] eq ""} { continue }
+        set distance [expr {max($low - $ty, $ty - $high, 0)}]
+        if {$tie eq "" || $distance < [lindex $tie 0] ||
+            ($distance == [lindex $tie 0] && $ty < [lindex $tie 1])} {
+            set tie [list $distance $ty]
+        }
+    }
+    set ty [lindex $tie 1]
+    hwire metal3 $ty [expr {$x - 0.25}] [dict get $spine_x VSSA] 0.3
+    cut via3 $x $ty
+    dict set span $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
+}
 dict for {net range} $span {
     lassign $range low high
-    vwire metal4 [dict get $spine_x $net] [expr {$low - 0.4}] [expr {$high + 0.4}] 0.6
+    vwire metal4 [dict get $spine_x $net] [expr {$low - 0.4}] [expr {$high + 0.4}] $spine_width
 }
 
 # Label the ports at the top of their spines
@@ -526,8 +718,9 @@ set index 1
 foreach net $ports {
     set sx [dict get $spine_x $net]
     set high [lindex [dict get $span $net] 1]
-    paint_box metal4 [expr {$sx - 0.3}] [expr {$high + 0.4}] [expr {$sx + 0.3}] [expr {$high + 2.0}]
-    box [um [expr {$sx - 0.3}]] [um [expr {$high + 1.0}]] [um [expr {$sx + 0.3}]] [um [expr {$high + 2.0}]]
+    set half [expr {$spine_width / 2.0}]
+    paint_box metal4 [expr {$sx - $half}] [expr {$high + 0.4}] [expr {$sx + $half}] [expr {$high + 2.0}]
+    box [um [expr {$sx - $half}]] [um [expr {$high + 1.0}]] [um [expr {$sx + $half}]] [um [expr {$high + 2.0}]]
     label $net c metal4
     port make $index
     incr index
