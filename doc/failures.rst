@@ -161,15 +161,15 @@ The kit's generator leaves the Metal1 contact of a 0.3 um wide transistor at 0.0
 
 Codes low on the drawn core
 ---------------------------
-With the extracted comparator core every code at tt came out low: -5.0 LSB at code 21, -2.0 to -3.0 LSB from 555 to 3150 and -4.0 LSB at 4070. The same run with the schematic core gave -1.0 LSB at code 21. The drawn latch and output nets are unequal (LP 43.3 against LN 45.4 fF, X1 37.8 against X2 39.3 fF, OUT1 58.8 against OUT2 62.8 fF, D1 23.0 against D2 25.2 fF). Equal capacitors added to the lighter nets in a copy of the extracted netlist moved code 1075 from -2.0 to -1.0 LSB and code 21 from -5.0 to -4.0 LSB, so about 1 LSB comes from that imbalance. The rest near zero input is not explained yet. Starting from the state of a previous code 0 or of a previous full-scale code changed code 21 by one LSB only, and leaving CLAMP low changed it by none, so the holders do not cause it.
+With the extracted comparator core every code at tt came out low: -5.0 LSB at code 21, -2.0 to -3.0 LSB from 555 to 3150 and -4.0 LSB at 4070. The same run with the schematic core gave -1.0 LSB at code 21. The nominal offset of the extracted core was about +960 uV, against about 0 on the schematic. Removing one extracted coupling at a time showed that the StrongARM nodes carried it, at about 0.3 mV referred to the input for each femtofarad of difference between X1 and X2. X1 ran beside HG (6.1 fF) and X2 beside XT and DEC (4.2 and 7.9 fF), because the mirrored track group ended on different neighbours at each side. The layout now draws each differential pair as mirror images with a VSSA shield at both ends of every mirrored group, and the cross-coupled latch pairs are four times larger, so X1 and X2 are less sensitive. The nominal extracted offset is now within 100 uV, and code 21 converts within 0.01 LSB at tt.
 
 Full scale follows the MIM corner less than the bank does
 ---------------------------------------------------------
-On the extracted core the conversion of code 4070 at tt moved to -16.0 LSB with wcs passives and +10.0 LSB with bcs passives, and code 3150 gave -12.0 LSB at ss_cold, -7.0 at ss_hot and +5.0 at ff_cold. The wiring of the drawn core on A (54 fF) and on INP and INN (103 and 111 fF, reaching A through C2), and the MOS capacitance of the released holders, do not follow the MIM corner, while VREFP is set once at tt. This capacitance must be cut, or moved to MIM, before conversion_corners can close.
+On the extracted core the conversion of code 4070 at tt moved to -16.0 LSB with wcs passives and +10.0 LSB with bcs passives, and code 3150 gave -12.0 LSB at ss_cold, -7.0 at ss_hot and +5.0 at ff_cold. The wiring of the drawn core on A and on INP (reaching A through C2), and the MOS capacitance on INP, do not follow the MIM corner, while VREFP is set once at tt. The kit gives extracted wiring as its cparasitic device, whose value follows the capacitor corner (1.1 at wcs, 0.9 at bcs) like the MIM capacitance, but the sign-off extraction writes plain capacitors. With the extracted wiring of the core scaled as cparasitic, the full-scale step per volt moved by +0.07 % at ss_cold and -0.08 % at ff_cold instead of +0.31 % and -0.36 %, so most of the spread comes from the wiring not following the corner. The redrawn core keeps A on the middle capacitor columns, and the conversion of 3150 LSB now gives -8.0 LSB at ss_cold and +9.0 LSB at ff_cold with plain wiring, and -2.0 and +2.0 LSB with the wiring on the kit's corner (the conversion_tracking bench, which stands in for the row).
 
-Single holder not taken into the drawn core
--------------------------------------------
-A variant with one holder on INP and a 2 um NMOS that shorts INN to INP while holding removes the holder mismatch between the inputs. On the schematic it gave 399.0 uV offset sigma over 30 samples at tt and 0.085, 0.42, 0.097 and 0.083 LSB of held error at tt, ss_hot, ss_cold and ff_cold. It came after the core was drawn, so the drawn core and this configuration keep the two matched holders, and the variant waits for the layout to follow it.
+Holder mismatch stored at release
+---------------------------------
+With a holder on each input, each mismatch sample held INP and INN at levels of its own, and the residual offset was 463.2 uV sigma of 30 samples at tt on the schematic. One holder on INP and a 2 um NMOS that shorts INN to INP while holding release both inputs at one level. With the larger cross-coupled latch pairs the schematic gave 317.6 uV sigma, and the redrawn core 329.1 uV on its extraction.
 
 Operating point lost in the auto-zero settling bench
 ----------------------------------------------------
