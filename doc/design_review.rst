@@ -193,6 +193,43 @@ The changed plan (holders on INP and INN, CLAMP in the sequence, turned C1 and C
      - Pull-downs are 3 um against 0.5 um PMOS of 1 um length.
      - ``make power-up`` and ``make switch-overlap`` at ss_cold and ss_hot.
 
+Review of the single holder
+---------------------------
+
+The change to one holder on INP, with MSH shorting INN to INP while CLAMP is high, and the larger cross-coupled latch pairs went through a review that read only the specification and a description of the change. The reviewer worked the cases with small ngspice decks of the front end on the kit's devices (ideal C1, C2, bank and auto-zero loop, a 1.6 V rise of A in 80 ns), at ss and ff, 85 C, 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and outcome
+   * - R4-1
+     - If HG stayed at the hold reference after release, MHP would conduct once INP rises 0.2 to 0.3 V above the hold level while the pixel moves A to its reset level, and would take 1.17 pC off C2 at ff 85 C for a 1.0 V difference.
+     - Blocks every conversion row, as described
+     - None needed in the cell. The description left out MGN and MGP, which put HG on CLG while CLAMP is high and on VDDA otherwise, so MHP is off for INP up to VDDA. The reviewer's fix copy with that gate switch took 1.7e-17 C.
+     - autozero_settling and the conversions of ``make test`` on the extracted core (below).
+   * - R4-2
+     - When CLAMP falls, the well HBP rises by about 1.5 V into INP only, so the differential kick is about 13 mV, three times the 4 mV of two holders.
+     - Minor
+     - None needed. Auto-zero runs for 100 ns after release and leaves 17 uV (about 0.07 LSB) in the reviewer's deck.
+     - autozero_settling on the extracted core (below).
+   * - R4-3
+     - MSH might not keep INN with INP during the rise at the slow corner.
+     - None found
+     - None needed. MSH is 1.5 to 5.2 kOhm at ss, 0 to 85 C, for inputs from 1.3 to 1.7 V, about 5 to 7 ns on INN. INN follows about two thirds of the INP excursion against the auto-zero loop, and the difference is 17 mV when CLAMP falls.
+     - The reviewer's ss 85 C transient.
+   * - R4-4
+     - MSH might leak during the search while INP swings through C2.
+     - None found
+     - None needed. Below 0.1 pA for INP from 0.2 to 2.4 V at ss and ff, 0 and 85 C. A path appears only below ground (21 pA at 0 V).
+     - The reviewer's DC sweeps.
+
+The reviewer did not run the real preamplifier and its common-mode loop during the rise, MZ1 and MZ2, the HG reference, the COLRST edge at 0 ns, tt and ff_cold in the transient, 3.6 V, mismatch or the extraction.
+
 Crossings
 ---------
 
