@@ -5,7 +5,67 @@ adc_ctrl cell netlist, logic power over one conversion
 
 * Supply and inputs
 vsupply vddd 0 {vddd}
-vclk clk_src 0 pulse(0 {vddd} 49.9n 0.2n 0.2n 49.8n 100n)
+* Clock of 100 ns with 0.2 ns edges, written as corners. A PULSE source
+* stopped runs with steps above 2 ns at the start of a rising edge.
+vclk clk_src 0 pwl(0 0
++ 49.9n 0 50.1n {vddd} 99.9n {vddd} 100.1n 0
++ 149.9n 0 150.1n {vddd} 199.9n {vddd} 200.1n 0
++ 249.9n 0 250.1n {vddd} 299.9n {vddd} 300.1n 0
++ 349.9n 0 350.1n {vddd} 399.9n {vddd} 400.1n 0
++ 449.9n 0 450.1n {vddd} 499.9n {vddd} 500.1n 0
++ 549.9n 0 550.1n {vddd} 599.9n {vddd} 600.1n 0
++ 649.9n 0 650.1n {vddd} 699.9n {vddd} 700.1n 0
++ 749.9n 0 750.1n {vddd} 799.9n {vddd} 800.1n 0
++ 849.9n 0 850.1n {vddd} 899.9n {vddd} 900.1n 0
++ 949.9n 0 950.1n {vddd} 999.9n {vddd} 1000.1n 0
++ 1049.9n 0 1050.1n {vddd} 1099.9n {vddd} 1100.1n 0
++ 1149.9n 0 1150.1n {vddd} 1199.9n {vddd} 1200.1n 0
++ 1249.9n 0 1250.1n {vddd} 1299.9n {vddd} 1300.1n 0
++ 1349.9n 0 1350.1n {vddd} 1399.9n {vddd} 1400.1n 0
++ 1449.9n 0 1450.1n {vddd} 1499.9n {vddd} 1500.1n 0
++ 1549.9n 0 1550.1n {vddd} 1599.9n {vddd} 1600.1n 0
++ 1649.9n 0 1650.1n {vddd} 1699.9n {vddd} 1700.1n 0
++ 1749.9n 0 1750.1n {vddd} 1799.9n {vddd} 1800.1n 0
++ 1849.9n 0 1850.1n {vddd} 1899.9n {vddd} 1900.1n 0
++ 1949.9n 0 1950.1n {vddd} 1999.9n {vddd} 2000.1n 0
++ 2049.9n 0 2050.1n {vddd} 2099.9n {vddd} 2100.1n 0
++ 2149.9n 0 2150.1n {vddd} 2199.9n {vddd} 2200.1n 0
++ 2249.9n 0 2250.1n {vddd} 2299.9n {vddd} 2300.1n 0
++ 2349.9n 0 2350.1n {vddd} 2399.9n {vddd} 2400.1n 0
++ 2449.9n 0 2450.1n {vddd} 2499.9n {vddd} 2500.1n 0
++ 2549.9n 0 2550.1n {vddd} 2599.9n {vddd} 2600.1n 0
++ 2649.9n 0 2650.1n {vddd} 2699.9n {vddd} 2700.1n 0
++ 2749.9n 0 2750.1n {vddd} 2799.9n {vddd} 2800.1n 0
++ 2849.9n 0 2850.1n {vddd} 2899.9n {vddd} 2900.1n 0
++ 2949.9n 0 2950.1n {vddd} 2999.9n {vddd} 3000.1n 0
++ 3049.9n 0 3050.1n {vddd} 3099.9n {vddd} 3100.1n 0
++ 3149.9n 0 3150.1n {vddd} 3199.9n {vddd} 3200.1n 0
++ 3249.9n 0 3250.1n {vddd} 3299.9n {vddd} 3300.1n 0
++ 3349.9n 0 3350.1n {vddd} 3399.9n {vddd} 3400.1n 0
++ 3449.9n 0 3450.1n {vddd} 3499.9n {vddd} 3500.1n 0
++ 3549.9n 0 3550.1n {vddd} 3599.9n {vddd} 3600.1n 0
++ 3649.9n 0 3650.1n {vddd} 3699.9n {vddd} 3700.1n 0
++ 3749.9n 0 3750.1n {vddd} 3799.9n {vddd} 3800.1n 0
++ 3849.9n 0 3850.1n {vddd} 3899.9n {vddd} 3900.1n 0
++ 3949.9n 0 3950.1n {vddd} 3999.9n {vddd} 4000.1n 0
++ 4049.9n 0 4050.1n {vddd} 4099.9n {vddd} 4100.1n 0
++ 4149.9n 0 4150.1n {vddd} 4199.9n {vddd} 4200.1n 0
++ 4249.9n 0 4250.1n {vddd} 4299.9n {vddd} 4300.1n 0
++ 4349.9n 0 4350.1n {vddd} 4399.9n {vddd} 4400.1n 0
++ 4449.9n 0 4450.1n {vddd} 4499.9n {vddd} 4500.1n 0
++ 4549.9n 0 4550.1n {vddd} 4599.9n {vddd} 4600.1n 0
++ 4649.9n 0 4650.1n {vddd} 4699.9n {vddd} 4700.1n 0
++ 4749.9n 0 4750.1n {vddd} 4799.9n {vddd} 4800.1n 0
++ 4849.9n 0 4850.1n {vddd} 4899.9n {vddd} 4900.1n 0
++ 4949.9n 0 4950.1n {vddd} 4999.9n {vddd} 5000.1n 0
++ 5049.9n 0 5050.1n {vddd} 5099.9n {vddd} 5100.1n 0
++ 5149.9n 0 5150.1n {vddd} 5199.9n {vddd} 5200.1n 0
++ 5249.9n 0 5250.1n {vddd} 5299.9n {vddd} 5300.1n 0
++ 5349.9n 0 5350.1n {vddd} 5399.9n {vddd} 5400.1n 0
++ 5449.9n 0 5450.1n {vddd} 5499.9n {vddd} 5500.1n 0
++ 5549.9n 0 5550.1n {vddd} 5599.9n {vddd} 5600.1n 0
++ 5649.9n 0 5650.1n {vddd} 5699.9n {vddd} 5700.1n 0
++ 5749.9n 0 5750.1n {vddd} 5799.9n {vddd} 5800.1n 0)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 119.9n 0 120.1n {vddd})
 rrst rst_src rst_n 50
@@ -121,15 +181,27 @@ cl_code0 code0 0 5f
 cl_valid valid 0 5f
 cl_clamp clamp 0 5f
 
-* Integrate with trapezoids, so that the average of the supply current over
-* the time points is the charge that the cells drew. Gear's charge between two
-* points is not the trapezoid of their currents, and read 15 % low. Steps of
-* 5 ns and more stopped some runs with a timestep too small at a clock edge.
-.option noinit method=trap klu
+* Charge drawn from VDDD, 1 V for each nC. The capacitor follows the same
+* integration formula as the cells' own charges, so the charge is exact for
+* any step size or method, where an average of the current over the time
+* points is not.
+fcharge charge 0 vsupply 1e-3
+ccharge charge 0 1p
+rcharge charge 0 1e15
+.ic v(charge)=0
+
+* Time points at the ends of the window
+vwindow window 0 pwl(0 0 150n 0 5750n 0)
+
+* Steps grow up to 10 ns between the edges. Plain trapezoids rang after each
+* rising edge (CLK and the supply current changed sign at every point) and
+* stopped runs with a timestep too small, so xmu 0.4 damps them. Gear read
+* 2 to 3 % more charge than trapezoids at 2 ns steps, and took more points.
+.option noinit method=trap xmu=0.4 klu
 
 .control
-save vsupply#branch vddd clk code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
-tran 2n 5.8u 0 2n
+save charge vddd code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
+tran 2n 5.8u 0 10n
 let last = length(time) - 1
 if time[last] < 5.79u
   echo "logic power: transient ended early"
@@ -137,21 +209,18 @@ if time[last] < 5.79u
 end
 
 * Average supply power over the 56 cycles from 150 ns
-let supply_current = 0
-meas tran supply_current avg i(vsupply) from=150n to=5750n
-if supply_current >= 0
-  echo "logic power: supply current not measured"
-  quit 1
-end
-let logic_power_uw = -supply_current * v(vddd)[last] * 1e6
+let charge_start = 0
+let charge_end = 0
+meas tran charge_start find v(charge) at=150n
+meas tran charge_end find v(charge) at=5750n
+let logic_power_uw = (charge_end - charge_start) * 1e-9 / 5.6u * v(vddd)[last] * 1e6
 if logic_power_uw <= 0
   echo "logic power not measured"
   quit 1
 end
 
 * Check the code held after the conversion
-let high = vecmax(v(clk))
-let last = length(time) - 1
+let high = v(vddd)[last]
 let number = 0
 let weight = 2048
 foreach bit 11 10 9 8 7 6 5 4 3 2 1 0

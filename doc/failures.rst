@@ -45,7 +45,7 @@ The reset test counted 85 unknown bits because rst_n started at 0, so no falling
 
 Slow logic power run
 --------------------
-An XSPICE file source for the decisions set trtol to 1, made about 1.5 times more time points and stopped with a time step too small. The decisions are now a plain PWL source. The cell netlist of adc_ctrl (about 4000 PSP devices) costs about 0.27 s per time point, so the run uses Gear integration with a 2 ns maximum step (17.4 CPU-minutes at tt).
+An XSPICE file source for the decisions set trtol to 1, made about 1.5 times more time points and stopped with a time step too small. The decisions are now a plain PWL source. Each Newton iteration loads all 5,776 PSP devices of the cell netlist, about 30 ms, and a time point takes about five iterations at the edges and two between them. With a 2 ns maximum step the run took 5,716 time points and 15.4 CPU-minutes at tt. Steps of up to 10 ns between the edges bring it to 3,559 time points and 9.7 CPU-minutes. The rest is set by the clock edges, about 30 time points and 150 iterations each, and a looser trtol or reltol saved a tenth of the iterations at most, because the fewer points took more iterations each.
 
 Cascodes squeezed at the higher auto-zero level
 -----------------------------------------------
@@ -97,7 +97,7 @@ The bench follower was sized for gm + gmb of 350 uS on the 2 pF column, but whil
 
 Logic power undercounted between time points
 --------------------------------------------
-The logic run averaged the current of the VDDD source over its time points with Gear integration. The cells' edges draw current in spikes shorter than a step, and Gear's charge between two points is not the trapezoid of their currents, so over the first 1.2 us the average read 24.15 uW where the charge through a 100 ns supply filter gave 28.51 uW at the same 2 ns step. The filter itself stopped the full run with a timestep too small at a clock edge, at 5 ns and at 2 ns steps. The logic run now integrates with trapezoids and a 2 ns step limit, which gave 28.11 uW over the whole conversion of code 2048 at tt (the decisions of a conversion run on the schematic, logic on the kit's cell netlists).
+The logic run averaged the current of the VDDD source over its time points with Gear integration. The cells' edges draw current in spikes shorter than a step, and Gear's charge between two points is not the trapezoid of their currents, so over the first 1.2 us the average read 24.15 uW where the charge through a 100 ns supply filter gave 28.51 uW at the same 2 ns step. The filter itself stopped the full run with a timestep too small at a clock edge, at 5 ns and at 2 ns steps. The logic run now integrates with trapezoids and a 2 ns step limit, which gave 28.11 uW over the whole conversion of code 2048 at tt (the decisions of a conversion run on the schematic, logic on the kit's cell netlists). The supply current now also drives a current-controlled source into a capacitor, whose charge follows the same integration formula as the cells' own charges, and the power is read from that charge at two time points placed exactly at 150 ns and 5.75 us. The figure then no longer depends on the method or the step. The average of the current over the points read 0.4 % below that charge even with trapezoids, because ngspice takes a backward Euler step after each breakpoint.
 
 Holder well on VDDA
 -------------------
@@ -170,3 +170,11 @@ On the extracted core the conversion of code 4070 at tt moved to -16.0 LSB with 
 Single holder not taken into the drawn core
 -------------------------------------------
 A variant with one holder on INP and a 2 um NMOS that shorts INN to INP while holding removes the holder mismatch between the inputs. On the schematic it gave 399.0 uV offset sigma over 30 samples at tt and 0.085, 0.42, 0.097 and 0.083 LSB of held error at tt, ss_hot, ss_cold and ff_cold. It came after the core was drawn, so the drawn core and this configuration keep the two matched holders, and the variant waits for the layout to follow it.
+
+Logic power run stopped between larger steps
+--------------------------------------------
+With steps above 2 ns between the clock edges the logic power run stopped with a timestep too small, each time at or just after a rising edge, and ngspice named CLK as the node in trouble. With the PULSE clock it stopped at the start of an edge (549.9 ns with trapezoids and 50 ns steps, 2.35 us and 4.65 us with Gear and 50 or 10 ns steps). The same clock written as PWL corners got past those edges, but trapezoidal runs still stopped 0.5 to 1.3 ns after a rising edge (2.05, 3.15 and 5.65 us). There the trapezoids rang, and CLK and the supply current changed sign at every time point (2 mV and 1 mA between the edges). With xmu 0.4 the ringing is gone and the runs of codes 1998 and 2630 at tt ran through. Gear did not ring either, but it read 3.3 % more logic power than the 2 ns trapezoidal run and took more time points.
+
+Logic power differs with the step at the edges
+----------------------------------------------
+The charge of one clock edge depends on how finely the edge is resolved. Over the first 400 ns of code 2630 a run with reltol 1e-4, trtol 1 and 0.5 ns steps drew about 2 % less charge at each edge than the 2 ns trapezoidal run, and Gear with larger steps about 1.5 % more. The damped trapezoids read 29.157 uW at tt for code 1998, 1.3 % above the 28.772 uW of the 2 ns run, so the logic figure is likely a few percent high.

@@ -64,4 +64,4 @@ build/logic/logic_dec.inc: tests/cases/logic_dec_2630.txt scripts/logic_pwl.py
 logic-spice: build/synth/adc_ctrl.spice build/logic/logic_dec.inc
 
 logic-test:
-	python3 -m pytest -q tests/test_logic_spice.py tests/test_logic_pwl.py
+	python3 -m pytest -q tests/test_logic_spice.py tests/test_logic_pwl.py tests/test_logic_power.py

@@ -58,7 +58,7 @@ On the schematic, before the core was drawn, the comparator rows gave: autozero_
 
 ## Run times
 
-One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner, and the power run about 20 CPU-minutes, of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, 2 ns trapezoidal steps) takes about 15. The whole `.ci/run` on a clean clone (with `make test` inside it) took 132.6 CPU-minutes (7,919 s user and 36 s system) and 29.3 minutes of wall time on 8 cores, and 138.2 CPU-minutes (8,250 s user and 42 s system) and 30.8 minutes when it was repeated on the final tree, measured with `/usr/bin/time -v`, so it stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 70 minutes there). An earlier `make test` in the work tree, with a 15-step decision search and other simulations sharing the machine, took 165 CPU-minutes and 42.7 minutes.
+One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner, and the power run 12.4 CPU-minutes at tt on the schematic (745 s user and system), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The whole `.ci/run` on a clean clone (with `make test` inside it) took 132.6 CPU-minutes (7,919 s user and 36 s system) and 29.3 minutes of wall time on 8 cores, and 138.2 CPU-minutes (8,250 s user and 42 s system) and 30.8 minutes when it was repeated on the final tree, measured with `/usr/bin/time -v`, so it stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 70 minutes there). An earlier `make test` in the work tree, with a 15-step decision search and other simulations sharing the machine, took 165 CPU-minutes and 42.7 minutes.
 
 ## Conversion sequence
 
