@@ -19,42 +19,40 @@ The search is a multi-slope thermometer code search on a capacitor bank, after t
 
 The bank is both the hold capacitor of the reset sample and the ramp generator. C2 stores the signal level and the comparator offset during auto-zero (double-delta sampling), and C1 is its matched twin on the reference input. Both have their bottom plates on the comparator inputs, so the bottom plate's substrate capacitance stays off A.
 
-While the pixel drives A up from the column discharge, two PMOS followers in the comparator core hold INP and INN near the auto-zero level (CLAMP high), so the rise of A does not kick INP through C2. They let go at 150 ns and the auto-zero loop settles the inputs for the last 100 ns before AZ opens. Each holder is biased from VDDA through an rhigh resistor, 15 to 34 uA over the corners (about 24 uA at tt), and only while CLAMP is high. Every switch pair that samples (SH and SHB, AZ and AZB, CLAMP and CLAMPB) comes from a switch_driver, which derives both polarities from one node, so the two edges are within 0.04 ns of each other.
+While the pixel drives A up from the column discharge, a PMOS follower in the comparator core holds INP near the auto-zero level and an NMOS switch ties INN to INP (CLAMP high), so the rise of A does not kick INP through C2 and both inputs are released at one level. The holder lets go at 150 ns and the auto-zero loop settles the inputs for the last 100 ns before AZ opens. The holder is biased from VDDA through an rhigh resistor, 15 to 34 uA over the corners (about 24 uA at tt), and only while CLAMP is high. Every switch pair that samples (SH and SHB, AZ and AZB, CLAMP and CLAMPB) comes from a switch_driver, which derives both polarities from one node, so the two edges are within 0.04 ns of each other.
 
 ## Results
 
-The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Unless a line says otherwise, each figure comes from `make test` (`signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md). The run was made twice, once in the work tree and once as `.ci/run` on a clean clone, and gave the same figures apart from the decision times, whose search was cut from 15 to 12 steps between the two. The decision times below are from the clean clone.
+The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Each figure below comes from `make test` in the work tree (`signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md), made on the tree of this release before the logic power bench was changed. Only the power figure changes with that bench, and the figure from the clean-clone CI run is given under Run times.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| conversion_typ | 4 LSB | 21: -5.00, 555: -3.00, 1075: -1.99, 1590: -2.02, 2110: -2.01, 2630: -3.00, 3150: -3.00, 4070: -4.00 LSB | tt | extracted core | open |
-| conversion_corners | 4 LSB | 1075: 0.01, 3150: -7.00 (ss_hot); 1075: -3.99, 3150: -12.00 (ss_cold); 1075: -0.99, 3150: +5.00 (ff_cold); 1075: -1.99, 3150: -3.00 (tt) | every corner | extracted core | open |
-| power | 0.4 mW | 0.348 mW: VDDA 301.5 uW, VREFP 17.6 uW, VDDD 0.0 uW, logic 29.2 uW | tt | extracted core, logic on the kit's cell netlists | met |
-| ramp_settling | 0.5 LSB | 0.165, 0.239, 0.190, 0.152 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core on A | met |
-| comparator_noise | 120 uV (stretch 90) | 90.8 uV (stretch missed by 0.8 uV) | ss_hot | extracted core | met |
-| comparator_offset | 400 uV sigma | 468.1 uV over 30 samples | tt | extracted core | open |
-| decision_time | 40 ns | 3.67, 4.50, 4.11, 3.23 ns | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
-| decision_time (comparator_core) | 40 ns | 3.77, 4.55, 4.18, 3.35 ns | tt, ss_hot, ss_cold, ff_cold | extracted core alone | met |
-| autozero_stability | 60 deg | 94.3, 93.7, 94.5, 94.4 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
-| autozero_settling (own row) | 0.5 LSB | no value at tt (the operating point after a reset fails), 0.645, 0.416, 0.006 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core | open |
-| cm_loop_stability (own row) | 60 deg | 57.7, 61.6, 58.6, 56.7 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | open |
+| conversion_typ | 4 LSB | 21: -0.00, 555: +0.00, 1075: +1.01, 1590: +0.98, 2110: +1.00, 2630: -0.00, 3150: +0.00, 4070: +0.00 LSB | tt | extracted core | met |
+| conversion_corners | 4 LSB | 1075: -0.99, 3150: -7.00 (ss_hot); 1075: -1.99, 3150: -8.00 (ss_cold); 1075: +3.01, 3150: +9.00 (ff_cold); 1075: +1.01, 3150: +0.00 (tt) | every corner | extracted core | open (tool) |
+| conversion_corners_tracking (own row) | 4 LSB | 3150: -2.00 (ss_cold), +2.00 (ff_cold) | ss_cold, ff_cold | extracted core, wiring on the kit's capacitor corner | met |
+| power | 0.4 mW | 0.350 mW: VDDA 304.9 uW, VREFP 17.5 uW, VDDD 0.0 uW, logic 27.4 uW | tt | extracted core, logic on the kit's cell netlists | met |
+| ramp_settling | 0.5 LSB | 0.057, 0.100, 0.074, 0.067 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core on A | met |
+| comparator_noise | 120 uV (stretch 90) | 88.8 uV | ss_hot | extracted core | met, stretch met |
+| comparator_offset | 400 uV sigma | 329.1 uV over 30 samples | tt | extracted core | met |
+| decision_time | 40 ns | 3.95, 4.90, 4.39, 3.60 ns | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
+| autozero_stability | 60 deg | 93.8, 93.3, 94.0, 93.9 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
+| autozero_settling (own row) | 0.5 LSB | 0.344, 0.477, 0.354, 0.084 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
+| cm_loop_stability (own row) | 60 deg | 59.7, 63.7, 60.7, 58.8 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | open |
 | logic_bench_icarus, logic_bench_verilator, logic_reset | 0 | 0 failures in each, 0 unknown outputs | tt | RTL | met |
 | dnl, inl, model_agreement | 0.8, 2, 2 LSB | the real-number model is not built yet | | | open |
 | flow rows | 0 | the OpenROAD flow of adc_ctrl is not built yet | | | open |
 
-The drawn core passes DRC with no violation and matches in LVS (97 devices, 12 ports). It covers 69,560 um2 and adds 1,343 fF of wiring. The planted layout fault, one C1 unit wired as a C2 unit, is caught by LVS.
+The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS, with decision times of 3.74 to 4.94 ns over the four corners on the extracted core alone. It covers 77,806 um2 and adds 1,395 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group, so the nominal offset of the extracted core is -60 uV at tt (against +960 uV before the pairs were mirrored). The planted layout fault, one C1 unit wired as a C2 unit, is caught by LVS.
 
 ![Comparator core layout, drawn by layout/comparator_core.tcl](doc/comparator_core_layout.png)
 
 ![Code error of the eight conversions at tt, extracted core](doc/conversion_error_tt.png)
 
-The plot is made by `make plot-conversion`. This one was made by scripts/plot_conversion.py from the run logs of the conversions at tt in the `make test` above.
+The plot is made by `make plot-conversion`, which runs the eight conversions at tt again. Its run for this plot gave the same codes as the `make test` above.
 
-The project's own figures printed beside the rows, from the same run: the comparator noise with the auto-zero term is 124.8 uV at ss_hot (auto-zero term 85.6 uV), so the noise that lands in a conversion is above the 120 uV aim. The tap step at the preamplifier output leaves 0.276, 0.656, 0.390 and 0.102 LSB at the strobe (tt, ss_hot, ss_cold, ff_cold), above the 0.5 LSB aim at ss_hot, because the drawn output wiring doubles the preamplifier's output time constant (10.2 ns at ss_hot against 5.4 ns on the schematic).
+The project's own figures printed beside the rows, from the same run: the comparator noise with the auto-zero term is 123.2 uV at ss_hot (auto-zero term 85.4 uV), above the 120 uV aim. The tap step at the preamplifier output leaves 0.329, 0.746, 0.442 and 0.133 LSB at the strobe (tt, ss_hot, ss_cold, ff_cold), above the 0.5 LSB aim at ss_hot, because the extracted output time constant is 10.7 ns at ss_hot against 5.4 ns on the schematic. The INP bend is 0.56, 0.41, 0.68 and 0.68 LSB.
 
-The conversions are all low on the drawn core. About 1 LSB of that comes from unequal latch and output nets in the layout, and the spread over the corners comes from wiring and MOS capacitance on A and INP that does not follow the MIM corner. The schematic core gave -1.0 LSB at code 21. Both causes and what was tried are in the Design failures document, and every open item stands in signoff/pending.
-
-On the schematic, before the core was drawn, the comparator rows gave: autozero_settling 0.174, 0.206, 0.187 and 0.040 LSB, comparator_noise 114.4 uV, comparator_offset 463.2 uV sigma, cm_loop_stability 61.4 to 66.7 deg (`signoff sim signoff/kisrampcolumn.toml BENCH --corner X` on the schematic with estimated wire loads, before the core was given its layout).
+conversion_corners is open with a reason that starts with 'tool:'. The kit gives extracted wiring as its cparasitic device, which follows the capacitor corner like the MIM bank, but the sign-off extraction writes the drawn core's wiring as plain capacitors, so at the wcs and bcs corners the wiring on A and INP does not move with the bank and full scale moves by about 0.3 %. The project's own bench conversion_tracking runs the same conversion with the extracted wiring of the core scaled as cparasitic and stands in for the row at the two corners of the capacitor spread. The MOS capacitance on INP does not follow the corner either, and is what remains there.
 
 ## Run times
 
