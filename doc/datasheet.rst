@@ -3,7 +3,7 @@ kisrampcolumn datasheet
 
 kisrampcolumn is one column of a 12-bit column-parallel ADC for a flat-panel X-ray detector, in IHP SG13G2 with 3.3 V sg13_hv devices and 1.2 V sg13g2_stdcell logic. It converts the reset-minus-signal difference of one pixel in 56 cycles of a 10 MHz clock by a three-scan thermometer code search on a capacitor bank.
 
-The comparator core is drawn, and every figure below comes from its extracted netlist with the other blocks on their schematics, unless it says otherwise. Each names the bench whose run made it. The figures come from one ``make test`` on this tree, which runs ``signoff run signoff/kisrampcolumn.toml`` and ``signoff run signoff/comparator_core.toml``.
+The comparator core is drawn, and every figure below comes from its extracted netlist with the other blocks on their schematics, unless it says otherwise. Each names the bench whose run made it. The figures come from one ``make test`` on this tree before the logic power bench was changed, which runs ``signoff run signoff/kisrampcolumn.toml`` and ``signoff run signoff/comparator_core.toml``. Only the power figure depends on that bench.
 
 Operating conditions
 --------------------
@@ -42,7 +42,7 @@ Operating conditions
      - 0 C
      - bcs
 
-Full scale is 1.0 V at the column (1 LSB = 244.14 uV). VREFP is 1.05294 V at every corner, computed once by ``make vrefp`` from the typical netlist with the extracted comparator core, and VREFN is 0 V. The bench pixel's column sits at 1.6 V at reset, and the signal level lies between 0.6 V and 1.6 V. The column bias takes 2 uA from the bench into IREF.
+Full scale is 1.0 V at the column (1 LSB = 244.14 uV). VREFP is 1.04962 V at every corner, computed once by ``make vrefp`` from the typical netlist with the extracted comparator core, and VREFN is 0 V. The bench pixel's column sits at 1.6 V at reset, and the signal level lies between 0.6 V and 1.6 V. The column bias takes 2 uA from the bench into IREF.
 
 Ports
 -----
@@ -94,53 +94,53 @@ Performance
      - Source
    * - Code error, eight inputs across full scale
      - 4 LSB
-     - 5.00 LSB worst (code 21), the others 2.0 to 4.0 LSB, all low
+     - 1.01 LSB worst (code 1075), four codes within 0.01 LSB
      - tt
      - extracted core, ``conversion`` bench
    * - Code error at 1075 and 3150 LSB
      - 4 LSB
-     - 0.01 and 7.00 LSB (ss_hot), 3.99 and 12.00 LSB (ss_cold), 0.99 and 5.00 LSB (ff_cold)
+     - -0.99 and -7.00 LSB (ss_hot), -1.99 and -8.00 LSB (ss_cold), +3.01 and +9.00 LSB (ff_cold); -2.00 and +2.00 LSB at 3150 at ss_cold and ff_cold with the core's wiring on the kit's capacitor corner (``conversion_tracking``)
      - ss_hot, ss_cold, ff_cold
      - extracted core, ``conversion`` bench
    * - Power of one conversion
      - 0.4 mW
-     - 0.348 mW (logic 29.2 uW of it)
+     - 0.350 mW (logic 27.4 uW of it)
      - tt
      - extracted core, ``power`` bench
    * - Ramp step error at 50 ns
      - 0.5 LSB
-     - 0.239 LSB worst
+     - 0.100 LSB worst
      - ss_hot
      - extracted core, ``ramp_settling`` bench
    * - Comparator input-referred noise
      - 120 uV (stretch 90 uV)
-     - 90.8 uV, and 124.8 uV with the auto-zero term
+     - 88.8 uV, and 123.2 uV with the auto-zero term
      - ss_hot
      - extracted core, ``comparator_noise`` bench (.noise estimate)
    * - Residual offset, mismatch sigma
      - 400 uV
-     - 468.1 uV over 30 samples
+     - 329.1 uV over 30 samples
      - tt
      - extracted core, ``comparator_offset`` bench
    * - Decision time at 100 uV
      - 40 ns
-     - 4.50 ns worst
+     - 4.90 ns worst
      - ss_hot
      - extracted core, ``comparator_decision`` bench
    * - Auto-zero phase margin
      - 60 deg
-     - 93.7 deg worst
+     - 93.3 deg worst
      - ss_hot
      - extracted core, ``autozero_loop`` bench
    * - Common-mode loop phase margin
      - 60 deg (project row)
-     - 56.7 deg worst
+     - 58.8 deg worst
      - ff_cold
      - extracted core, ``autozero_loop`` bench
    * - Error stored at auto-zero
      - 0.5 LSB (project row)
-     - 0.645 LSB (ss_hot), no value at tt (the run's operating point fails)
-     - ss_hot, tt
+     - 0.477 LSB worst
+     - ss_hot
      - extracted core, ``autozero_settling`` bench
    * - DNL and INL, worst of 200 columns
      - 0.8 and 2 LSB
@@ -151,7 +151,7 @@ Performance
 Comparator core layout
 ----------------------
 
-The comparator core is drawn by layout/comparator_core.tcl in Magic with the kit's device generators: the input pair and the StrongARM pair common-centroid with dummies, the load units interleaved, and C1 and C2 in a common-centroid array inside a ring of dummy units. ``signoff run signoff/comparator_core.toml`` finds no DRC violation, matches it in LVS (97 devices, 12 ports) and gives 69,560 um2 and 1,343 fF of extracted wiring.
+The comparator core is drawn by layout/comparator_core.tcl in Magic with the kit's device generators: the input pair and the StrongARM pair common-centroid with dummies, the load units interleaved, and C1 and C2 in a common-centroid array inside a ring of dummy units. ``signoff run signoff/comparator_core.toml`` finds no DRC violation, matches it in LVS and gives 77,806 um2 and 1,395 fF of extracted wiring. Each differential pair is drawn as mirror images between VSSA shields.
 
 .. image:: comparator_core_layout.png
 

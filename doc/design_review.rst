@@ -96,7 +96,7 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - The pixel's rise from the column discharge kicks INP through C2, and auto-zero stores 1.84 LSB at tt and 7.04 LSB at ss_hot.
      - Blocks conversion_corners
      - Two PMOS followers hold INP and INN near the auto-zero level while CLAMP is high (0 to 150 ns), and the common-mode loop gain is raised to about 4.8. The bench pixel is sized for the column and the bank (15).
-     - autozero_settling on the schematic: 0.174, 0.206, 0.187 and 0.040 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.187, 0.238, 0.302 and 0.059 LSB at ss 0 C 3.0 V, ff 85 C 3.0 V, tt with wcs and tt with bcs passives (``make comparator-crossings``). The old core with the new bench pixel held 1.08 LSB at ss_hot. On the extracted core (``make test``): 0.645 LSB at ss_hot, 0.416 at ss_cold, 0.006 at ff_cold, and no value at tt, where the operating point of the run after a reset fails. Open.
+     - autozero_settling on the schematic: 0.174, 0.206, 0.187 and 0.040 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.187, 0.238, 0.302 and 0.059 LSB at ss 0 C 3.0 V, ff 85 C 3.0 V, tt with wcs and tt with bcs passives (``make comparator-crossings``). The old core with the new bench pixel held 1.08 LSB at ss_hot. With one holder on INP and MSH tying INN to INP (R4), on the redrawn extracted core (``make test``): 0.344, 0.477, 0.354 and 0.084 LSB at tt, ss_hot, ss_cold and ff_cold. Met. The eight codes at tt are within 1.01 LSB of ideal.
    * - 13
      - The two outputs of the SH and AZ level shifters crossed 1.2 ns apart, so the SH injection reached -2.17 LSB at ff_cold.
      - Blocks conversion_corners at a crossing
@@ -116,17 +116,17 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - Auto-zero freezes the preamplifier's noise on C1 and C2, and the noise figure left that term out.
      - The row keeps its definition
      - The noise bench prints az_noise_uv and total_noise_uv beside the row's figure.
-     - comparator_noise at ss_hot, extracted core: row 90.8 uV, auto-zero term 85.6 uV, total 124.8 uV. The aim of 120 uV for the total is missed. Larger C1 and C2 lower the auto-zero term only slowly and hold 3.5 to 12 LSB at ss_hot (Design failures, Larger C1 and C2 slowed the column).
+     - comparator_noise at ss_hot, redrawn extracted core (``make test``): row 88.8 uV, auto-zero term 85.4 uV, total 123.2 uV. The aim of 120 uV for the total is missed. Larger C1 and C2 lower the auto-zero term only slowly and hold 3.5 to 12 LSB at ss_hot (Design failures, Larger C1 and C2 slowed the column).
    * - 17
      - Ramp settling was judged at INP, but the latch reads the preamplifier output, which adds its own pole.
      - Risks conversion_corners
      - ramp_settling loads A with the real comparator and prints tap_out_error_lsb. Ladder segments shortened from 19 um to 15 um.
-     - ramp_settling with the schematic comparator: tap_out_error_lsb 0.078, 0.235, 0.166 and 0.003 LSB at tt, ss_hot, ss_cold and ff_cold. On the drawn core the output pole doubled (see R3-2).
+     - ramp_settling with the schematic comparator: tap_out_error_lsb 0.078, 0.235, 0.166 and 0.003 LSB at tt, ss_hot, ss_cold and ff_cold. On the redrawn extracted core (``make test``): 0.329, 0.746, 0.442 and 0.133 LSB, so the 0.5 LSB aim is missed at ss_hot (see R3-2).
    * - 18
      - A conversion run cost 10 to 15 CPU-minutes and the power run's logic 17, so CI did not fit 120 minutes on 2 cores.
      - Blocks every landing
      - One judged conversion per run from a set previous state, a leaner level shifter, group switches that decode their 1.2 V selects themselves (596 instead of 1,193 MOS in the control lines), the logic power run with 2 ns trapezoidal steps.
-     - Conversion at tt, code 1075: 750 CPU-s before, 245 CPU-s after (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, extracted core). One whole ``.ci/run`` on a clean clone: 132.6 CPU-minutes and 29.3 minutes on 8 cores, within the 150 CPU-minute aim. A conversion run stays within 4 CPU-minutes at every corner, the power run takes about 20 (aim 10).
+     - Conversion at tt, code 1075: 750 CPU-s before, 245 CPU-s after (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, extracted core). One whole ``.ci/run`` on a clean clone: 132.6 CPU-minutes and 29.3 minutes on 8 cores, within the 150 CPU-minute aim. A conversion run stays within 4 CPU-minutes at every corner. The logic power run now reads its charge from an integrator of the supply current with steps of up to 10 ns between edges, and the power run takes 12.4 CPU-minutes at tt (aim 10, open). ``make test`` on the redrawn core took 142.2 CPU-minutes before that change.
    * - 19
      - The bench's replica servo stopped the conversion at ss_hot at 3.85 ns, so conversion_corners was unmeasured there.
      - Blocks conversion_corners
@@ -136,7 +136,7 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - The common-mode loop on the tail had no stability figure.
      - Minor
      - Row cm_loop_stability of the project's own, 60 deg.
-     - autozero_loop: 62.5, 66.7, 63.7 and 61.4 deg at tt, ss_hot, ss_cold and ff_cold, and 63.7 to 65.1 deg at the crossings, schematic. Met, with little margin at ff_cold.
+     - autozero_loop: 62.5, 66.7, 63.7 and 61.4 deg at tt, ss_hot, ss_cold and ff_cold, and 63.7 to 65.1 deg at the crossings, schematic. On the redrawn extracted core (``make test``): 59.7, 63.7, 60.7 and 58.8 deg, missed at tt and ff_cold. Open.
 
 Review of the changed plan
 --------------------------
@@ -161,7 +161,7 @@ The changed plan (holders on INP and INN, CLAMP in the sequence, turned C1 and C
      - The extracted preamplifier output time constant is 10.2 ns at ss_hot, so a 256 LSB coarse step leaves about 1.9 LSB at the strobe, and codes just below a multiple of 256 can go missing.
      - Risks dnl and codes near k x 256
      - Open. Longer cross-gated loads brought the pole to 6.7 ns but lowered the gain to 8.2 and moved the codes further (Design failures, Output pole doubled by the drawn wiring). An output short after each step edge needs a control line that the sequence does not have yet.
-     - Not covered yet. ``make review-1023`` (1023.7 LSB at ss_hot must give 1023) was not rerun on the drawn core.
+     - Not covered yet. The redrawn core gives 10.7 ns at ss_hot. ``make review-1023`` (1023.7 LSB at ss_hot must give 1023) was not rerun on the drawn core.
    * - R3-3
      - A single NMOS between CLS and CLG fixes their difference but not the hold level, so the holders could drag the inputs 0.4 V below the auto-zero level.
      - Risks the conversion rows, as described
@@ -170,8 +170,8 @@ The changed plan (holders on INP and INN, CLAMP in the sequence, turned C1 and C
    * - R3-4
      - The released holders add 10 to 11 fF of MOS capacitance to each input, which reaches A through C2 and moves full scale over the cap corners.
      - Risks conversion_corners
-     - Open. The holders are not yet counted in the MOS budget on A.
-     - The crossings tt_wcs and tt_bcs at code 4070 (``make crossings``), not yet run.
+     - One holder instead of two. The INP holder's MOS capacitance stays, and the wiring of the drawn core does not follow the corner in the sign-off extraction (R5-2).
+     - conversion_tracking at code 3150 with the wiring on the kit's corner: -2.00 LSB at ss_cold and +2.00 LSB at ff_cold (``make test``, extracted core). The crossings tt_wcs and tt_bcs at code 4070 were not rerun on the redrawn core. Open.
    * - R3-5
      - The reference chain draws 7.5 to 15 uA from VDDA all the time.
      - Minor, as described
@@ -230,10 +230,40 @@ The change to one holder on INP, with MSH shorting INN to INP while CLAMP is hig
 
 The reviewer did not run the real preamplifier and its common-mode loop during the rise, MZ1 and MZ2, the HG reference, the COLRST edge at 0 ns, tt and ff_cold in the transient, 3.6 V, mismatch or the extraction.
 
+Drawn core
+----------
+
+Findings on the extracted comparator core, with the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and outcome
+   * - R5-1
+     - The first drawn core had a nominal offset of +960 uV at tt, about 4 LSB, because X1 and X2 had different neighbours at the ends of their track group (0.3 mV per femtofarad of difference), and every code came out 2 to 5 LSB low.
+     - Blocked conversion_typ
+     - Pairs drawn as mirror images, VSSA shields at both ends of every mirrored track group, stubs and tracks of equal length for both halves, and cross-coupled latch pairs of 4/0.9 um.
+     - Nominal offset -60 uV (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, extracted core). ``make test``: the eight codes at tt within 1.01 LSB, offset sigma 329.1 uV. Met.
+   * - R5-2
+     - The sign-off extraction writes the core's wiring as plain capacitors, while the kit gives extracted wiring as cparasitic, which follows the capacitor corner like the bank. Full scale moves by +0.31 % at ss_cold and -0.36 % at ff_cold, about 10 LSB at code 3150.
+     - Blocks conversion_corners (tool)
+     - A on its own spine between the middle capacitor columns (36 fF). conversion_tracking scales the core's extracted wiring by cap_cpara and stands in for the row.
+     - ``make test``: conversion_corners at 3150 gives -7.00, -8.00 and +9.00 LSB at ss_hot, ss_cold and ff_cold, and conversion_tracking -2.00 and +2.00 LSB at ss_cold and ff_cold. Open with a 'tool:' reason.
+   * - R5-3
+     - INP ran beside OUT1, D1 and TAIL, which swing with the preamplifier's state, so their coupling put a charge on A that depends on the held difference (INP bend 2.2 to 2.7 LSB).
+     - Risked the conversion rows
+     - VSSA shields between INP and every net that swings.
+     - INP bend 0.41 to 0.68 LSB over the four corners (autozero_settling in ``make test``, extracted core).
+
 Crossings
 ---------
 
-``make crossings`` runs the short benches and two conversions at the crossings of the specification's ranges (review/crossings.toml), once and outside CI. The table gives what was run, with the extracted comparator core. The slow and cold corner at 3.0 V is a corner of CI (ss_cold).
+``make crossings`` runs the short benches and two conversions at the crossings of the specification's ranges (review/crossings.toml), once and outside CI. The table gives what was run, with the first drawn comparator core and its two holders. The crossings were not rerun on the redrawn core with one holder. The slow and cold corner at 3.0 V is a corner of CI (ss_cold).
 
 .. list-table::
    :header-rows: 1
