@@ -3,7 +3,7 @@ kisrampcolumn datasheet
 
 kisrampcolumn is one column of a 12-bit column-parallel ADC for a flat-panel X-ray detector, in IHP SG13G2 with 3.3 V sg13_hv devices and 1.2 V sg13g2_stdcell logic. It converts the reset-minus-signal difference of one pixel in 56 cycles of a 10 MHz clock by a three-scan thermometer code search on a capacitor bank.
 
-The comparator core is drawn, and every figure below comes from its extracted netlist with the other blocks on their schematics, unless it says otherwise. Each names the bench whose run made it. The figures come from one ``make test`` on this tree before the logic power bench was changed, which runs ``signoff run signoff/kisrampcolumn.toml`` and ``signoff run signoff/comparator_core.toml``. Only the power figure depends on that bench.
+The comparator core is drawn, and every figure below comes from its extracted netlist with the other blocks on their schematics, unless it says otherwise. Each names the bench whose run made it. The figures come from ``.ci/run`` on a clean clone of this tree, whose ``make test`` runs ``signoff run signoff/kisrampcolumn.toml`` and ``signoff run signoff/comparator_core.toml``.
 
 Operating conditions
 --------------------
@@ -104,7 +104,7 @@ Performance
      - extracted core, ``conversion`` bench
    * - Power of one conversion
      - 0.4 mW
-     - 0.350 mW (logic 27.4 uW of it)
+     - 0.350 mW (logic 27.8 uW of it)
      - tt
      - extracted core, ``power`` bench
    * - Ramp step error at 50 ns

@@ -23,14 +23,14 @@ While the pixel drives A up from the column discharge, a PMOS follower in the co
 
 ## Results
 
-The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Each figure below comes from `make test` in the work tree (`signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md), made on the tree of this release before the logic power bench was changed. Only the power figure changes with that bench, and the figure from the clean-clone CI run is given under Run times.
+The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Each figure below comes from `.ci/run` on a clean clone of this tree with an empty HOME (`make test`, which runs `signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md). An earlier `make test` in the work tree, before the logic power bench was changed, gave the same figures apart from the power (0.350 mW with 27.4 uW of logic).
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | conversion_typ | 4 LSB | 21: -0.00, 555: +0.00, 1075: +1.01, 1590: +0.98, 2110: +1.00, 2630: -0.00, 3150: +0.00, 4070: +0.00 LSB | tt | extracted core | met |
 | conversion_corners | 4 LSB | 1075: -0.99, 3150: -7.00 (ss_hot); 1075: -1.99, 3150: -8.00 (ss_cold); 1075: +3.01, 3150: +9.00 (ff_cold); 1075: +1.01, 3150: +0.00 (tt) | every corner | extracted core | open (tool) |
 | conversion_corners_tracking (own row) | 4 LSB | 3150: -2.00 (ss_cold), +2.00 (ff_cold) | ss_cold, ff_cold | extracted core, wiring on the kit's capacitor corner | met |
-| power | 0.4 mW | 0.350 mW: VDDA 304.9 uW, VREFP 17.5 uW, VDDD 0.0 uW, logic 27.4 uW | tt | extracted core, logic on the kit's cell netlists | met |
+| power | 0.4 mW | 0.350 mW: VDDA 304.9 uW, VREFP 17.5 uW, VDDD 0.0 uW, logic 27.8 uW | tt | extracted core, logic on the kit's cell netlists | met |
 | ramp_settling | 0.5 LSB | 0.057, 0.100, 0.074, 0.067 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core on A | met |
 | comparator_noise | 120 uV (stretch 90) | 88.8 uV | ss_hot | extracted core | met, stretch met |
 | comparator_offset | 400 uV sigma | 329.1 uV over 30 samples | tt | extracted core | met |
@@ -56,7 +56,7 @@ conversion_corners is open with a reason that starts with 'tool:'. The kit gives
 
 ## Run times
 
-One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner, and the power run 12.4 CPU-minutes at tt on the schematic (745 s user and system), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The whole `.ci/run` on a clean clone (with `make test` inside it) took 132.6 CPU-minutes (7,919 s user and 36 s system) and 29.3 minutes of wall time on 8 cores, and 138.2 CPU-minutes (8,250 s user and 42 s system) and 30.8 minutes when it was repeated on the final tree, measured with `/usr/bin/time -v`, so it stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 70 minutes there). An earlier `make test` in the work tree, with a 15-step decision search and other simulations sharing the machine, took 165 CPU-minutes and 42.7 minutes.
+One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner, and the power run 12.4 CPU-minutes at tt on the schematic (745 s user and system), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The whole `.ci/run` on a clean clone of this tree, with an empty HOME (with `make test` inside it), took 140.1 CPU-minutes (8,364 s user and 43 s system) and 24.4 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, so it stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 70 minutes there). The `make test` in the work tree before the logic power bench was changed took 142.2 CPU-minutes and 28.2 minutes.
 
 ## Conversion sequence
 
