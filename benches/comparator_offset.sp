@@ -61,8 +61,7 @@ repeat 9
   alterparam vr = $middle
   reset
   tran 0.5n 620n
-  * A trial that lands within microvolts of the trip can stall the solver at the
-  * strobe edge. It is run again with a finer step, twice at most; a third stall
+  * A trial close to the trip can stall the solver at the strobe edge. It is run again with a finer step, twice at most; a third stall
   * leaves DEC unmeasured and fails the bench.
   let stop = time[length(time) - 1]
   if stop < 619n

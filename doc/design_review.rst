@@ -96,7 +96,7 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - The pixel's rise from the column discharge kicks INP through C2, and auto-zero stores 1.84 LSB at tt and 7.04 LSB at ss_hot.
      - Blocks conversion_corners
      - Two PMOS followers hold INP and INN near the auto-zero level while CLAMP is high (0 to 150 ns), and the common-mode loop gain is raised to about 4.8. The bench pixel is sized for the column and the bank (15).
-     - autozero_settling on the schematic: 0.174, 0.206, 0.187 and 0.040 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.187, 0.238, 0.302 and 0.059 LSB at ss 0 C 3.0 V, ff 85 C 3.0 V, tt with wcs and tt with bcs passives (``make comparator-crossings``). The old core with the new bench pixel held 1.08 LSB at ss_hot. With one holder on INP and MSH tying INN to INP (R4), on the redrawn extracted core (``make test``): 0.344, 0.477, 0.354 and 0.084 LSB at tt, ss_hot, ss_cold and ff_cold. Met. The eight codes at tt are within 1.01 LSB of ideal.
+     - autozero_settling on the schematic: 0.174, 0.206, 0.187 and 0.040 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.187, 0.238, 0.302 and 0.059 LSB at ss 0 C 3.0 V, ff 85 C 3.0 V, tt with wcs and tt with bcs passives (``make comparator-crossings``). The old core with the new bench pixel held 1.08 LSB at ss_hot. With one holder on INP and MSH tying INN to INP (R4), on the redrawn extracted core (``make test``): 0.344, 0.477, 0.354 and 0.084 LSB at tt, ss_hot, ss_cold and ff_cold. Met. The eight codes at tt are within 1.02 LSB of ideal.
    * - 13
      - The two outputs of the SH and AZ level shifters crossed 1.2 ns apart, so the SH injection reached -2.17 LSB at ff_cold.
      - Blocks conversion_corners at a crossing
@@ -211,22 +211,22 @@ The change to one holder on INP, with MSH shorting INN to INP while CLAMP is hig
      - If HG stayed at the hold reference after release, MHP would conduct once INP rises 0.2 to 0.3 V above the hold level while the pixel moves A to its reset level, and would take 1.17 pC off C2 at ff 85 C for a 1.0 V difference.
      - Blocks every conversion row, as described
      - None needed in the cell. The description left out MGN and MGP, which put HG on CLG while CLAMP is high and on VDDA otherwise, so MHP is off for INP up to VDDA. The reviewer's fix copy with that gate switch took 1.7e-17 C.
-     - autozero_settling and the conversions of ``make test`` on the extracted core (below).
+     - autozero_settling in the clean-clone CI run: 0.344 to 0.477 LSB over the four corners, and the eight codes at tt within 1.02 LSB (extracted core). Met.
    * - R4-2
      - When CLAMP falls, the well HBP rises by about 1.5 V into INP only, so the differential kick is about 13 mV, three times the 4 mV of two holders.
      - Minor
      - None needed. Auto-zero runs for 100 ns after release and leaves 17 uV (about 0.07 LSB) in the reviewer's deck.
-     - autozero_settling on the extracted core (below).
+     - autozero_settling in the clean-clone CI run, 0.477 LSB at ss_hot at worst (extracted core). Met.
    * - R4-3
      - MSH might not keep INN with INP during the rise at the slow corner.
      - None found
      - None needed. MSH is 1.5 to 5.2 kOhm at ss, 0 to 85 C, for inputs from 1.3 to 1.7 V, about 5 to 7 ns on INN. INN follows about two thirds of the INP excursion against the auto-zero loop, and the difference is 17 mV when CLAMP falls.
-     - The reviewer's ss 85 C transient.
+     - The reviewer's transient deck of the front end at ss 85 C (a review deck, not kept in the project).
    * - R4-4
      - MSH might leak during the search while INP swings through C2.
      - None found
      - None needed. Below 0.1 pA for INP from 0.2 to 2.4 V at ss and ff, 0 and 85 C. A path appears only below ground (21 pA at 0 V).
-     - The reviewer's DC sweeps.
+     - The reviewer's DC sweeps of MSH (review decks, not kept in the project).
 
 The reviewer did not run the real preamplifier and its common-mode loop during the rise, MZ1 and MZ2, the HG reference, the COLRST edge at 0 ns, tt and ff_cold in the transient, 3.6 V, mismatch or the extraction.
 
@@ -248,7 +248,7 @@ Findings on the extracted comparator core, with the runs that cover them.
      - The first drawn core had a nominal offset of +960 uV at tt, about 4 LSB, because X1 and X2 had different neighbours at the ends of their track group (0.3 mV per femtofarad of difference), and every code came out 2 to 5 LSB low.
      - Blocked conversion_typ
      - Pairs drawn as mirror images, VSSA shields at both ends of every mirrored track group, stubs and tracks of equal length for both halves, and cross-coupled latch pairs of 4/0.9 um.
-     - Nominal offset -60 uV (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, extracted core). ``make test``: the eight codes at tt within 1.01 LSB, offset sigma 329.1 uV. Met.
+     - Nominal offset -60 uV (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, extracted core). ``make test``: the eight codes at tt within 1.02 LSB, offset sigma 329.1 uV. Met.
    * - R5-2
      - The sign-off extraction writes the core's wiring as plain capacitors, while the kit gives extracted wiring as cparasitic, which follows the capacitor corner like the bank. Full scale moves by +0.31 % at ss_cold and -0.36 % at ff_cold, about 10 LSB at code 3150.
      - Blocks conversion_corners (tool)
@@ -303,4 +303,4 @@ Crossings
 
 The full-scale step of the sixteen coarse steps on A is 968.7 mV with wcs passives and 960.8 mV with bcs passives. The conversion of 4070 LSB moves by 26 LSB between the two, far above the 3 LSB at which the MOS and wiring capacitance on A must be cut, so that repair stands open in signoff/pending. On the schematic the crossings of autozero_settling and cm_loop_stability were met (``make comparator-crossings``). The injection bench gave +0.17 LSB at the fast and hot corner at 3.0 V (``make injection``, schematic). The slow and cold corner with bcs passives (ss_cold_bcs) was not run.
 
-The INP bend that autozero_settling prints rose from 0.46 LSB on the schematic to 2.2 to 2.7 LSB on the extracted core (2.25 LSB at tt_wcs, 2.20 LSB at ff_hot_low, 2.2 to 2.7 LSB in the runs of ``make test``). It adds to the code errors and is open with them.
+The INP bend that autozero_settling prints rose from 0.46 LSB on the schematic to 2.2 to 2.7 LSB on the extracted core (2.25 LSB at tt_wcs, 2.20 LSB at ff_hot_low, 2.2 to 2.7 LSB in the runs of ``make test``) on the first drawn core. On the redrawn core it is 0.41 to 0.68 LSB (R5-3).

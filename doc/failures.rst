@@ -161,11 +161,11 @@ The kit's generator leaves the Metal1 contact of a 0.3 um wide transistor at 0.0
 
 Codes low on the drawn core
 ---------------------------
-With the extracted comparator core every code at tt came out low: -5.0 LSB at code 21, -2.0 to -3.0 LSB from 555 to 3150 and -4.0 LSB at 4070. The same run with the schematic core gave -1.0 LSB at code 21. The nominal offset of the extracted core was about +960 uV, against about 0 on the schematic. Removing one extracted coupling at a time showed that the StrongARM nodes carried it, at about 0.3 mV referred to the input for each femtofarad of difference between X1 and X2. X1 ran beside HG (6.1 fF) and X2 beside XT and DEC (4.2 and 7.9 fF), because the mirrored track group ended on different neighbours at each side. The layout now draws each differential pair as mirror images with a VSSA shield at both ends of every mirrored group, and the cross-coupled latch pairs are four times larger, so X1 and X2 are less sensitive. The nominal extracted offset is now within 100 uV, and code 21 converts within 0.01 LSB at tt.
+With the extracted comparator core every code at tt came out low: -5.0 LSB at code 21, -2.0 to -3.0 LSB from 555 to 3150 and -4.0 LSB at 4070. The same run with the schematic core gave -1.0 LSB at code 21. The nominal offset of the extracted core was about +960 uV, against about 0 on the schematic. Removing one extracted coupling at a time showed that the StrongARM nodes carried it, at about 0.3 mV referred to the input for each femtofarad of difference between X1 and X2. X1 ran beside HG (6.1 fF) and X2 beside XT and DEC (4.2 and 7.9 fF), because the mirrored track group ended on different neighbours at each side. The layout now draws each differential pair as mirror images with a VSSA shield at both ends of every mirrored group, and the cross-coupled latch pairs are four times larger, so X1 and X2 are less sensitive. The nominal extracted offset is now -60 uV at tt (`signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0`), and code 21 converts within 0.01 LSB at tt in the clean-clone CI run.
 
 Full scale follows the MIM corner less than the bank does
 ---------------------------------------------------------
-On the extracted core the conversion of code 4070 at tt moved to -16.0 LSB with wcs passives and +10.0 LSB with bcs passives, and code 3150 gave -12.0 LSB at ss_cold, -7.0 at ss_hot and +5.0 at ff_cold. The wiring of the drawn core on A and on INP (reaching A through C2), and the MOS capacitance on INP, do not follow the MIM corner, while VREFP is set once at tt. The kit gives extracted wiring as its cparasitic device, whose value follows the capacitor corner (1.1 at wcs, 0.9 at bcs) like the MIM capacitance, but the sign-off extraction writes plain capacitors. With the extracted wiring of the core scaled as cparasitic, the full-scale step per volt moved by +0.07 % at ss_cold and -0.08 % at ff_cold instead of +0.31 % and -0.36 %, so most of the spread comes from the wiring not following the corner. The redrawn core keeps A on the middle capacitor columns, and the conversion of 3150 LSB now gives -8.0 LSB at ss_cold and +9.0 LSB at ff_cold with plain wiring, and -2.0 and +2.0 LSB with the wiring on the kit's corner (the conversion_tracking bench, which stands in for the row).
+On the extracted core the conversion of code 4070 at tt moved to -16.0 LSB with wcs passives and +10.0 LSB with bcs passives, and code 3150 gave -12.0 LSB at ss_cold, -7.0 at ss_hot and +5.0 at ff_cold. The wiring of the drawn core on A and on INP (reaching A through C2), and the MOS capacitance on INP, do not follow the MIM corner, while VREFP is set once at tt. The kit gives extracted wiring as its cparasitic device, whose value follows the capacitor corner (1.1 at wcs, 0.9 at bcs) like the MIM capacitance, but the sign-off extraction writes plain capacitors. On an intermediate version of the redrawn core, the full_scale bench gave a step per volt that moved by +0.31 % at ss_cold and -0.36 % at ff_cold against tt, and by +0.07 % and -0.08 % with the core's extracted wiring scaled as cparasitic, so most of the spread comes from the wiring not following the corner. The final redrawn core keeps A on the middle capacitor columns, and in the clean-clone CI run the conversion of 3150 LSB gives -8.0 LSB at ss_cold and +9.0 LSB at ff_cold with plain wiring, and -2.0 and +2.0 LSB with the wiring on the kit's corner (the conversion_tracking bench, which stands in for the row).
 
 Holder mismatch stored at release
 ---------------------------------
@@ -186,3 +186,11 @@ With steps above 2 ns between the clock edges the logic power run stopped with a
 Logic power differs with the step at the edges
 ----------------------------------------------
 The charge of one clock edge depends on how finely the edge is resolved. Over the first 400 ns of code 2630 a run with reltol 1e-4, trtol 1 and 0.5 ns steps drew about 2 % less charge at each edge than the 2 ns trapezoidal run, and Gear with larger steps about 1.5 % more. The damped trapezoids read 29.157 uW at tt for code 1998, 1.3 % above the 28.772 uW of the 2 ns run, so the logic figure is likely a few percent high.
+
+INP bend from neighbours that swing
+-----------------------------------
+On the first drawn core the INP bend that autozero_settling prints was 2.2 to 2.7 LSB, against 0.46 LSB on the schematic. INP ran beside OUT1, D1 and TAIL (4.3, 3.2 and 5.7 fF), which swing with the preamplifier's state when the held difference is large, so their charge reaches A through C2 and depends on the input. VSSA shields now separate INP from every net that swings, and the bend is 0.41 to 0.68 LSB over the four corners in the clean-clone CI run.
+
+Inner nets unnamed while the layout lagged the schematic
+--------------------------------------------------------
+After the schematic moved to one holder and before the layout followed it, benches that probe inner nets of the core (xdut.out1 in autozero_settling, the initial conditions on INP and INN in the conversion and power runs) stopped with "no such vector" or an .ic syntax error on the extracted core, because the extracted netlist is named from the LVS match. They ran again once the layout matched.

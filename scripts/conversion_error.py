@@ -70,6 +70,13 @@ def report(text):
     return {"code": code, "ideal_lsb": ideal, "signed_error_lsb": error, "error_lsb": abs(error)}
 
 
+def print_report(result):
+    print(f"code = {result['code']}")
+    print(f"ideal_lsb = {result['ideal_lsb']:.4f}")
+    print(f"signed_error_lsb = {result['signed_error_lsb']:.4f}")
+    print(f"error_lsb = {result['error_lsb']:.4f}")
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     print(f"conversion_error: reading {path}", file=sys.stderr)
@@ -79,10 +86,7 @@ def main(argv):
     except (OSError, MeasurementError) as error:
         print(f"conversion_error: {error}", file=sys.stderr)
         return 1
-    print(f"code = {result['code']}")
-    print(f"ideal_lsb = {result['ideal_lsb']:.4f}")
-    print(f"signed_error_lsb = {result['signed_error_lsb']:.4f}")
-    print(f"error_lsb = {result['error_lsb']:.4f}")
+    print_report(result)
     return 0
 
 

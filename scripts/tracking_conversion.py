@@ -65,11 +65,7 @@ def main():
     if text.count(".param code=2048\n") != 1:
         raise TrackingError("the conversion circuit has no single .param code=2048 line")
     deck.write_text(text.replace(".param code=2048\n", f".param code={code:g}\n"))
-    result = conversion_error.report(power.run_ngspice(deck, folder / "conversion.log"))
-    print(f"code = {result['code']}")
-    print(f"ideal_lsb = {result['ideal_lsb']:.4f}")
-    print(f"signed_error_lsb = {result['signed_error_lsb']:.4f}")
-    print(f"error_lsb = {result['error_lsb']:.4f}")
+    conversion_error.print_report(conversion_error.report(power.run_ngspice(deck, folder / "conversion.log")))
 
 
 if __name__ == "__main__":

@@ -194,7 +194,7 @@ C {lab_pin.sym} 1200 1230 0 0 {name=l142 lab=INN}
 C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=C1d model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1170 0 0 {name=l143 lab=VREFN}
 C {lab_pin.sym} 1400 1230 0 0 {name=l144 lab=INN}
-T {StrongARM latch, 20 um2 inputs so the latch offset over the preamp gain stays near 190 uV. The cross-coupled pairs MS3 to MS6 are 3.6 um2 each, four times the minimum, which took the offset sigma from 343.8 to 317.6 uV on the schematic for 0.7 ns more decision time at ss_hot, and makes X1 and X2 less sensitive to a femtofarad of unequal wiring} -40 1310 0 0 0.25 0.25 {}
+T {StrongARM latch, 20 um2 inputs so the latch offset over the preamp gain stays near 190 uV. The cross-coupled pairs MS3 to MS6 are 3.6 um2 each, four times the minimum, which took the offset sigma on the schematic from 343.8 uV (29 of 30 samples ran) to 317.6 uV (30 samples) for 0.7 ns more decision time at ss_hot, and makes X1 and X2 less sensitive to a femtofarad of unequal wiring} -40 1310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MS0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=XT}
 C {lab_pin.sym} -20 1400 0 0 {name=l146 lab=STROBE}

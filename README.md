@@ -48,15 +48,15 @@ The drawn core passes DRC with no violation and matches in LVS, and `signoff run
 
 ![Code error of the eight conversions at tt, extracted core](doc/conversion_error_tt.png)
 
-The plot is made by `make plot-conversion`, which runs the eight conversions at tt again. Its run for this plot gave the same codes as the `make test` above.
+The plot is made by `make plot-conversion`, which runs the eight conversions at tt again. Its run for this plot gave the same codes as the CI run above.
 
 The project's own figures printed beside the rows, from the same run: the comparator noise with the auto-zero term is 123.2 uV at ss_hot (auto-zero term 85.4 uV), above the 120 uV aim. The tap step at the preamplifier output leaves 0.329, 0.746, 0.442 and 0.133 LSB at the strobe (tt, ss_hot, ss_cold, ff_cold), above the 0.5 LSB aim at ss_hot, because the extracted output time constant is 10.7 ns at ss_hot against 5.4 ns on the schematic. The INP bend is 0.56, 0.41, 0.68 and 0.68 LSB.
 
-conversion_corners is open with a reason that starts with 'tool:'. The kit gives extracted wiring as its cparasitic device, which follows the capacitor corner like the MIM bank, but the sign-off extraction writes the drawn core's wiring as plain capacitors, so at the wcs and bcs corners the wiring on A and INP does not move with the bank and full scale moves by about 0.3 %. The project's own bench conversion_tracking runs the same conversion with the extracted wiring of the core scaled as cparasitic and stands in for the row at the two corners of the capacitor spread. The MOS capacitance on INP does not follow the corner either, and is what remains there.
+conversion_corners is open with a reason that starts with 'tool:'. The kit gives extracted wiring as its cparasitic device, which follows the capacitor corner like the MIM bank, but the sign-off extraction writes the drawn core's wiring as plain capacitors, so at the wcs and bcs corners the wiring on A and INP does not move with the bank, and code 3150 moves by 7 to 9 LSB in the CI run above. The project's own bench conversion_tracking runs the same conversion with the extracted wiring of the core scaled as cparasitic and stands in for the row at the two corners of the capacitor spread. The MOS capacitance on INP does not follow the corner either, and is what remains there.
 
 ## Run times
 
-One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner, and the power run 12.4 CPU-minutes at tt on the schematic (745 s user and system), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The whole `.ci/run` on a clean clone of this tree, with an empty HOME (with `make test` inside it), took 140.1 CPU-minutes (8,364 s user and 43 s system) and 24.4 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, so it stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 70 minutes there). The `make test` in the work tree before the logic power bench was changed took 142.2 CPU-minutes and 28.2 minutes.
+One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner (`signoff sim signoff/kisrampcolumn.toml conversion` at each corner, measured with `/usr/bin/time` before the core was redrawn), and the power run 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The whole `.ci/run` on a clean clone of this tree, with an empty HOME (with `make test` inside it), took 140.1 CPU-minutes (8,364 s user and 43 s system) and 24.4 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, so it stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 70 minutes there). The `make test` in the work tree before the logic power bench was changed took 142.2 CPU-minutes and 28.2 minutes.
 
 ## Conversion sequence
 
