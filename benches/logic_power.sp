@@ -182,9 +182,9 @@ cl_valid valid 0 5f
 cl_clamp clamp 0 5f
 
 * Charge drawn from VDDD, 1 V for each nC. The capacitor follows the same
-* integration formula as the cells' own charges, so the charge is exact for
-* any step size or method, where an average of the current over the time
-* points is not.
+* integration formula as the cells' own charges, so the reading does not
+* depend on how the current is averaged between time points. How finely each
+* edge is resolved still moves the charge by about 2 %.
 fcharge charge 0 vsupply 1e-3
 ccharge charge 0 1p
 rcharge charge 0 1e15
