@@ -42,7 +42,7 @@ The comparator core is drawn (layout/comparator_core.tcl) and every row of signo
 | dnl, inl, model_agreement | 0.8, 2, 2 LSB | the real-number model is not built yet | | | open |
 | flow rows | 0 | the OpenROAD flow of adc_ctrl is not built yet | | | open |
 
-The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS, with decision times of 3.74 to 4.94 ns over the four corners on the extracted core alone. It covers 77,806 um2 and adds 1,395 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group, so the nominal offset of the extracted core is -60 uV at tt (against +960 uV before the pairs were mirrored). The planted layout fault, one C1 unit wired as a C2 unit, is caught by LVS.
+The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS, with decision times of 3.74 to 4.94 ns over the four corners on the extracted core alone. It covers 77,806 um2 and adds 1,395 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group, so the nominal offset of the extracted core is -60 uV at tt (against +960 uV before the pairs were mirrored), both from `signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0`. The planted layout fault, one C1 unit wired as a C2 unit, is caught by LVS.
 
 ![Comparator core layout, drawn by layout/comparator_core.tcl](doc/comparator_core_layout.png)
 
