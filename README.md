@@ -56,7 +56,7 @@ conversion_corners is open with a reason that starts with 'tool:'. The kit gives
 
 ## Run times
 
-One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner (`signoff sim signoff/kisrampcolumn.toml conversion` at each corner, measured with `/usr/bin/time` before the core was redrawn), and the power run 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 121.2 CPU-minutes (7,231 s user and 39 s system) and 21.6 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as the first clean-clone run, which took 140.1 CPU-minutes while other work shared the machine. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 70 minutes there). The `make test` in the work tree before the logic power bench was changed took 142.2 CPU-minutes and 28.2 minutes.
+One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner (`signoff sim signoff/kisrampcolumn.toml conversion` at each corner, measured with `/usr/bin/time` before the core was redrawn), and the power run 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 121.2 CPU-minutes (7,231 s user and 39 s system) and 21.6 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as the first clean-clone run, which took 140.1 CPU-minutes while other work shared the machine. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 61 minutes there at full use of both). The `make test` in the work tree before the logic power bench was changed took 142.2 CPU-minutes and 28.2 minutes.
 
 ## Conversion sequence
 
