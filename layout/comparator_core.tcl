@@ -286,7 +286,7 @@ set tail [dummies DTL 1 $PMOS 8 2 VDDA]
 for {set i 1} {$i <= 10} {incr i} { lappend tail [unit MT$i $PMOS 8 2 TAIL TAILGATE VDDA] }
 set tail [concat $tail [dummies DTR 1 $PMOS 8 2 VDDA] [list \
     [unit MRB $PMOS 8 2 CMREF IBP VDDA] [unit MBB $PMOS 8 2 CMBIAS IBP VDDA] \
-    [unit MF0 $PMOS 3 2 CMOUT CMOUT VDDA] [unit MH $PMOS 1 0.45 TAILGATE AZB CMOUT] \
+    [unit MF0 $PMOS 5 2 CMOUT CMOUT VDDA] [unit MH $PMOS 1 0.45 TAILGATE AZB CMOUT] \
     [unit MGP $PMOS 1 0.45 HG CLAMP VDDA] [unit MQB2 $PMOS 2 0.5 QB2 IBP VDDA] \
     [unit MQE1 $PMOS 1 0.45 CLS CLAMPB QB1] [unit MQE2 $PMOS 1 0.45 CLG CLAMPB QB2]]]
 

@@ -324,7 +324,7 @@ C {lab_pin.sym} 1820 1830 0 0 {name=l243 lab=VSSA}
 C {lab_pin.sym} 1820 1800 0 0 {name=l244 lab=VSSA}
 T {Wire loads, and the bottom plates of C2 and C1, come from the extracted layout} -40 1910 0 0 0.25 0.25 {}
 T {The control logic registers DEC in one flop and acts on it a cycle later. A compare that is still unresolved at that edge reads as the previous decision of its scan. This only happens within microvolts of the threshold, so it costs no more than that overdrive.} -40 2110 0 0 0.25 0.25 {}
-T {Common-mode reference, a load unit widened to 0.55 um so that the outputs sit near their old level with the smaller MF0} -40 2210 0 0 0.25 0.25 {}
+T {Common-mode reference, a load unit widened to 0.55 um, which sets the outputs and the auto-zero level near 1.24 V at tt} -40 2210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2300 0 0 {name=MRB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 0 {name=l301 lab=VDDA}
 C {lab_pin.sym} -20 2300 0 0 {name=l302 lab=IBP}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 1020 2270 0 0 {name=l321 lab=CMTAIL}
 C {lab_pin.sym} 980 2300 0 0 {name=l322 lab=CMBIAS}
 C {lab_pin.sym} 1020 2330 0 0 {name=l323 lab=VSSA}
 C {lab_pin.sym} 1020 2300 0 0 {name=l324 lab=VSSA}
-T {Common-mode sense. OUT1 and OUT2 share one drain, so a differential output cancels, and 1 um gates keep the output time constant within 6 ns. A rise of the outputs takes current from CMOUT and so from the tail. MF0 is 3 um wide against 8 um tail units, for a common-mode loop gain near 5, because a gain of 2.5 left the output level drifting for 100 ns after the holders let go} -40 2410 0 0 0.25 0.25 {}
+T {Common-mode sense. OUT1 and OUT2 share one drain, so a differential output cancels, and 1 um gates keep the output time constant within 6 ns. A rise of the outputs takes current from CMOUT and so from the tail. MF0 is 5 um wide against 8 um tail units, for a common-mode loop gain near 3.6: its pole on TAILGATE then sits above the one on the outputs, which carry C1 and C2 through the AZ switches, for at least 65 deg of margin with the drawn wiring. With one holder the loop settles within the 100 ns after release (a gain of 2.5 drifted when two holders let go)} -40 2410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=MXA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2470 0 0 {name=l325 lab=VDDA}
 C {lab_pin.sym} -20 2500 0 0 {name=l326 lab=OUT1}
@@ -377,7 +377,7 @@ C {lab_pin.sym} 620 2470 0 0 {name=l337 lab=CMOUT}
 C {lab_pin.sym} 580 2500 0 0 {name=l338 lab=CMREF}
 C {lab_pin.sym} 620 2530 0 0 {name=l339 lab=CMTAIL}
 C {lab_pin.sym} 620 2500 0 0 {name=l340 lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 2500 0 0 {name=MF0 l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2500 0 0 {name=MF0 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2470 0 0 {name=l341 lab=VDDA}
 C {lab_pin.sym} 780 2500 0 0 {name=l342 lab=CMOUT}
 C {lab_pin.sym} 820 2530 0 0 {name=l343 lab=CMOUT}
