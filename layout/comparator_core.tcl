@@ -216,10 +216,10 @@ set x0 0.0
 # neighbours.
 set latch_n [concat \
     [list [unit MS0 $NMOS 4 0.45 VSSA STROBE XT]] \
-    [dummies DSL 1 $NMOS 10 1 VSSA] \
-    [list [unit MS1A $NMOS 10 1 XT OUT1 X1] [unit MS2A $NMOS 10 1 X2 OUT2 XT] \
-          [unit MS2B $NMOS 10 1 XT OUT2 X2] [unit MS1B $NMOS 10 1 X1 OUT1 XT]] \
-    [dummies DSR 1 $NMOS 10 1 VSSA] \
+    [dummies DSL 1 $NMOS 7 1 VSSA] \
+    [list [unit MS1A $NMOS 7 1 XT OUT1 X1] [unit MS2A $NMOS 7 1 X2 OUT2 XT] \
+          [unit MS2B $NMOS 7 1 XT OUT2 X2] [unit MS1B $NMOS 7 1 X1 OUT1 XT]] \
+    [dummies DSR 1 $NMOS 7 1 VSSA] \
     [list [unit MV2 $NMOS 1 0.45 SET LP VSSA] [unit MS3 $NMOS 4 0.9 LP LN X1] \
           [unit MS4 $NMOS 4 0.9 X2 LP LN] [unit MV4 $NMOS 1 0.45 VSSA LN RST] \
           [unit MR4 $NMOS 1 0.45 VSSA RST DEC] [unit MR5 $NMOS 1 0.45 DEC DECB VSSA] \
@@ -254,31 +254,31 @@ set side1 {{ML1 2.5 OUT1} {MB1A1 2.5 OUT1} {MB1B1 2.8 OUT2} {MB1A2 2.5 OUT1}
            {MB1B2 2.8 OUT2} {MB1A3 2.5 OUT1} {MB1B3 2.8 OUT2}}
 set side2 {{ML2 2.5 OUT2} {MB2A1 2.5 OUT2} {MB2B1 2.8 OUT1} {MB2A2 2.5 OUT2}
            {MB2B2 2.8 OUT1} {MB2A3 2.5 OUT2} {MB2B3 2.8 OUT1}}
-set load [dummies DLL 1 $NMOS 0.3 2.5 VSSA]
+set load [dummies DLL 1 $NMOS 0.45 2.5 VSSA]
 set order {1 2 2 1 1 2 2 1 1 2 2 1 1 2}
 set next1 0
 set next2 0
 foreach side $order {
     if {$side == 1} {
         lassign [lindex $side1 $next1] name l gate
-        lappend load [unit $name $NMOS 0.3 $l OUT1 $gate VSSA]
+        lappend load [unit $name $NMOS 0.45 $l OUT1 $gate VSSA]
         incr next1
     } else {
         lassign [lindex $side2 $next2] name l gate
-        lappend load [unit $name $NMOS 0.3 $l OUT2 $gate VSSA]
+        lappend load [unit $name $NMOS 0.45 $l OUT2 $gate VSSA]
         incr next2
     }
 }
-lappend load {*}[dummies DLR 1 $NMOS 0.3 2.5 VSSA]
+lappend load {*}[dummies DLR 1 $NMOS 0.45 2.5 VSSA]
 
 # Cascodes, each in its own well tied to its source
 set cascode [list [unit MC1 $PMOS 12 0.45 OUT1 VBC D1] [unit MC2 $PMOS 12 0.45 D2 VBC OUT2 D2]]
 
 # Input pair as ABBA halves in one well on TAIL, a dummy at each end
-set pair [concat [dummies DIL 1 $PMOS 10 0.45 TAIL] \
-    [list [unit MI1A $PMOS 10 0.45 D1 INP TAIL] [unit MI2A $PMOS 10 0.45 D2 INN TAIL] \
-          [unit MI2B $PMOS 10 0.45 D2 INN TAIL] [unit MI1B $PMOS 10 0.45 D1 INP TAIL]] \
-    [dummies DIR 1 $PMOS 10 0.45 TAIL]]
+set pair [concat [dummies DIL 1 $PMOS 20 0.45 TAIL] \
+    [list [unit MI1A $PMOS 20 0.45 D1 INP TAIL] [unit MI2A $PMOS 20 0.45 D2 INN TAIL] \
+          [unit MI2B $PMOS 20 0.45 D2 INN TAIL] [unit MI1B $PMOS 20 0.45 D1 INP TAIL]] \
+    [dummies DIR 1 $PMOS 20 0.45 TAIL]]
 
 # Tail units with a dummy at each end, then the bias mirrors, the common-mode load and the
 # holder bias

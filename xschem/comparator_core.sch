@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tail, 10 units of 4 uA mirrored from CMOUT. The gate is held on its own capacitance while AZ is open, so the tail current stays at its auto-zero value} -40 -90 0 0 0.25 0.25 {}
+T {Tail, 10 units of about 6 uA mirrored from CMOUT. The gate is held on its own capacitance while AZ is open, so the tail current stays at its auto-zero value} -40 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TAILGATE}
@@ -55,13 +55,13 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l37 lab=VDDA}
 C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=TAILGATE}
 C {lab_pin.sym} 1820 30 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 1820 0 0 0 {name=l40 lab=VDDA}
-T {Input pair, 9 um2 each, sized for the noise at ss_hot while the INP bend stays near 0.5 LSB} -40 110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MI1 l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Input pair, 18 um2 each and in weak inversion, so that the gm per current holds the noise at ss_hot near 83 uV while the output pole is brought under 8.5 ns; the larger gate capacitance on INP bends the transfer to A by up to 0.8 LSB} -40 110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MI1 l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l41 lab=TAIL}
 C {lab_pin.sym} -20 200 0 0 {name=l42 lab=INP}
 C {lab_pin.sym} 20 230 0 0 {name=l43 lab=D1}
 C {lab_pin.sym} 20 200 0 0 {name=l44 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MI2 l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=MI2 l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l45 lab=TAIL}
 C {lab_pin.sym} 180 200 0 0 {name=l46 lab=INN}
 C {lab_pin.sym} 220 230 0 0 {name=l47 lab=D2}
@@ -77,73 +77,73 @@ C {lab_pin.sym} 220 370 0 0 {name=l53 lab=D2}
 C {lab_pin.sym} 180 400 0 0 {name=l54 lab=VBC}
 C {lab_pin.sym} 220 430 0 0 {name=l55 lab=OUT2}
 C {lab_pin.sym} 220 400 0 0 {name=l56 lab=D2}
-T {Loads, 0.3 um wide so the outputs sit near 1.3 V and the units make little current noise. 4 diode units against 3 longer cross-gated units leave about 1/8 of the common-mode conductance as differential load, for a gain near 15} -40 510 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=ML1 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Loads, 0.45 um wide so the outputs sit near 1.24 V at 1.5 times the current of 0.3 um units, which speeds the output pole for the tap step at the strobe, while long gates keep their current noise low. 4 diode units against 3 longer cross-gated units leave about 1/8 of the common-mode conductance as differential load, for a gain near 15} -40 510 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=ML1 l=2.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l57 lab=OUT1}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=OUT1}
 C {lab_pin.sym} 20 630 0 0 {name=l59 lab=VSSA}
 C {lab_pin.sym} 20 600 0 0 {name=l60 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MB1A1 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=MB1A1 l=2.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l61 lab=OUT1}
 C {lab_pin.sym} 180 600 0 0 {name=l62 lab=OUT1}
 C {lab_pin.sym} 220 630 0 0 {name=l63 lab=VSSA}
 C {lab_pin.sym} 220 600 0 0 {name=l64 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MB1A2 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MB1A2 l=2.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l65 lab=OUT1}
 C {lab_pin.sym} 380 600 0 0 {name=l66 lab=OUT1}
 C {lab_pin.sym} 420 630 0 0 {name=l67 lab=VSSA}
 C {lab_pin.sym} 420 600 0 0 {name=l68 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MB1A3 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MB1A3 l=2.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l69 lab=OUT1}
 C {lab_pin.sym} 580 600 0 0 {name=l70 lab=OUT1}
 C {lab_pin.sym} 620 630 0 0 {name=l71 lab=VSSA}
 C {lab_pin.sym} 620 600 0 0 {name=l72 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MB1B1 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MB1B1 l=2.8u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l73 lab=OUT1}
 C {lab_pin.sym} 780 600 0 0 {name=l74 lab=OUT2}
 C {lab_pin.sym} 820 630 0 0 {name=l75 lab=VSSA}
 C {lab_pin.sym} 820 600 0 0 {name=l76 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MB1B2 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MB1B2 l=2.8u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l77 lab=OUT1}
 C {lab_pin.sym} 980 600 0 0 {name=l78 lab=OUT2}
 C {lab_pin.sym} 1020 630 0 0 {name=l79 lab=VSSA}
 C {lab_pin.sym} 1020 600 0 0 {name=l80 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MB1B3 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MB1B3 l=2.8u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l81 lab=OUT1}
 C {lab_pin.sym} 1180 600 0 0 {name=l82 lab=OUT2}
 C {lab_pin.sym} 1220 630 0 0 {name=l83 lab=VSSA}
 C {lab_pin.sym} 1220 600 0 0 {name=l84 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=ML2 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=ML2 l=2.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l85 lab=OUT2}
 C {lab_pin.sym} 1380 600 0 0 {name=l86 lab=OUT2}
 C {lab_pin.sym} 1420 630 0 0 {name=l87 lab=VSSA}
 C {lab_pin.sym} 1420 600 0 0 {name=l88 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MB2A1 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MB2A1 l=2.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l89 lab=OUT2}
 C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=OUT2}
 C {lab_pin.sym} 1620 630 0 0 {name=l91 lab=VSSA}
 C {lab_pin.sym} 1620 600 0 0 {name=l92 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 600 0 0 {name=MB2A2 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 600 0 0 {name=MB2A2 l=2.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l93 lab=OUT2}
 C {lab_pin.sym} 1780 600 0 0 {name=l94 lab=OUT2}
 C {lab_pin.sym} 1820 630 0 0 {name=l95 lab=VSSA}
 C {lab_pin.sym} 1820 600 0 0 {name=l96 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MB2A3 l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MB2A3 l=2.5u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l97 lab=OUT2}
 C {lab_pin.sym} 1980 600 0 0 {name=l98 lab=OUT2}
 C {lab_pin.sym} 2020 630 0 0 {name=l99 lab=VSSA}
 C {lab_pin.sym} 2020 600 0 0 {name=l100 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 600 0 0 {name=MB2B1 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 600 0 0 {name=MB2B1 l=2.8u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 570 0 0 {name=l101 lab=OUT2}
 C {lab_pin.sym} 2180 600 0 0 {name=l102 lab=OUT1}
 C {lab_pin.sym} 2220 630 0 0 {name=l103 lab=VSSA}
 C {lab_pin.sym} 2220 600 0 0 {name=l104 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MB2B2 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MB2B2 l=2.8u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l105 lab=OUT2}
 C {lab_pin.sym} -20 800 0 0 {name=l106 lab=OUT1}
 C {lab_pin.sym} 20 830 0 0 {name=l107 lab=VSSA}
 C {lab_pin.sym} 20 800 0 0 {name=l108 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MB2B3 l=2.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MB2B3 l=2.8u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l109 lab=OUT2}
 C {lab_pin.sym} 180 800 0 0 {name=l110 lab=OUT1}
 C {lab_pin.sym} 220 830 0 0 {name=l111 lab=VSSA}
@@ -194,18 +194,18 @@ C {lab_pin.sym} 1200 1230 0 0 {name=l142 lab=INN}
 C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=C1d model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1170 0 0 {name=l143 lab=VREFN}
 C {lab_pin.sym} 1400 1230 0 0 {name=l144 lab=INN}
-T {StrongARM latch, 20 um2 inputs so the latch offset over the preamp gain stays near 190 uV. The cross-coupled pairs MS3 to MS6 are 3.6 um2 each, four times the minimum, which took the offset sigma on the schematic from 343.8 uV (29 of 30 samples ran) to 317.6 uV (30 samples) for 0.7 ns more decision time at ss_hot, and makes X1 and X2 less sensitive to a femtofarad of unequal wiring} -40 1310 0 0 0.25 0.25 {}
+T {StrongARM latch, 14 um2 inputs, which load the preamp outputs less than 20 um2 did; the preamp gain near 17 keeps their offset at the input near 200 uV. The cross-coupled pairs MS3 to MS6 are 3.6 um2 each, four times the minimum, which took the offset sigma on the schematic from 343.8 uV (29 of 30 samples ran) to 317.6 uV (30 samples) for 0.7 ns more decision time at ss_hot, and makes X1 and X2 less sensitive to a femtofarad of unequal wiring} -40 1310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MS0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=XT}
 C {lab_pin.sym} -20 1400 0 0 {name=l146 lab=STROBE}
 C {lab_pin.sym} 20 1430 0 0 {name=l147 lab=VSSA}
 C {lab_pin.sym} 20 1400 0 0 {name=l148 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=MS1 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1400 0 0 {name=MS1 l=1u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 0 {name=l149 lab=X1}
 C {lab_pin.sym} 180 1400 0 0 {name=l150 lab=OUT1}
 C {lab_pin.sym} 220 1430 0 0 {name=l151 lab=XT}
 C {lab_pin.sym} 220 1400 0 0 {name=l152 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1400 0 0 {name=MS2 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1400 0 0 {name=MS2 l=1u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 0 {name=l153 lab=X2}
 C {lab_pin.sym} 380 1400 0 0 {name=l154 lab=OUT2}
 C {lab_pin.sym} 420 1430 0 0 {name=l155 lab=XT}
