@@ -116,12 +116,12 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - Auto-zero freezes the preamplifier's noise on C1 and C2, and the noise figure left that term out.
      - The row keeps its definition
      - The noise bench prints az_noise_uv and total_noise_uv beside the row's figure.
-     - comparator_noise at ss_hot, redrawn extracted core (``make test``): row 88.8 uV, auto-zero term 85.4 uV, total 123.2 uV. The aim of 120 uV for the total is missed. Larger C1 and C2 lower the auto-zero term only slowly and hold 3.5 to 12 LSB at ss_hot (Design failures, Larger C1 and C2 slowed the column).
+     - comparator_noise at ss_hot, redrawn extracted core (``make test``): row 88.8 uV, auto-zero term 85.4 uV, total 123.2 uV. Larger C1 and C2 lower the auto-zero term only slowly and hold 3.5 to 12 LSB at ss_hot (Design failures, Larger C1 and C2 slowed the column). With the widened input pair and the 0.45 um loads (Design failures, Output pole against the noise): row 82.7 uV, auto-zero term 82.7 uV, total 116.9 uV (``signoff sim signoff/kisrampcolumn.toml comparator_noise --corner ss_hot``, extracted core). The 120 uV aim is met.
    * - 17
      - Ramp settling was judged at INP, but the latch reads the preamplifier output, which adds its own pole.
      - Risks conversion_corners
      - ramp_settling loads A with the real comparator and prints tap_out_error_lsb. Ladder segments shortened from 19 um to 15 um.
-     - ramp_settling with the schematic comparator: tap_out_error_lsb 0.078, 0.235, 0.166 and 0.003 LSB at tt, ss_hot, ss_cold and ff_cold. On the redrawn extracted core (``make test``): 0.329, 0.746, 0.442 and 0.133 LSB, so the 0.5 LSB aim is missed at ss_hot (see R3-2).
+     - ramp_settling with the schematic comparator: tap_out_error_lsb 0.078, 0.235, 0.166 and 0.003 LSB at tt, ss_hot, ss_cold and ff_cold. On the redrawn extracted core (``make test``): 0.329, 0.746, 0.442 and 0.133 LSB, so the 0.5 LSB aim was missed at ss_hot. With the widened input pair, the 0.45 um loads and 14 um2 latch inputs: 0.426 LSB at ss_hot (``signoff sim signoff/kisrampcolumn.toml ramp_settling --corner ss_hot``, extracted core, output time constant 8.28 ns). Met.
    * - 18
      - A conversion run cost 10 to 15 CPU-minutes and the power run's logic 17, so CI did not fit 120 minutes on 2 cores.
      - Blocks every landing
@@ -136,7 +136,7 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - The common-mode loop on the tail had no stability figure.
      - Minor
      - Row cm_loop_stability of the project's own, 60 deg.
-     - autozero_loop: 62.5, 66.7, 63.7 and 61.4 deg at tt, ss_hot, ss_cold and ff_cold, and 63.7 to 65.1 deg at the crossings, schematic. On the redrawn extracted core (``make test``): 59.7, 63.7, 60.7 and 58.8 deg, missed at tt and ff_cold. Open.
+     - autozero_loop: 62.5, 66.7, 63.7 and 61.4 deg at tt, ss_hot, ss_cold and ff_cold, and 63.7 to 65.1 deg at the crossings, schematic. On the redrawn extracted core (``make test``): 59.7, 63.7, 60.7 and 58.8 deg, missed at tt and ff_cold. MF0 widened from 3 um to 5 um (Design failures, Common-mode loop margin on the drawn core), then the widened preamplifier: 76.4, 79.8, 77.5 and 75.4 deg (``signoff sim signoff/kisrampcolumn.toml autozero_loop`` at each corner, extracted core), and 76.2 to 78.4 deg at the four crossings. Met.
 
 Review of the changed plan
 --------------------------
@@ -160,8 +160,8 @@ The changed plan (holders on INP and INN, CLAMP in the sequence, turned C1 and C
    * - R3-2
      - The extracted preamplifier output time constant is 10.2 ns at ss_hot, so a 256 LSB coarse step leaves about 1.9 LSB at the strobe, and codes just below a multiple of 256 can go missing.
      - Risks dnl and codes near k x 256
-     - Open. Longer cross-gated loads brought the pole to 6.7 ns but lowered the gain to 8.2 and moved the codes further (Design failures, Output pole doubled by the drawn wiring). An output short after each step edge needs a control line that the sequence does not have yet.
-     - Not covered yet. The redrawn core gives 10.7 ns at ss_hot. ``make review-1023`` (1023.7 LSB at ss_hot must give 1023) was not rerun on the drawn core.
+     - Longer cross-gated loads brought the pole to 6.7 ns but lowered the gain to 8.2 and moved the codes further (Design failures, Output pole doubled by the drawn wiring). A wider input pair in weak inversion with 1.5 times the load current brings it to 8.28 ns at the same noise (Design failures, Output pole against the noise).
+     - ``make review-1023`` on the widened extracted core: 1023.7 LSB gives 1020 at ss_hot. Codes 1018.7 and 1075 give -3.71 and -2.99 LSB at ss_hot in the same way (``signoff sim signoff/kisrampcolumn.toml conversion --corner ss_hot``), so the shift is the gain error of the wcs capacitor corner with the wiring written as plain capacitors (R5-2), not a code lost below 1024. No code is lost at the boundary.
    * - R3-3
      - A single NMOS between CLS and CLG fixes their difference but not the hold level, so the holders could drag the inputs 0.4 V below the auto-zero level.
      - Risks the conversion rows, as described
@@ -171,7 +171,7 @@ The changed plan (holders on INP and INN, CLAMP in the sequence, turned C1 and C
      - The released holders add 10 to 11 fF of MOS capacitance to each input, which reaches A through C2 and moves full scale over the cap corners.
      - Risks conversion_corners
      - One holder instead of two. The INP holder's MOS capacitance stays, and the wiring of the drawn core does not follow the corner in the sign-off extraction (R5-2).
-     - conversion_tracking at code 3150 with the wiring on the kit's corner: -2.00 LSB at ss_cold and +2.00 LSB at ff_cold (``make test``, extracted core). The crossings tt_wcs and tt_bcs at code 4070 were not rerun on the redrawn core. Open.
+     - conversion_tracking at code 3150 with the wiring on the kit's corner: -2.00 LSB at ss_cold and +2.00 LSB at ff_cold (``make test``, extracted core), and -3.00 and +3.00 LSB with the widened input pair (``signoff sim signoff/kisrampcolumn.toml conversion_tracking``). At code 4070 the crossings tt_wcs and tt_bcs give -5.00 and +4.00 LSB with the wiring on the kit's corner (``signoff sim review/crossings.toml conversion_tracking --at code=4070``), above the 3 LSB at which the MOS capacitance on A must be cut. Open (see Crossings).
    * - R3-5
      - The reference chain draws 7.5 to 15 uA from VDDA all the time.
      - Minor, as described
@@ -248,7 +248,7 @@ Findings on the extracted comparator core, with the runs that cover them.
      - The first drawn core had a nominal offset of +960 uV at tt, about 4 LSB, because X1 and X2 had different neighbours at the ends of their track group (0.3 mV per femtofarad of difference), and every code came out 2 to 5 LSB low.
      - Blocked conversion_typ
      - Pairs drawn as mirror images, VSSA shields at both ends of every mirrored track group, stubs and tracks of equal length for both halves, and cross-coupled latch pairs of 4/0.9 um.
-     - Nominal offset -60 uV (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, extracted core). ``make test``: the eight codes at tt within 1.02 LSB, offset sigma 329.1 uV. Met.
+     - Nominal offset -60 uV (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, extracted core). ``make test``: the eight codes at tt within 1.02 LSB, offset sigma 329.1 uV. Met. The widened core has a nominal offset of +228 uV (R6-1).
    * - R5-2
      - The sign-off extraction writes the core's wiring as plain capacitors, while the kit gives extracted wiring as cparasitic, which follows the capacitor corner like the bank. Full scale moves by +0.31 % at ss_cold and -0.36 % at ff_cold, about 10 LSB at code 3150.
      - Blocks conversion_corners (tool)
@@ -260,10 +260,35 @@ Findings on the extracted comparator core, with the runs that cover them.
      - VSSA shields between INP and every net that swings.
      - INP bend 0.41 to 0.68 LSB over the four corners (autozero_settling in ``make test``, extracted core).
 
+Widened preamplifier
+--------------------
+
+Findings on the extracted core after MF0, the input pair, the loads and the latch inputs were resized. The sizes changed but not the topology or the sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and outcome
+   * - R6-1
+     - The nominal offset of the extracted core is +228 uV at tt (about 0.9 LSB at A), against -60 uV before the resizing, so every code moves by up to 1 LSB. Codes 21 and 4070 give -1.00 LSB at tt.
+     - Minor, within conversion_typ
+     - None yet. On copies of the extracted netlist, returning the loads, the input pair or MF0 to their old sizes gives 200, 217 and 199 uV, so no single resize explains it. INP carries about 20 fF more wiring than INN (111.1 against 91.5 fF), and the holder's devices sit on INP only.
+     - ``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, extracted core. The sigma over 30 samples is 236.6 uV (limit 400). Open as a finding, not a row.
+   * - R6-2
+     - The extracted netlist gives MZD1, whose drain and source are both on INP, a source area of 10.18 pm2 and a perimeter of 76 um. That is about the sum of every other diffusion on INP (holder, MSP, MZ1), which are also listed with their own areas. MZD2 on INN gets 1.99 pm2 in the same way.
+     - Pessimistic figures
+     - None in the design. The figures in this document keep the extracted areas. With MZD1 given its drawn area, the full-scale spread between the wcs and bcs capacitor corners falls by 11 % and the INP bend at tt from 0.68 to 0.60 LSB (copies of the extracted netlist).
+     - Not a tool fault that was proven. Recorded so that the corner figures are read as an upper bound.
+
 Crossings
 ---------
 
-``make crossings`` runs the short benches and two conversions at the crossings of the specification's ranges (review/crossings.toml), once and outside CI. The table gives what was run, with the first drawn comparator core and its two holders. The crossings were not rerun on the redrawn core with one holder. The slow and cold corner at 3.0 V is a corner of CI (ss_cold).
+``make crossings`` runs the short benches and two conversions at the crossings of the specification's ranges (review/crossings.toml), once and outside CI. The table gives the run on the widened extracted core (MF0 of 5 um, input pair units of 18 um2, 0.45 um loads, 14 um2 latch inputs), made with one ``make crossings CROSSINGS_CORNERS=NAME`` for each crossing. The slow and cold corner at 3.0 V with typical passives is a corner of CI (ss_cold).
 
 .. list-table::
    :header-rows: 1
@@ -272,35 +297,51 @@ Crossings
      - tt, passives wcs
      - tt, passives bcs
      - ff, 85 C, 3.0 V, passives bcs
+     - ss, 0 C, 3.0 V, passives bcs
    * - autozero_settling (0.5 LSB)
-     - 0.540 LSB, missed
-     - no value, the operating point after a reset fails
-     - 0.183 LSB
+     - 0.025 LSB
+     - 0.026 LSB
+     - 0.135 LSB
+     - 0.031 LSB
    * - cm_loop_stability (60 deg)
-     - 57.7 deg, missed
-     - 57.7 deg, missed
-     - 60.4 deg
+     - 76.6 deg
+     - 76.2 deg
+     - 78.4 deg
+     - 76.9 deg
    * - autozero_stability (60 deg)
-     - 94.6 deg
-     - 94.0 deg
-     - 93.6 deg
+     - 92.3 deg
+     - 90.9 deg
+     - 90.6 deg
+     - 90.7 deg
    * - decision_time (40 ns)
-     - 3.69 ns
-     - 3.68 ns
-     - 3.69 ns
+     - 4.15 ns
+     - 4.13 ns
+     - 4.20 ns
+     - 4.55 ns
    * - ramp_settling (0.5 LSB), tap step at the preamplifier output
-     - 0.204 LSB, 0.409 LSB
-     - 0.149 LSB, 0.184 LSB
-     - 0.241 LSB, 0.290 LSB
+     - 0.147 LSB, 0.257 LSB
+     - 0.070 LSB, 0.077 LSB
+     - 0.148 LSB, 0.079 LSB
+     - 0.080 LSB, 0.054 LSB
    * - pixel_settling
      - 0.004 LSB
      - 0 LSB
      - 0.008 LSB
+     - 0 LSB
+   * - INP bend (printed by autozero_settling)
+     - 0.55 LSB
+     - 0.72 LSB
+     - 0.20 LSB
+     - 0.95 LSB
    * - conversion of 1075 and 4070 LSB (4 LSB)
-     - -4.99 and -16.00 LSB, 4070 missed
-     - +1.01 and +10.00 LSB, 4070 missed
-     - +1.01 and +10.00 LSB, 4070 missed
+     - -3.99 and -14.00 LSB, 4070 missed
+     - +4.01 and +14.00 LSB, both missed
+     - +2.01 and +12.00 LSB, 4070 missed
+     - +5.01 and +14.00 LSB, both missed
+   * - conversion_tracking of 4070 LSB, wiring on the kit's corner
+     - -5.00 LSB
+     - +4.00 LSB
+     - not run
+     - not run
 
-The full-scale step of the sixteen coarse steps on A is 968.7 mV with wcs passives and 960.8 mV with bcs passives. The conversion of 4070 LSB moves by 26 LSB between the two, far above the 3 LSB at which the MOS and wiring capacitance on A must be cut, so that repair stands open in signoff/pending. On the schematic the crossings of autozero_settling and cm_loop_stability were met (``make comparator-crossings``). The injection bench gave +0.17 LSB at the fast and hot corner at 3.0 V (``make injection``, schematic). The slow and cold corner with bcs passives (ss_cold_bcs) was not run.
-
-The INP bend that autozero_settling prints rose from 0.46 LSB on the schematic to 2.2 to 2.7 LSB on the extracted core (2.25 LSB at tt_wcs, 2.20 LSB at ff_hot_low, 2.2 to 2.7 LSB in the runs of ``make test``) on the first drawn core. On the redrawn core it is 0.41 to 0.68 LSB (R5-3).
+Every block bench meets its row at every crossing. The conversions miss because the capacitor corner moves the bank while the core's extracted wiring, written as plain capacitors, stays (R5-2). With that wiring on the kit's corner (conversion_tracking), code 4070 still moves by -5.00 and +4.00 LSB at tt with wcs and bcs passives, which is the cost of the MOS capacitance on A and INP and above the 3 LSB at which it must be cut. The full-scale step gives the shares (``signoff sim review/crossings.toml full_scale`` at tt_wcs and tt_bcs, then copies of its extracted netlist with the core's wiring scaled by cap_cpara and one part taken out): the spread of full scale between the two corners is 0.21 % with everything in place, and falls by 30 % without the two dummies of the sample switch, by 17 % with the input pair at its old 9 um2 units, by 11 % with MZD1 at its drawn area (R6-2) and by 8 % without the holder. The pair at 9 um2 raises the noise at ss_hot to 97.7 uV, and the dummies cancel the sample switch's charge, so no part was cut. That repair stands open in signoff/pending.

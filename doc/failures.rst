@@ -113,7 +113,7 @@ A second tail hold switch on CLAMP kept the tail at its old value while holding.
 
 Larger C1 and C2 slowed the column
 ----------------------------------
-Four 1 pF units per side lowered the auto-zero noise from 84.6 uV to 67.5 uV at ss_hot, but held 12.0 LSB at ss_hot, and four 0.75 pF units held 3.5 LSB. A larger C2 loads the column while it settles and slows the auto-zero loop, so the units stay at 0.5 pF.
+Four 1 pF units per side lowered the auto-zero noise from 84.6 uV to 67.5 uV at ss_hot, but held 12.0 LSB at ss_hot, and four 0.75 pF units held 3.5 LSB. A larger C2 loads the column while it settles and slows the auto-zero loop, so the units stay at 0.5 pF. On the extracted core with MF0 of 4.5 um, units of 20.4 um (0.63 pF) brought the total with the auto-zero term to 117.9 uV but held 0.74 LSB at ss_hot, so the auto-zero term is lowered through the preamplifier instead (Output pole against the noise).
 
 Common-mode drift after the holders let go
 ------------------------------------------
@@ -194,3 +194,11 @@ On the first drawn core the INP bend that autozero_settling prints was 2.2 to 2.
 Inner nets unnamed while the layout lagged the schematic
 --------------------------------------------------------
 After the schematic moved to one holder and before the layout followed it, benches that probe inner nets of the core (xdut.out1 in autozero_settling, the initial conditions on INP and INN in the conversion and power runs) stopped with "no such vector" or an .ic syntax error on the extracted core, because the extracted netlist is named from the LVS match. They ran again once the layout matched.
+
+Common-mode loop margin on the drawn core
+-----------------------------------------
+On the redrawn core the common-mode loop had 59.7 deg of margin at tt and 58.8 deg at ff_cold (autozero_loop, extracted core). Its two poles sit close together, one on TAILGATE behind MF0 and one on the outputs, which also carry C1 and C2 through the auto-zero switches. A capacitor on TAILGATE raised the margin (1 pF: 67.7 to 69.1 deg) but slowed the recovery after release, so the held error at ss_hot became 4.06 LSB with 1 pF, 1.33 LSB with 0.4 pF and 0.29 LSB with 0.2 pF. The held error depends on how far the common mode has come back when AZ opens, so it does not fall steadily with the margin. MF0 was widened from 3 um to 5 um instead. That lowers the loop gain from 4.8 to 3.6 and moves the TAILGATE pole up, which gave 65.3 to 71.5 deg and a held error of 0.07 to 0.15 LSB over the four corners. The capacitor trials were made on copies of the extracted netlist with the one change applied; the figures for 5 um are from ``signoff sim`` of autozero_loop and autozero_settling on the redrawn layout.
+
+Output pole against the noise
+-----------------------------
+The tap step at the preamplifier output left 0.746 LSB at the strobe at ss_hot (output time constant 10.7 ns). One pole sets both the settling and the noise bandwidth, so making the outputs lighter alone trades one for the other. On copies of the extracted netlist, halving the outputs' wiring to VSSA gave 0.468 LSB but 97.4 uV of noise (from 88.8 uV), halving the latch inputs gave 0.591 LSB, and load units of 0.375 um (1.25 times the current) gave 0.569 LSB and 91.1 uV, because the 9 um2 input pair, in moderate inversion, gained less gm than current. The fix raises gm for the same noise: input pair units of 18 um2 in weak inversion, load units of 0.45 um (1.5 times the current) and latch inputs of 14 um2. On the redrawn layout that gives 8.28 ns, 0.426 LSB at the strobe, 82.7 uV and a total with the auto-zero term of 116.9 uV at ss_hot (``signoff sim`` of ramp_settling and comparator_noise). It costs about 12 uA of VDDA at ss_hot and a larger gate capacitance on INP, which raises the INP bend to about 0.8 LSB.
