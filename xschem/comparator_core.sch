@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tail, 10 units of about 6 uA mirrored from CMOUT. The gate is held on its own capacitance while AZ is open, so the tail current stays at its auto-zero value} -40 -90 0 0 0.25 0.25 {}
+T {Tail, 10 units of about 5.3 uA at tt mirrored from CMOUT. The gate is held on its own capacitance while AZ is open, so the tail current stays at its auto-zero value} -40 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TAILGATE}
