@@ -42,7 +42,7 @@ Operating conditions
      - 0 C
      - bcs
 
-Full scale is 1.0 V at the column (1 LSB = 244.14 uV). VREFP is 1.04962 V at every corner, computed once by ``make vrefp`` from the typical netlist with the extracted comparator core, and VREFN is 0 V. The bench pixel's column sits at 1.6 V at reset, and the signal level lies between 0.6 V and 1.6 V. The column bias takes 2 uA from the bench into IREF.
+Full scale is 1.0 V at the column (1 LSB = 244.14 uV). VREFP is 1.05220 V at every corner, computed once by ``make vrefp`` from the typical netlist with the extracted comparator core, and VREFN is 0 V. The bench pixel's column sits at 1.6 V at reset, and the signal level lies between 0.6 V and 1.6 V. The column bias takes 2 uA from the bench into IREF.
 
 Ports
 -----
@@ -94,52 +94,52 @@ Performance
      - Source
    * - Code error, eight inputs across full scale
      - 4 LSB
-     - 1.01 LSB worst (code 1075), four codes within 0.01 LSB
+     - 1.00 LSB worst (codes 21, 2630, 3150 and 4070), four codes within 0.02 LSB
      - tt
      - extracted core, ``conversion`` bench
    * - Code error at 1075 and 3150 LSB
      - 4 LSB
-     - -0.99 and -7.00 LSB (ss_hot), -1.99 and -8.00 LSB (ss_cold), +3.01 and +9.00 LSB (ff_cold); -2.00 and +2.00 LSB at 3150 at ss_cold and ff_cold with the core's wiring on the kit's capacitor corner (``conversion_tracking``)
+     - -2.99 and -10.00 LSB (ss_hot), -2.99 and -10.00 LSB (ss_cold), +5.01 and +11.00 LSB (ff_cold); -3.00 and +3.00 LSB at 3150 at ss_cold and ff_cold with the core's wiring on the kit's capacitor corner (``conversion_tracking``)
      - ss_hot, ss_cold, ff_cold
      - extracted core, ``conversion`` bench
    * - Power of one conversion
      - 0.4 mW
-     - 0.350 mW (logic 27.8 uW of it)
+     - 0.376 mW (logic 27.8 uW of it)
      - tt
      - extracted core, ``power`` bench
    * - Ramp step error at 50 ns
      - 0.5 LSB
-     - 0.100 LSB worst
+     - 0.134 LSB worst
      - ss_hot
      - extracted core, ``ramp_settling`` bench
    * - Comparator input-referred noise
      - 120 uV (stretch 90 uV)
-     - 88.8 uV, and 123.2 uV with the auto-zero term
+     - 82.7 uV, and 116.9 uV with the auto-zero term
      - ss_hot
      - extracted core, ``comparator_noise`` bench (.noise estimate)
    * - Residual offset, mismatch sigma
      - 400 uV
-     - 329.1 uV over 30 samples
+     - 236.6 uV over 30 samples (nominal offset +228 uV)
      - tt
      - extracted core, ``comparator_offset`` bench
    * - Decision time at 100 uV
      - 40 ns
-     - 4.90 ns worst
+     - 5.02 ns worst
      - ss_hot
      - extracted core, ``comparator_decision`` bench
    * - Auto-zero phase margin
      - 60 deg
-     - 93.3 deg worst
+     - 91.0 deg worst
      - ss_hot
      - extracted core, ``autozero_loop`` bench
    * - Common-mode loop phase margin
      - 60 deg (project row)
-     - 58.8 deg worst
+     - 75.4 deg worst
      - ff_cold
      - extracted core, ``autozero_loop`` bench
    * - Error stored at auto-zero
      - 0.5 LSB (project row)
-     - 0.477 LSB worst
+     - 0.109 LSB worst
      - ss_hot
      - extracted core, ``autozero_settling`` bench
    * - DNL and INL, worst of 200 columns
@@ -151,7 +151,7 @@ Performance
 Comparator core layout
 ----------------------
 
-The comparator core is drawn by layout/comparator_core.tcl in Magic with the kit's device generators: the input pair and the StrongARM pair common-centroid with dummies, the load units interleaved, and C1 and C2 in a common-centroid array inside a ring of dummy units. ``signoff run signoff/comparator_core.toml`` finds no DRC violation, matches it in LVS and gives 77,806 um2 and 1,395 fF of extracted wiring. Each differential pair is drawn as mirror images between VSSA shields.
+The comparator core is drawn by layout/comparator_core.tcl in Magic with the kit's device generators: the input pair and the StrongARM pair common-centroid with dummies, the load units interleaved, and C1 and C2 in a common-centroid array inside a ring of dummy units. ``signoff run signoff/comparator_core.toml`` finds no DRC violation, matches it in LVS and gives 79,259 um2 and 1,412 fF of extracted wiring. Each differential pair is drawn as mirror images between VSSA shields.
 
 .. image:: comparator_core_layout.png
 

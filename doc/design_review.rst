@@ -96,7 +96,7 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - The pixel's rise from the column discharge kicks INP through C2, and auto-zero stores 1.84 LSB at tt and 7.04 LSB at ss_hot.
      - Blocks conversion_corners
      - Two PMOS followers hold INP and INN near the auto-zero level while CLAMP is high (0 to 150 ns), and the common-mode loop gain is raised to about 4.8. The bench pixel is sized for the column and the bank (15).
-     - autozero_settling on the schematic: 0.174, 0.206, 0.187 and 0.040 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.187, 0.238, 0.302 and 0.059 LSB at ss 0 C 3.0 V, ff 85 C 3.0 V, tt with wcs and tt with bcs passives (``make comparator-crossings``). The old core with the new bench pixel held 1.08 LSB at ss_hot. With one holder on INP and MSH tying INN to INP (R4), on the redrawn extracted core (``make test``): 0.344, 0.477, 0.354 and 0.084 LSB at tt, ss_hot, ss_cold and ff_cold. Met. The eight codes at tt are within 1.02 LSB of ideal.
+     - autozero_settling on the schematic: 0.174, 0.206, 0.187 and 0.040 LSB at tt, ss_hot, ss_cold and ff_cold, and 0.187, 0.238, 0.302 and 0.059 LSB at ss 0 C 3.0 V, ff 85 C 3.0 V, tt with wcs and tt with bcs passives (``make comparator-crossings``). The old core with the new bench pixel held 1.08 LSB at ss_hot. With one holder on INP and MSH tying INN to INP (R4), on the redrawn extracted core (``make test``): 0.344, 0.477, 0.354 and 0.084 LSB at tt, ss_hot, ss_cold and ff_cold. With MF0 of 5 um and the widened preamplifier, in the clean-clone ``.ci/run``: 0.002, 0.109, 0.040 and 0.039 LSB, and 0.025 to 0.135 LSB at the four crossings. Met. The eight codes at tt are within 1.00 LSB of ideal, and the nominal offset (R6-1) moves four of them by -1.00 LSB.
    * - 13
      - The two outputs of the SH and AZ level shifters crossed 1.2 ns apart, so the SH injection reached -2.17 LSB at ff_cold.
      - Blocks conversion_corners at a crossing
@@ -116,17 +116,17 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - Auto-zero freezes the preamplifier's noise on C1 and C2, and the noise figure left that term out.
      - The row keeps its definition
      - The noise bench prints az_noise_uv and total_noise_uv beside the row's figure.
-     - comparator_noise at ss_hot, redrawn extracted core (``make test``): row 88.8 uV, auto-zero term 85.4 uV, total 123.2 uV. Larger C1 and C2 lower the auto-zero term only slowly and hold 3.5 to 12 LSB at ss_hot (Design failures, Larger C1 and C2 slowed the column). With the widened input pair and the 0.45 um loads (Design failures, Output pole against the noise): row 82.7 uV, auto-zero term 82.7 uV, total 116.9 uV (``signoff sim signoff/kisrampcolumn.toml comparator_noise --corner ss_hot``, extracted core). The 120 uV aim is met.
+     - comparator_noise at ss_hot, redrawn extracted core (``make test``): row 88.8 uV, auto-zero term 85.4 uV, total 123.2 uV. Larger C1 and C2 lower the auto-zero term only slowly and hold 3.5 to 12 LSB at ss_hot (Design failures, Larger C1 and C2 slowed the column). With the widened input pair and the 0.45 um loads (Design failures, Output pole against the noise): row 82.7 uV, auto-zero term 82.7 uV, total 116.9 uV (``signoff sim signoff/kisrampcolumn.toml comparator_noise --corner ss_hot``, extracted core). The clean-clone ``.ci/run`` gave the same figures. The 120 uV aim is met.
    * - 17
      - Ramp settling was judged at INP, but the latch reads the preamplifier output, which adds its own pole.
      - Risks conversion_corners
      - ramp_settling loads A with the real comparator and prints tap_out_error_lsb. Ladder segments shortened from 19 um to 15 um.
-     - ramp_settling with the schematic comparator: tap_out_error_lsb 0.078, 0.235, 0.166 and 0.003 LSB at tt, ss_hot, ss_cold and ff_cold. On the redrawn extracted core (``make test``): 0.329, 0.746, 0.442 and 0.133 LSB, so the 0.5 LSB aim was missed at ss_hot. With the widened input pair, the 0.45 um loads and 14 um2 latch inputs: 0.426 LSB at ss_hot (``signoff sim signoff/kisrampcolumn.toml ramp_settling --corner ss_hot``, extracted core, output time constant 8.28 ns). Met.
+     - ramp_settling with the schematic comparator: tap_out_error_lsb 0.078, 0.235, 0.166 and 0.003 LSB at tt, ss_hot, ss_cold and ff_cold. On the redrawn extracted core (``make test``): 0.329, 0.746, 0.442 and 0.133 LSB, so the 0.5 LSB aim was missed at ss_hot. With the widened input pair, the 0.45 um loads and 14 um2 latch inputs: 0.426 LSB at ss_hot (``signoff sim signoff/kisrampcolumn.toml ramp_settling --corner ss_hot``, extracted core, output time constant 8.28 ns), and 0.149, 0.426, 0.240 and 0.029 LSB at the four corners in the clean-clone ``.ci/run``. Met.
    * - 18
      - A conversion run cost 10 to 15 CPU-minutes and the power run's logic 17, so CI did not fit 120 minutes on 2 cores.
      - Blocks every landing
      - One judged conversion per run from a set previous state, a leaner level shifter, group switches that decode their 1.2 V selects themselves (596 instead of 1,193 MOS in the control lines), the logic power run with 2 ns trapezoidal steps.
-     - Conversion at tt, code 1075: 750 CPU-s before, 245 CPU-s after (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, extracted core). One whole ``.ci/run`` on a clean clone: 132.6 CPU-minutes and 29.3 minutes on 8 cores, within the 150 CPU-minute aim. A conversion run stays within 4 CPU-minutes at every corner. The logic power run now reads its charge from an integrator of the supply current with steps of up to 10 ns between edges, and the power run takes 12.4 CPU-minutes at tt (aim 10, open). ``make test`` on the redrawn core took 142.2 CPU-minutes before that change, and the clean-clone ``.ci/run`` after it 121.2 CPU-minutes and 21.6 minutes on 8 cores.
+     - Conversion at tt, code 1075: 750 CPU-s before, 245 CPU-s after (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, extracted core). One whole ``.ci/run`` on a clean clone: 132.6 CPU-minutes and 29.3 minutes on 8 cores, within the 150 CPU-minute aim. A conversion run stays within 4 CPU-minutes at every corner. The logic power run now reads its charge from an integrator of the supply current with steps of up to 10 ns between edges, and the power run takes 12.4 CPU-minutes at tt (aim 10, open). ``make test`` on the redrawn core took 142.2 CPU-minutes before that change, and the clean-clone ``.ci/run`` after it 121.2 CPU-minutes and 21.6 minutes on 8 cores. On the widened core a conversion run takes 172 CPU-s at tt and 160 CPU-s at ss_hot, and the clean-clone ``.ci/run`` took 116.5 CPU-minutes and 22.0 minutes on 8 cores.
    * - 19
      - The bench's replica servo stopped the conversion at ss_hot at 3.85 ns, so conversion_corners was unmeasured there.
      - Blocks conversion_corners
@@ -136,7 +136,7 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - The common-mode loop on the tail had no stability figure.
      - Minor
      - Row cm_loop_stability of the project's own, 60 deg.
-     - autozero_loop: 62.5, 66.7, 63.7 and 61.4 deg at tt, ss_hot, ss_cold and ff_cold, and 63.7 to 65.1 deg at the crossings, schematic. On the redrawn extracted core (``make test``): 59.7, 63.7, 60.7 and 58.8 deg, missed at tt and ff_cold. MF0 widened from 3 um to 5 um (Design failures, Common-mode loop margin on the drawn core), then the widened preamplifier: 76.4, 79.8, 77.5 and 75.4 deg (``signoff sim signoff/kisrampcolumn.toml autozero_loop`` at each corner, extracted core), and 76.2 to 78.4 deg at the four crossings. Met.
+     - autozero_loop: 62.5, 66.7, 63.7 and 61.4 deg at tt, ss_hot, ss_cold and ff_cold, and 63.7 to 65.1 deg at the crossings, schematic. On the redrawn extracted core (``make test``): 59.7, 63.7, 60.7 and 58.8 deg, missed at tt and ff_cold. MF0 widened from 3 um to 5 um (Design failures, Common-mode loop margin on the drawn core), then the widened preamplifier: 76.4, 79.8, 77.5 and 75.4 deg (``signoff sim signoff/kisrampcolumn.toml autozero_loop`` at each corner and the clean-clone ``.ci/run``, extracted core), and 76.2 to 78.4 deg at the four crossings. Met.
 
 Review of the changed plan
 --------------------------
@@ -253,7 +253,7 @@ Findings on the extracted comparator core, with the runs that cover them.
      - The sign-off extraction writes the core's wiring as plain capacitors, while the kit gives extracted wiring as cparasitic, which follows the capacitor corner like the bank. Full scale moves by +0.31 % at ss_cold and -0.36 % at ff_cold, about 10 LSB at code 3150.
      - Blocks conversion_corners (tool)
      - A on its own spine between the middle capacitor columns (36 fF). conversion_tracking scales the core's extracted wiring by cap_cpara and stands in for the row.
-     - ``make test``: conversion_corners at 3150 gives -7.00, -8.00 and +9.00 LSB at ss_hot, ss_cold and ff_cold, and conversion_tracking -2.00 and +2.00 LSB at ss_cold and ff_cold. Open with a 'tool:' reason.
+     - ``make test``: conversion_corners at 3150 gives -7.00, -8.00 and +9.00 LSB at ss_hot, ss_cold and ff_cold, and conversion_tracking -2.00 and +2.00 LSB at ss_cold and ff_cold. On the widened core (clean-clone ``.ci/run``): -10.00, -10.00 and +11.00 LSB, and -3.00 and +3.00 LSB with the wiring on the kit's corner. Open with a 'tool:' reason.
    * - R5-3
      - INP ran beside OUT1, D1 and TAIL, which swing with the preamplifier's state, so their coupling put a charge on A that depends on the held difference (INP bend 2.2 to 2.7 LSB).
      - Risked the conversion rows

@@ -169,7 +169,7 @@ On the extracted core the conversion of code 4070 at tt moved to -16.0 LSB with 
 
 Holder mismatch stored at release
 ---------------------------------
-With a holder on each input, each mismatch sample held INP and INN at levels of its own, and the residual offset was 463.2 uV sigma of 30 samples at tt on the schematic. One holder on INP and a 2 um NMOS that shorts INN to INP while holding release both inputs at one level. With the larger cross-coupled latch pairs the schematic gave 317.6 uV sigma, and the redrawn core 329.1 uV on its extraction.
+With a holder on each input, each mismatch sample held INP and INN at levels of its own, and the residual offset was 463.2 uV sigma of 30 samples at tt on the schematic. One holder on INP and a 2 um NMOS that shorts INN to INP while holding release both inputs at one level. With the larger cross-coupled latch pairs the schematic gave 317.6 uV sigma, and the redrawn core 329.1 uV on its extraction (236.6 uV once the preamplifier was widened).
 
 Operating point lost in the auto-zero settling bench
 ----------------------------------------------------

@@ -23,40 +23,40 @@ While the pixel drives A up from the column discharge, a PMOS follower in the co
 
 ## Results
 
-The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Each figure below comes from `.ci/run` on a clean clone of this tree with an empty HOME (`make test`, which runs `signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md). An earlier `make test` in the work tree, before the logic power bench was changed, gave the same figures apart from the power (0.350 mW with 27.4 uW of logic).
+The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Each figure below comes from `.ci/run` on a clean clone of this tree with the shared folder beside it and an empty HOME (`make test`, which runs `signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md). Signed code errors are read from the conversion logs of that run with scripts/conversion_error.py.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| conversion_typ | 4 LSB | 21: -0.00, 555: +0.00, 1075: +1.01, 1590: +0.98, 2110: +1.00, 2630: -0.00, 3150: +0.00, 4070: +0.00 LSB | tt | extracted core | met |
-| conversion_corners | 4 LSB | 1075: -0.99, 3150: -7.00 (ss_hot); 1075: -1.99, 3150: -8.00 (ss_cold); 1075: +3.01, 3150: +9.00 (ff_cold); 1075: +1.01, 3150: +0.00 (tt) | every corner | extracted core | open (tool) |
-| conversion_corners_tracking (own row) | 4 LSB | 3150: -2.00 (ss_cold), +2.00 (ff_cold) | ss_cold, ff_cold | extracted core, wiring on the kit's capacitor corner | met |
-| power | 0.4 mW | 0.350 mW: VDDA 304.9 uW, VREFP 17.5 uW, VDDD 0.0 uW, logic 27.8 uW | tt | extracted core, logic on the kit's cell netlists | met |
-| ramp_settling | 0.5 LSB | 0.057, 0.100, 0.074, 0.067 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core on A | met |
-| comparator_noise | 120 uV (stretch 90) | 88.8 uV | ss_hot | extracted core | met, stretch met |
-| comparator_offset | 400 uV sigma | 329.1 uV over 30 samples | tt | extracted core | met |
-| decision_time | 40 ns | 3.95, 4.90, 4.39, 3.60 ns | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
-| autozero_stability | 60 deg | 93.8, 93.3, 94.0, 93.9 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
-| autozero_settling (own row) | 0.5 LSB | 0.344, 0.477, 0.354, 0.084 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
-| cm_loop_stability (own row) | 60 deg | 59.7, 63.7, 60.7, 58.8 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | open |
+| conversion_typ | 4 LSB | 21: -1.00, 555: +0.00, 1075: +0.01, 1590: -0.02, 2110: -0.01, 2630: -1.00, 3150: -1.00, 4070: -1.00 LSB | tt | extracted core | met |
+| conversion_corners | 4 LSB | 1075: -2.99, 3150: -10.00 (ss_hot); 1075: -2.99, 3150: -10.00 (ss_cold); 1075: +5.01, 3150: +11.00 (ff_cold); 1075: +0.01, 3150: -1.00 (tt) | every corner | extracted core | open (tool) |
+| conversion_corners_tracking (own row) | 4 LSB | 3150: -3.00 (ss_cold), +3.00 (ff_cold) | ss_cold, ff_cold | extracted core, wiring on the kit's capacitor corner | met |
+| power | 0.4 mW | 0.376 mW: VDDA 330.9 uW, VREFP 17.6 uW, VDDD 0.0 uW, logic 27.8 uW | tt | extracted core, logic on the kit's cell netlists | met |
+| ramp_settling | 0.5 LSB | 0.090, 0.134, 0.102, 0.089 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core on A | met |
+| comparator_noise | 120 uV (stretch 90) | 82.7 uV | ss_hot | extracted core | met, stretch met |
+| comparator_offset | 400 uV sigma | 236.6 uV over 30 samples | tt | extracted core | met |
+| decision_time | 40 ns | 4.12, 5.02, 4.53, 3.82 ns | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
+| autozero_stability | 60 deg | 91.5, 91.0, 91.8, 91.5 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
+| autozero_settling (own row) | 0.5 LSB | 0.002, 0.109, 0.040, 0.039 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
+| cm_loop_stability (own row) | 60 deg | 76.4, 79.8, 77.5, 75.4 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
 | logic_bench_icarus, logic_bench_verilator, logic_reset | 0 | 0 failures in each, 0 unknown outputs | tt | RTL | met |
 | dnl, inl, model_agreement | 0.8, 2, 2 LSB | the real-number model is not built yet | | | open |
 | flow rows | 0 | the OpenROAD flow of adc_ctrl is not built yet | | | open |
 
-The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS, with decision times of 3.74 to 4.94 ns over the four corners on the extracted core alone. It covers 77,806 um2 and adds 1,395 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group, so the nominal offset of the extracted core is -60 uV at tt (against +960 uV before the pairs were mirrored), both from `signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0`. The planted layout fault, one C1 unit wired as a C2 unit, is caught by LVS.
+The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS in the same run, with decision times of 3.8 to 5.0 ns over the four corners on the extracted core alone. It covers 79,259 um2 and adds 1,412 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group. The nominal offset of the extracted core is +228 uV at tt (`signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0`), which shifts every code by up to 1 LSB (R6-1 in the Design review). The planted layout fault, one C1 unit wired as a C2 unit, is caught by LVS.
 
 ![Comparator core layout, drawn by layout/comparator_core.tcl](doc/comparator_core_layout.png)
 
 ![Code error of the eight conversions at tt, extracted core](doc/conversion_error_tt.png)
 
-The plot is made by `make plot-conversion`, which runs the eight conversions at tt again. Its run for this plot gave the same codes as the CI run above.
+The plot is made by `make plot-conversion`, which runs the eight conversions at tt again. It was made before the preamplifier was widened and has not been remade for the codes above.
 
-The project's own figures printed beside the rows, from the same run: the comparator noise with the auto-zero term is 123.2 uV at ss_hot (auto-zero term 85.4 uV), above the 120 uV aim. The tap step at the preamplifier output leaves 0.329, 0.746, 0.442 and 0.133 LSB at the strobe (tt, ss_hot, ss_cold, ff_cold), above the 0.5 LSB aim at ss_hot, because the extracted output time constant is 10.7 ns at ss_hot against 5.4 ns on the schematic. The INP bend is 0.56, 0.41, 0.68 and 0.68 LSB.
+The project's own figures printed beside the rows, from the same run: the comparator noise with the auto-zero term is 116.9 uV at ss_hot (auto-zero term 82.7 uV), within the 120 uV aim. The tap step at the preamplifier output leaves 0.149, 0.426, 0.240 and 0.029 LSB at the strobe (tt, ss_hot, ss_cold, ff_cold), within the 0.5 LSB aim, with an output time constant of 8.28 ns at ss_hot. The INP bend is 0.64, 0.27, 0.79 and 0.83 LSB.
 
-conversion_corners is open with a reason that starts with 'tool:'. The kit gives extracted wiring as its cparasitic device, which follows the capacitor corner like the MIM bank, but the sign-off extraction writes the drawn core's wiring as plain capacitors, so at the wcs and bcs corners the wiring on A and INP does not move with the bank, and code 3150 moves by 7 to 9 LSB in the CI run above. The project's own bench conversion_tracking runs the same conversion with the extracted wiring of the core scaled as cparasitic and stands in for the row at the two corners of the capacitor spread. The MOS capacitance on INP does not follow the corner either, and is what remains there.
+conversion_corners is open with a reason that starts with 'tool:'. The kit gives extracted wiring as its cparasitic device, which follows the capacitor corner like the MIM bank, but the sign-off extraction writes the drawn core's wiring as plain capacitors, so at the wcs and bcs corners the wiring on A and INP does not move with the bank, and code 3150 moves by 10 to 11 LSB in the CI run above. The project's own bench conversion_tracking runs the same conversion with the extracted wiring of the core scaled as cparasitic and stands in for the row at the two corners of the capacitor spread. The MOS capacitance on A and INP does not follow the corner either, and is what remains there (Crossings, in the Design review).
 
 ## Run times
 
-One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 225 to 250 CPU-seconds at every corner (`signoff sim signoff/kisrampcolumn.toml conversion` at each corner, measured with `/usr/bin/time` before the core was redrawn), and the power run 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 121.2 CPU-minutes (7,231 s user and 39 s system) and 21.6 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as the first clean-clone run, which took 140.1 CPU-minutes while other work shared the machine. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 61 minutes there at full use of both). The `make test` in the work tree before the logic power bench was changed took 142.2 CPU-minutes and 28.2 minutes.
+One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 172 CPU-seconds at tt (code 1075) and 160 CPU-seconds at ss_hot (code 3150), measured with `/usr/bin/time` on `signoff sim signoff/kisrampcolumn.toml conversion` with the widened core. The power run took 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`, measured before the core was widened), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The offset run, 30 samples at tt, takes about 27 CPU-minutes. The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 116.5 CPU-minutes (6,953 s user and 36 s system) and 22.0 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 58 minutes there at full use of both).
 
 ## Conversion sequence
 
