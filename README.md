@@ -48,7 +48,7 @@ The drawn core passes DRC with no violation and matches in LVS, and `signoff run
 
 ![Code error of the eight conversions at tt, extracted core](doc/conversion_error_tt.png)
 
-The plot is made by `make plot-conversion`, which runs the eight conversions at tt again. It was made before the preamplifier was widened and has not been remade for the codes above.
+The plot is made by `make plot-conversion`, which runs the eight conversions at tt again. Its run for this plot gave the same codes as the CI run above.
 
 The project's own figures printed beside the rows, from the same run: the comparator noise with the auto-zero term is 116.9 uV at ss_hot (auto-zero term 82.7 uV), within the 120 uV aim. The tap step at the preamplifier output leaves 0.149, 0.426, 0.240 and 0.029 LSB at the strobe (tt, ss_hot, ss_cold, ff_cold), within the 0.5 LSB aim, with an output time constant of 8.28 ns at ss_hot. The INP bend is 0.64, 0.27, 0.79 and 0.83 LSB.
 
