@@ -194,7 +194,7 @@ C {lab_pin.sym} 1200 1230 0 0 {name=l142 lab=INN}
 C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=C1d model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1170 0 0 {name=l143 lab=VREFN}
 C {lab_pin.sym} 1400 1230 0 0 {name=l144 lab=INN}
-T {StrongARM latch, 14 um2 inputs, which load the preamp outputs less than 20 um2 did; the preamp gain near 17 keeps their offset at the input near 200 uV. The cross-coupled pairs MS3 to MS6 are 3.6 um2 each, four times the minimum, which took the offset sigma on the schematic from 343.8 uV (29 of 30 samples ran) to 317.6 uV (30 samples) for 0.7 ns more decision time at ss_hot, and makes X1 and X2 less sensitive to a femtofarad of unequal wiring} -40 1310 0 0 0.25 0.25 {}
+T {StrongARM latch, 14 um2 inputs, which load the preamp outputs less than 20 um2 did. Behind a preamp gain near 17 the whole comparator keeps an offset sigma of 237 uV at tt on the extracted core. The cross-coupled pairs MS3 to MS6 are 3.6 um2 each, four times the minimum, which took the offset sigma on the schematic from 343.8 uV (29 of 30 samples ran) to 317.6 uV (30 samples) for 0.7 ns more decision time at ss_hot, and makes X1 and X2 less sensitive to a femtofarad of unequal wiring} -40 1310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MS0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=XT}
 C {lab_pin.sym} -20 1400 0 0 {name=l146 lab=STROBE}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 1020 2270 0 0 {name=l321 lab=CMTAIL}
 C {lab_pin.sym} 980 2300 0 0 {name=l322 lab=CMBIAS}
 C {lab_pin.sym} 1020 2330 0 0 {name=l323 lab=VSSA}
 C {lab_pin.sym} 1020 2300 0 0 {name=l324 lab=VSSA}
-T {Common-mode sense. OUT1 and OUT2 share one drain, so a differential output cancels, and 1 um gates keep the output time constant within 6 ns. A rise of the outputs takes current from CMOUT and so from the tail. MF0 is 5 um wide against 8 um tail units, for a common-mode loop gain near 3.6: its pole on TAILGATE then sits above the one on the outputs, which carry C1 and C2 through the AZ switches, for at least 65 deg of margin with the drawn wiring. With one holder the loop settles within the 100 ns after release (a gain of 2.5 drifted when two holders let go)} -40 2410 0 0 0.25 0.25 {}
+T {Common-mode sense. OUT1 and OUT2 share one drain, so a differential output cancels, and 1 um gates keep the output time constant within 6 ns. A rise of the outputs takes current from CMOUT and so from the tail. MF0 is 5 um wide against 8 um tail units, for a common-mode loop gain near 3.6: its pole on TAILGATE then sits above the one on the outputs, which carry C1 and C2 through the AZ switches, for at least 75 deg of margin with the drawn wiring. With one holder the loop settles within the 100 ns after release (a gain of 2.5 drifted when two holders let go)} -40 2410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2500 0 0 {name=MXA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2470 0 0 {name=l325 lab=VDDA}
 C {lab_pin.sym} -20 2500 0 0 {name=l326 lab=OUT1}
