@@ -126,7 +126,7 @@ The landed first circuit was reviewed by reading its schematics, top level, logi
      - A conversion run cost 10 to 15 CPU-minutes and the power run's logic 17, so CI did not fit 120 minutes on 2 cores.
      - Blocks every landing
      - One judged conversion per run from a set previous state, a leaner level shifter, group switches that decode their 1.2 V selects themselves (596 instead of 1,193 MOS in the control lines), the logic power run with 2 ns trapezoidal steps.
-     - Conversion at tt, code 1075: 750 CPU-s before, 245 CPU-s after (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, extracted core). One whole ``.ci/run`` on a clean clone: 132.6 CPU-minutes and 29.3 minutes on 8 cores, within the 150 CPU-minute aim. A conversion run stays within 4 CPU-minutes at every corner. The logic power run now reads its charge from an integrator of the supply current with steps of up to 10 ns between edges, and the power run takes 12.4 CPU-minutes at tt (aim 10, open). ``make test`` on the redrawn core took 142.2 CPU-minutes before that change, and the clean-clone ``.ci/run`` after it 121.2 CPU-minutes and 21.6 minutes on 8 cores. On the widened core a conversion run takes 172 CPU-s at tt and 160 CPU-s at ss_hot, and the clean-clone ``.ci/run`` took 116.5 CPU-minutes and 22.0 minutes on 8 cores.
+     - Conversion at tt, code 1075: 750 CPU-s before, 245 CPU-s after (``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=1075``, extracted core). One whole ``.ci/run`` on a clean clone: 132.6 CPU-minutes and 29.3 minutes on 8 cores, within the 150 CPU-minute aim. A conversion run stays within 4 CPU-minutes at every corner. The logic power run now reads its charge from an integrator of the supply current with steps of up to 10 ns between edges, and the power run takes 12.4 CPU-minutes at tt (aim 10, open). ``make test`` on the redrawn core took 142.2 CPU-minutes before that change, and the clean-clone ``.ci/run`` after it 121.2 CPU-minutes and 21.6 minutes on 8 cores. On the widened core a conversion run takes 172 CPU-s at tt and 160 CPU-s at ss_hot, and the clean-clone ``.ci/run`` took 116.5 CPU-minutes and 22.0 minutes on 8 cores, and 129.1 CPU-minutes and 22.9 minutes when run again on the final tree with the same figures.
    * - 19
      - The bench's replica servo stopped the conversion at ss_hot at 3.85 ns, so conversion_corners was unmeasured there.
      - Blocks conversion_corners
