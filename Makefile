@@ -10,7 +10,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODE ?=
 
-.PHONY: all netlists top-check unit-tests signoff test convert code-check pending vrefp review-az review-sh review-1023
+.PHONY: all netlists top-check unit-tests signoff test convert code-check pending vrefp review-az review-sh review-1023 plot-conversion plot-noise
 all: netlists top-check cosim logic-spice
 
 netlists: $(NETLISTS)
@@ -80,7 +80,21 @@ review-1023:
 	python3 scripts/conversion_error.py build/work/review-1023/spec/conversion/*/run.log | tee build/review-1023.txt
 	@grep -qx 'code = 1023' build/review-1023.txt && echo "review-1023: 1023.7 LSB gave 1023" || { echo "review-1023: 1023.7 LSB did not give 1023" >&2; exit 1; }
 
-# plot the code error of the eight conversions at tt
+# plot the code error of the eight conversions at every corner
+PLOT_CODES := 21,555,1075,1590,2110,2630,3150,4070
+PLOT_CORNERS := tt ss_hot ss_cold ff_cold
+PLOT_JOBS ?= 4
 plot-conversion: all
-	-signoff sim signoff/kisrampcolumn.toml conversion --corner tt --out build/work/conversion-tt
-	PYTHONPATH=scripts python3 scripts/plot_conversion.py 'build/work/conversion-tt/spec/conversion/tt_code_*/run.log' doc/conversion_error_tt.png
+	@mkdir -p build/work
+	@for corner in $(PLOT_CORNERS); do \
+	  signoff sim signoff/kisrampcolumn.toml conversion --corner $$corner --at code=$(PLOT_CODES) -j $(PLOT_JOBS) \
+	    --out build/work/conversion-$$corner > build/work/conversion-$$corner.txt 2>&1; \
+	  echo "plot-conversion: $$corner done, see build/work/conversion-$$corner.txt"; \
+	done
+	PYTHONPATH=scripts python3 scripts/plot_conversion.py doc/conversion_error.png \
+	  $(foreach corner,$(PLOT_CORNERS),'build/work/conversion-$(corner)/spec/conversion/$(corner)_code_*/run.log')
+
+# plot the comparator's input-referred noise density at the slow hot corner
+plot-noise: all
+	signoff sim signoff/kisrampcolumn.toml comparator_noise --corner ss_hot --out build/work/noise-plot
+	python3 scripts/plot_noise.py build/work/noise-plot/spec/comparator_noise/ss_hot/noise_density.txt ss_hot doc/comparator_noise_density.png

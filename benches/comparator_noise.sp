@@ -82,6 +82,11 @@ let noise_uv = total / ac1.preamp_gain * 1e6
 print noise_uv
 set hold_uv = "$&noise_uv"
 
+* write the input-referred density for the datasheet plot
+setplot noise1
+let input_density = onoise_spectrum / ac1.preamp_gain
+wrdata noise_density.txt input_density
+
 * gain from A to INP, for the auto-zero term
 setplot ac1
 let inp_ratio = mag(v(xdut.inp) / v(a))
