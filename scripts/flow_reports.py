@@ -1,0 +1,81 @@
+"""Slack and violations from the OpenROAD flow's reports."""
+
+import re
+from pathlib import Path
+
+SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
+PATH_TYPE = re.compile(r"^Path Type:\s+(max|min)\s*$")
+CORNER = re.compile(r"^Corner:\s+(\S+)\s*$")
+ROUTE_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$")
+ROUTE_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.\s*$")
+ANTENNA_COUNT = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$")
+
+
+class ReportError(Exception):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such report")
+    return path.read_text(errors="replace")
+
+
+def path_slacks(text, corner, name="report"):
+    """Slack of every path in a report_checks listing, by path type."""
+    slacks = {"max": [], "min": []}
+    blocks = re.split(r"^(?=Startpoint:)", text, flags=re.M)[1:]
+    if not blocks:
+        raise ReportError(f"{name}: no timing path")
+    for number, block in enumerate(blocks, 1):
+        lines = block.splitlines()
+        types = [match.group(1) for match in map(PATH_TYPE.match, lines) if match]
+        corners = [match.group(1) for match in map(CORNER.match, lines) if match]
+        found = [(match.group(1), match.group(2)) for match in map(SLACK.match, lines) if match]
+        stray = [line for line in lines if "slack" in line and not SLACK.match(line)]
+
+        # Check each path before taking its slack
+        if len(types) != 1 or len(found) != 1 or stray:
+            raise ReportError(f"{name}: path {number} has no single path type and slack line")
+        if corners != [corner]:
+            raise ReportError(f"{name}: path {number} is not at corner {corner}")
+        figure, verdict = found[0]
+        if figure.startswith("-") != (verdict == "VIOLATED"):
+            raise ReportError(f"{name}: path {number} has slack {figure} marked {verdict}")
+        slacks[types[0]].append(float(figure))
+
+    for kind in slacks:
+        if not slacks[kind]:
+            raise ReportError(f"{name}: no {kind} path")
+    return slacks
+
+
+def worst_slacks(path, corner):
+    """Worst setup and hold slack in ns of one corner's report."""
+    slacks = path_slacks(read(path), corner, str(path))
+    return min(slacks["max"]), min(slacks["min"])
+
+
+def route_violations(path):
+    """Violations left by detailed routing and antenna nets, from its log."""
+    text = read(path)
+    drc, antenna, done = None, None, False
+    for line in text.splitlines():
+        if "Number of violations" in line:
+            match = ROUTE_COUNT.match(line)
+            if not match:
+                raise ReportError(f"{path}: unread line '{line.strip()}'")
+            drc, done = int(match.group(1)), False
+        elif ROUTE_DONE.match(line):
+            done = drc is not None
+        elif "net violations" in line:
+            match = ANTENNA_COUNT.match(line)
+            if not match:
+                raise ReportError(f"{path}: unread line '{line.strip()}'")
+            antenna = int(match.group(1))
+    if drc is None or not done:
+        raise ReportError(f"{path}: detailed routing did not finish")
+    if antenna is None:
+        raise ReportError(f"{path}: no antenna check after routing")
+    return drc, antenna
