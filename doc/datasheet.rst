@@ -148,6 +148,73 @@ Performance
      -
      - model
 
+Conversion control
+------------------
+
+adc_ctrl is synthesised, placed and routed on sg13g2_stdcell by the stock ORFS flow for ihp-sg13g2 (``make logic-flow``, or the ``logic_flow`` bench). Yosys reads rtl/adc_ctrl.sv with its built-in slang front end. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the kit together, with a 5 % derate early and late. Each slack below is read from a report of one corner alone on the routed design with its extracted wiring. The constraints are in flow/adc_ctrl/constraint.sdc, and each port's delay counts from the clock edge at the clk port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Edge
+     - Constraint
+     - Reason
+   * - clk
+     -
+     - 100 ns period, 0.2 ns setup and 0.05 ns hold uncertainty
+     - 10 MHz conversion clock
+   * - dec
+     - falling
+     - arrives at most 46 ns after it
+     - strobe 5 ns, decision time 40 ns, decision buffer 1 ns
+   * - start, rst_n
+     - rising
+     - arrive at most 20 ns after it
+     - route along the chip
+   * - strobe
+     - falling
+     - valid at most 5 ns after it
+     - the strobe starts the decision
+   * - colrst, sh, az, clamp, pixsel, pixrst
+     - rising or falling, whichever launches the line
+     - valid at most 5 ns after it
+     - each edge is a sampling instant or moves COL or A half a cycle from the others
+   * - sel_n, sel_t, tap_g, tap_u
+     - rising
+     - valid at most 5 ns after it
+     - leaves the switches and the bank 45 ns before the strobe
+   * - code, valid
+     - rising
+     - valid at most 80 ns after it
+     - the column readout takes them at the next rising edge
+
+The strobe is search gated by the low half of the clock, so clk to strobe is timed as a path, and search must settle before the falling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow
+     - Fast
+   * - Setup slack
+     - 0 ns
+     - 3.316 ns (sh, launched at the rising edge)
+     - 3.922 ns (dec into its flop)
+   * - Hold slack
+     - 0 ns
+     - 0.390 ns
+     - 0.133 ns
+   * - Violations after detailed routing
+     - 0
+     - 0, and 0 antenna nets
+     -
+
+The figures come from ``signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow``, routed layout. The block holds 11,853 um2 of cells at 49 % utilization.
+
+``make logic-routed`` simulates the routed netlist once in Icarus with the kit's sg13g2_stdcell Verilog models, which carry no delays, and the RTL testbench. OpenSTA infers no clock-gating check on the sg13g2_nor2b_1 that makes the strobe, so the race between search and clk at that gate when search rises is not among the figures. On the routed design search reaches the gate about 0.23 ns after clk at the fast corner and 0.56 ns after it at the slow corner (OpenSTA on the routed database of the run above).
+
 Comparator core layout
 ----------------------
 

@@ -40,7 +40,9 @@ The comparator core is drawn (layout/comparator_core.tcl) and every row of signo
 | cm_loop_stability (own row) | 60 deg | 76.4, 79.8, 77.5, 75.4 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
 | logic_bench_icarus, logic_bench_verilator, logic_reset | 0 | 0 failures in each, 0 unknown outputs | tt | RTL | met |
 | dnl, inl, model_agreement | 0.8, 2, 2 LSB | the real-number model is not built yet | | | open |
-| flow rows | 0 | the OpenROAD flow of adc_ctrl is not built yet | | | open |
+| flow_violations | 0 | 0 violations after detailed routing, 0 antenna nets | slow and fast Liberty | routed adc_ctrl | met |
+| flow_setup_slow, flow_hold_slow | 0 ns | setup 3.316 ns, hold 0.390 ns | slow (1.08 V, 125 C) | routed adc_ctrl, 5 % derate | met |
+| flow_setup_fast, flow_hold_fast | 0 ns | setup 3.922 ns, hold 0.133 ns | fast (1.32 V, -40 C) | routed adc_ctrl, 5 % derate | met |
 
 The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS in the same run, with decision times of 3.8 to 5.0 ns over the four corners on the extracted core alone. It covers 79,259 um2 and adds 1,412 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group. The nominal offset of the extracted core is +228 uV at tt (`signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0`), which shifts every code by up to 1 LSB (R6-1 in the Design review). The planted layout fault, one C1 unit wired as a C2 unit, is caught by LVS.
 
@@ -54,9 +56,11 @@ The project's own figures printed beside the rows, from the same run: the compar
 
 conversion_corners is open with a reason that starts with 'tool:'. The kit gives extracted wiring as its cparasitic device, which follows the capacitor corner like the MIM bank, but the sign-off extraction writes the drawn core's wiring as plain capacitors, so at the wcs and bcs corners the wiring on A and INP does not move with the bank, and code 3150 moves by 10 to 11 LSB in the CI run above. The project's own bench conversion_tracking runs the same conversion with the extracted wiring of the core scaled as cparasitic and stands in for the row at the two corners of the capacitor spread. The MOS capacitance on A and INP does not follow the corner either, and is what remains there (Crossings, in the Design review).
 
+The flow rows come from `signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow` on this tree, not from the CI run above. The bench runs scripts/logic_flow.py, which takes rtl/adc_ctrl.sv through the stock ORFS flow for ihp-sg13g2 with the design files in flow/adc_ctrl and reads each slack from a report of that corner alone on the routed design with its extracted wiring (Conversion control, in the datasheet). The first run met every flow row, so no constraint or flow setting was changed to close it. `make logic-routed` simulated the routed netlist of the same flow (build/flow, the same netlist byte for byte) once in Icarus with the kit's cell models, which carry no delays, and tb/adc_ctrl_tb.sv. It passed with 226 codes checked, 14 late decisions, 0 failures and 0 unknown outputs.
+
 ## Run times
 
-One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 172 CPU-seconds at tt (code 1075) and 160 CPU-seconds at ss_hot (code 3150), measured with `/usr/bin/time` on `signoff sim signoff/kisrampcolumn.toml conversion` with the widened core. The power run took 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`, measured before the core was widened), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The offset run, 30 samples at tt, takes about 27 CPU-minutes. The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 129.1 CPU-minutes (7,707 s user and 41 s system) and 22.9 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as an earlier clean-clone run of the same design, which took 116.5 CPU-minutes and 22.0 minutes. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 65 minutes there at full use of both).
+One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 172 CPU-seconds at tt (code 1075) and 160 CPU-seconds at ss_hot (code 3150), measured with `/usr/bin/time` on `signoff sim signoff/kisrampcolumn.toml conversion` with the widened core. The power run took 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`, measured before the core was widened), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The offset run, 30 samples at tt, takes about 27 CPU-minutes. The logic flow takes 2.8 CPU-minutes on one thread (168 s, 158.5 s user and 9.8 s system) and 3.1 minutes of wall time, measured with `/usr/bin/time` on the `signoff sim` run above, and the routed netlist's simulation takes 1.1 CPU-seconds. The CI run above did not include the flow yet. The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 129.1 CPU-minutes (7,707 s user and 41 s system) and 22.9 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as an earlier clean-clone run of the same design, which took 116.5 CPU-minutes and 22.0 minutes. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 65 minutes there at full use of both).
 
 ## Conversion sequence
 
@@ -105,7 +109,7 @@ While SH is closed the pixel drives the column and the bank, about 7.25 pF. The 
 
 ## Using it
 
-You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), xschem, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout with its Python module, make, Python 3 with pytest (and matplotlib for `make plot-conversion`), the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with the ORFS flow under FLOW_HOME, Magic, Netgen, KLayout with its Python module, make, Python 3 with pytest (and matplotlib for `make plot-conversion`), the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -116,4 +120,6 @@ You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), x
 | `make crossings`, `make comparator-crossings` | the short benches and two conversions at the crossings of the specification's ranges (review/crossings.toml), outside CI |
 | `make layout`, `make layout-png` | draws the comparator core in Magic (build/layout/comparator_core.gds) and its picture |
 | `make logic-tb` | the self-checking testbench of adc_ctrl in Icarus and Verilator |
+| `make logic-flow` | takes adc_ctrl through the stock ORFS flow in build/flow and prints the routing violations and the slack at the slow and fast corners |
+| `make logic-routed` | simulates the routed netlist of adc_ctrl in Icarus with the same testbench, after running the flow if its inputs changed |
 
