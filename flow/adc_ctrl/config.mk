@@ -18,6 +18,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(ADC_CTRL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(ADC_CTRL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(ADC_CTRL_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# Repair hold with 0.1 ns to spare, because the final extraction moves the
+# short paths after the last repair.
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan and placement
