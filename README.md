@@ -56,11 +56,11 @@ The project's own figures printed beside the rows, from the same run: the compar
 
 conversion_corners is open with a reason that starts with 'tool:'. The kit gives extracted wiring as its cparasitic device, which follows the capacitor corner like the MIM bank, but the sign-off extraction writes the drawn core's wiring as plain capacitors, so at the wcs and bcs corners the wiring on A and INP does not move with the bank, and code 3150 moves by 10 to 11 LSB in the CI run above. The project's own bench conversion_tracking runs the same conversion with the extracted wiring of the core scaled as cparasitic and stands in for the row at the two corners of the capacitor spread. The MOS capacitance on A and INP does not follow the corner either, and is what remains there (Crossings, in the Design review).
 
-The flow rows come from `signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow` on this tree, not from the CI run above. The bench runs scripts/logic_flow.py, which takes rtl/adc_ctrl.sv through the stock ORFS flow for ihp-sg13g2 with the design files in flow/adc_ctrl and reads each slack from a report of that corner alone on the routed design with its extracted wiring (Conversion control, in the datasheet). The first run met every flow row, so no constraint or flow setting was changed to close it. `make logic-routed` simulated the routed netlist of the same flow (build/flow, the same netlist byte for byte) once in Icarus with the kit's cell models, which carry no delays, and tb/adc_ctrl_tb.sv. It passed with 226 codes checked, 14 late decisions, 0 failures and 0 unknown outputs.
+The flow rows come from `signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow` on this tree, not from the CI run above. The bench runs scripts/logic_flow.py, which takes rtl/adc_ctrl.sv through the stock ORFS flow for ihp-sg13g2 with the design files in flow/adc_ctrl and reads each slack from a report of that corner alone on the routed design with its extracted wiring (Conversion control, in the datasheet). Every run of the flow met every flow row, so no constraint or flow setting had to change to close one. `make logic-routed` simulated the routed netlist of the same flow (build/flow, the same netlist byte for byte) once in Icarus with the kit's cell models, which carry no delays, and tb/adc_ctrl_tb.sv. It passed with 226 codes checked, 14 late decisions, 0 failures and 0 unknown outputs.
 
 ## Run times
 
-One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 172 CPU-seconds at tt (code 1075) and 160 CPU-seconds at ss_hot (code 3150), measured with `/usr/bin/time` on `signoff sim signoff/kisrampcolumn.toml conversion` with the widened core. The power run took 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`, measured before the core was widened), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The offset run, 30 samples at tt, takes about 27 CPU-minutes. The logic flow takes 2.8 CPU-minutes on one thread (168 s, 158.5 s user and 9.8 s system) and 3.1 minutes of wall time, measured with `/usr/bin/time` on the `signoff sim` run above, and the routed netlist's simulation takes 1.1 CPU-seconds. The CI run above did not include the flow yet. The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 129.1 CPU-minutes (7,707 s user and 41 s system) and 22.9 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as an earlier clean-clone run of the same design, which took 116.5 CPU-minutes and 22.0 minutes. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 65 minutes there at full use of both).
+One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 172 CPU-seconds at tt (code 1075) and 160 CPU-seconds at ss_hot (code 3150), measured with `/usr/bin/time` on `signoff sim signoff/kisrampcolumn.toml conversion` with the widened core. The power run took 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`, measured before the core was widened), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The offset run, 30 samples at tt, takes about 27 CPU-minutes. The logic flow takes 2.8 CPU-minutes on one thread (168 s, 158.5 s user and 9.8 s system) and 3.1 minutes of wall time, measured with `/usr/bin/time` on the `signoff sim` run above, and the routed netlist's simulation takes 1.1 CPU-seconds. The CI run above did not include the flow yet, which adds about 3 CPU-minutes to it. The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 129.1 CPU-minutes (7,707 s user and 41 s system) and 22.9 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as an earlier clean-clone run of the same design, which took 116.5 CPU-minutes and 22.0 minutes. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 65 minutes there at full use of both).
 
 ## Conversion sequence
 
