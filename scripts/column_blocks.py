@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+"""Model parameters from the block runs."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import conversion_error
+import power
+
+GROUPS = 16
+SEGMENTS = 16
+LSB = conversion_error.LSB
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+# Instants of benches/column_sweep.sp
+SWEEP_AUTOZERO = 149e-9
+SWEEP_BEFORE_SH = 449e-9
+SWEEP_AFTER_SH = 495e-9
+SWEEP_START = 500e-9
+SWEEP_END = 1500e-9
+SWEEP_SETTLED = 1599e-9
+SWEEP_LEAST_SPAN = 0.9
+BEND_POINTS = 41
+
+# Instants and window of benches/column_trip.sp
+TRIP_AUTOZERO = 149e-9
+TRIP_FIRST_STROBE = 850e-9
+TRIP_PERIOD = 100e-9
+TRIP_READ = 45e-9
+TRIP_STEPS = 20
+TRIP_ABOVE = 800e-6
+TRIP_BELOW = 400e-6
+
+# Instants of benches/step_residual.sp, 50 ns after each step is the strobe
+COARSE_BEFORE = 499e-9
+COARSE_STROBE = 550e-9
+COARSE_SETTLED = 690e-9
+TAP_BEFORE = 1099e-9
+TAP_STROBE = 1150e-9
+TAP_SETTLED = 1290e-9
+
+
+class BlockError(Exception):
+    pass
+
+
+def read_table(text, names):
+    """Columns of an ngspice wrdata file with its header, by name."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BlockError("the table has fewer than two rows")
+    header = lines[0].split()
+    if header[0] != "time":
+        raise BlockError(f"the table's first column is {header[0]!r}, not time")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BlockError("the table has no column " + ", ".join(missing))
+    columns = {name: [] for name in header}
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != len(header) or not all(NUMBER.fullmatch(word) for word in words):
+            raise BlockError(f"table row {line.strip()!r} is not {len(header)} numbers")
+        for name, word in zip(header, words):
+            value = float(word)
+            if not math.isfinite(value):
+                raise BlockError(f"table row {line.strip()!r} holds {word}")
+            columns[name].append(value)
+    times = columns["time"]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BlockError("the table's time does not rise")
+    return columns
+
+
+def at(table, name, time):
+    """One column at one instant, linear between rows."""
+    times = table["time"]
+    if not times[0] <= time <= times[-1]:
+        raise BlockError(f"{time:.4g} s is outside the table's {times[0]:.4g} to {times[-1]:.4g} s")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    share = (time - times[low]) / (times[high] - times[low])
+    values = table[name]
+    return values[low] + share * (values[high] - values[low])
+
+
+def interpolate(points, x):
+    """Linear interpolation on (x, y) points sorted by x."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 <= x <= x1:
+            return y0 if x1 == x0 else y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise BlockError(f"{x:.6g} is outside the points")
+
+
+def bank_and_ladder(values):
+    """Group, unit and segment values from the bank and ladder run."""
+    groups = [values[f"c_group{k}"] for k in range(1, GROUPS + 1)]
+    unit = values["c_unit"]
+    segments = [values[f"r_segment{k}"] for k in range(1, SEGMENTS + 1)]
+    if min(groups + [unit]) <= 0:
+        raise BlockError("a bank capacitance is not positive")
+    if min(segments) <= 0:
+        raise BlockError("a ladder segment is not positive")
+    return {"c_group": groups, "c_unit": unit, "r_segment": segments}
+
+
+def sweep_parameters(table, bank):
+    """Injection, C_p, INP gain and both bends from the column sweep.
+
+    The end-point lines over the sweep carry the linear parts (C_A and the INP
+    gain), so both bends are zero at the start and at the end of the sweep."""
+    a_autozero = at(table, "a", SWEEP_AUTOZERO)
+    injection = at(table, "a", SWEEP_AFTER_SH) - at(table, "a", SWEEP_BEFORE_SH)
+    rows = [index for index, time in enumerate(table["time"]) if SWEEP_START <= time <= SWEEP_END]
+    if len(rows) < BEND_POINTS:
+        raise BlockError("the sweep has too few rows")
+    rise = [table["a"][index] - a_autozero for index in rows]
+    plates = [table["plates"][index] for index in rows]
+    inp = [table["xcomparator.inp"][index] for index in rows]
+    span = rise[0] - rise[-1]
+    if span < SWEEP_LEAST_SPAN:
+        raise BlockError(f"the sweep moved A by {span:.4f} V only")
+    if plates[0] - plates[-1] <= 0:
+        raise BlockError("the plates did not fall")
+
+    # full scale: the end-point step of A over the plates' swing
+    a_per_plate = span / (plates[0] - plates[-1])
+    groups = sum(bank["c_group"])
+    c_a = groups / a_per_plate
+    c_p = c_a - groups - bank["c_unit"]
+    if c_p <= 0:
+        raise BlockError(f"C_p is {c_p:.4g} F")
+    inp_gain = (inp[0] - inp[-1]) / span
+    if not 0.5 < inp_gain <= 1:
+        raise BlockError(f"the INP gain is {inp_gain:.4f}")
+
+    # bends against the end-point lines, on an even grid of A - A_az
+    a_bend = sorted((r, r - (rise[0] + a_per_plate * (p - plates[0]))) for r, p in zip(rise, plates))
+    inp_bend = sorted((r, v - (inp[0] + inp_gain * (r - rise[0]))) for r, v in zip(rise, inp))
+    low, high = rise[-1], rise[0]
+    grid = [low + (high - low) * k / (BEND_POINTS - 1) for k in range(BEND_POINTS - 1)] + [high]
+
+    # trip estimate from the settled end, for the window of the trip run
+    end_rise = at(table, "a", SWEEP_SETTLED) - a_autozero
+    end_input = at(table, "xcomparator.inp", SWEEP_SETTLED) - at(table, "xcomparator.inn", SWEEP_SETTLED)
+    trip_estimate = end_rise - end_input / inp_gain
+    return {
+        "a_autozero": a_autozero,
+        "sh_injection": injection,
+        "c_p": c_p,
+        "c_a": c_a,
+        "inp_gain": inp_gain,
+        "a_bend": [(x, interpolate(a_bend, x)) for x in grid],
+        "inp_bend": [(x, interpolate(inp_bend, x)) for x in grid],
+        "a_per_plate": a_per_plate,
+        "plate_end": plates[-1],
+        "rise_end": rise[-1],
+        "trip_estimate": trip_estimate,
+    }
+
+
+def trip_window(sweep):
+    """Plate levels of the trip run: from TRIP_ABOVE above the estimate to TRIP_BELOW below."""
+    start = sweep["plate_end"] + (sweep["trip_estimate"] + TRIP_ABOVE - sweep["rise_end"]) / sweep["a_per_plate"]
+    step = (TRIP_ABOVE + TRIP_BELOW) / TRIP_STEPS / sweep["a_per_plate"]
+    return start, step
+
+
+def trip_offset(table, vddd, inp_gain, inp_bend):
+    """Offset at INP from the first step that the latch reads as crossed."""
+    a_autozero = at(table, "a", TRIP_AUTOZERO)
+    rises, crossed = [], []
+    for step in range(TRIP_STEPS):
+        strobe = TRIP_FIRST_STROBE + step * TRIP_PERIOD
+        rises.append(at(table, "a", strobe) - a_autozero)
+        try:
+            crossed.append(conversion_error.logic_level(at(table, "dec_l", strobe + TRIP_READ), vddd, f"decision {step + 1}"))
+        except conversion_error.MeasurementError as error:
+            raise BlockError(str(error)) from None
+    if any(later >= earlier for earlier, later in zip(rises, rises[1:])):
+        raise BlockError("A did not fall at every step of the trip run")
+    if 1 not in crossed:
+        raise BlockError("no step of the trip run was read as crossed")
+    first = crossed.index(1)
+    if first == 0:
+        raise BlockError("the first step of the trip run was already crossed")
+    if 0 in crossed[first:]:
+        raise BlockError("the trip run's decisions went back to not crossed")
+    trip = 0.5 * (rises[first - 1] + rises[first])
+    return -(inp_gain * trip + interpolate(inp_bend, trip)), trip
+
+
+def step_residuals(table):
+    """Share of a coarse step and of a tap step left at the strobe, at the comparator input."""
+    def output(time):
+        return at(table, "xcomparator.out1", time) - at(table, "xcomparator.out2", time)
+
+    def difference(time):
+        return at(table, "xcomparator.inp", time) - at(table, "xcomparator.inn", time)
+
+    tap_step = difference(TAP_BEFORE) - difference(TAP_SETTLED)
+    preamp_gain = (output(TAP_BEFORE) - output(TAP_SETTLED)) / tap_step
+    if abs(preamp_gain) < 2:
+        raise BlockError(f"the preamplifier gain is {preamp_gain:.3f}")
+    tap = (output(TAP_STROBE) - output(TAP_SETTLED)) / (output(TAP_BEFORE) - output(TAP_SETTLED))
+    coarse_step = difference(COARSE_BEFORE) - difference(COARSE_SETTLED)
+    coarse = (output(COARSE_STROBE) - output(COARSE_SETTLED)) / preamp_gain / coarse_step
+    for name, share in (("tap", tap), ("coarse", coarse)):
+        if not -1 < share < 1:
+            raise BlockError(f"the {name} step leaves {share:.3f} of itself at the strobe")
+    return {"coarse_residual": coarse, "tap_residual": tap, "preamp_gain": preamp_gain}
+
+
+def parameter_lines(parameters):
+    """The model's parameter file."""
+    lines = [f"vrefp {parameters['vrefp']:.9e}", f"vrefn {parameters['vrefn']:.9e}"]
+    lines += [f"c_group{k + 1} {value:.9e}" for k, value in enumerate(parameters["c_group"])]
+    lines += [f"c_unit {parameters['c_unit']:.9e}", f"c_p {parameters['c_p']:.9e}"]
+    lines += [f"r_segment{k + 1} {value:.9e}" for k, value in enumerate(parameters["r_segment"])]
+    for name in ("sh_injection", "inp_gain", "offset", "coarse_residual", "tap_residual"):
+        lines.append(f"{name} {parameters[name]:.9e}")
+    lines += [f"a_bend {x:.9e} {value:.9e}" for x, value in parameters["a_bend"]]
+    lines += [f"inp_bend {x:.9e} {value:.9e}" for x, value in parameters["inp_bend"]]
+    return "\n".join(lines) + "\n"
+
+
+def deck_param(path, name):
+    """One .param value of a project deck."""
+    match = re.search(rf"(?m)^\.param\s+{name}\s*=\s*({NUMBER.pattern})\s*$", Path(path).read_text())
+    if not match:
+        raise BlockError(f"{path} has no .param {name}")
+    return float(match[1])
+
+
+def run_block(root, folder, header, netlist, name, replace=()):
+    """Run one block deck of benches/ in the run folder and return its log."""
+    deck = folder / f"{name}.sp"
+    try:
+        deck.write_text(power.deck_text(root / "benches" / f"{name}.sp", root, folder, header, netlist, replace))
+        return power.run_ngspice(deck, folder / f"{name}.log")
+    except power.PowerError as error:
+        raise BlockError(str(error)) from None
+
+
+def values_of(text, names):
+    try:
+        return conversion_error.read_values(text, names)
+    except conversion_error.MeasurementError as error:
+        raise BlockError(str(error)) from None
+
+
+def bank_ladder_run(root, folder, header, netlist):
+    names = [f"c_group{k}" for k in range(1, GROUPS + 1)] + ["c_unit"] + [f"r_segment{k}" for k in range(1, SEGMENTS + 1)]
+    return bank_and_ladder(values_of(run_block(root, folder, header, netlist, "bank_ladder"), names))
+
+
+def extract(root, folder, header, netlist, vddd):
+    """Every model parameter from the block runs at this corner."""
+    parameters = {"vrefp": deck_param(root / "benches" / "vrefp.inc", "vrefp"), "vrefn": 0.0}
+    parameters.update(bank_ladder_run(root, folder, header, netlist))
+
+    # sweep A for the injection, C_p, the INP gain and both bends
+    run_block(root, folder, header, netlist, "column_sweep")
+    sweep_names = ["a", "plates", "xcomparator.inp", "xcomparator.inn"]
+    sweep = sweep_parameters(read_table((folder / "column_sweep.txt").read_text(), sweep_names), parameters)
+    parameters.update(sweep)
+
+    # trip on unit-sized steps with the strobe running
+    start, step = trip_window(sweep)
+    run_block(root, folder, header, netlist, "column_trip", [(".param start=0.01 step=50u", f".param start={start:.9e} step={step:.9e}")])
+    trip_table = read_table((folder / "column_trip.txt").read_text(), ["a", "dec_l"])
+    parameters["offset"], parameters["trip"] = trip_offset(trip_table, vddd, sweep["inp_gain"], sweep["inp_bend"])
+
+    # a coarse step and a tap step, each ending at the comparator's balance
+    run_block(root, folder, header, netlist, "step_residual")
+    step_names = ["xcomparator.inp", "xcomparator.inn", "xcomparator.out1", "xcomparator.out2"]
+    parameters.update(step_residuals(read_table((folder / "step_residual.txt").read_text(), step_names)))
+    return parameters
+
+
+def figures(parameters):
+    """The extracted parameters as figures, in the units of their names."""
+    lines = [f"vrefp_v = {parameters['vrefp']:.5f}"]
+    lines += [f"c_group{k + 1}_ff = {value * 1e15:.4f}" for k, value in enumerate(parameters["c_group"])]
+    lines += [f"c_unit_ff = {parameters['c_unit'] * 1e15:.4f}", f"c_p_ff = {parameters['c_p'] * 1e15:.2f}"]
+    lines += [f"r_segment{k + 1}_ohm = {value:.2f}" for k, value in enumerate(parameters["r_segment"])]
+    lines += [
+        f"sh_injection_uv = {parameters['sh_injection'] * 1e6:.2f}",
+        f"inp_gain = {parameters['inp_gain']:.5f}",
+        f"offset_uv = {parameters['offset'] * 1e6:.2f}",
+        f"trip_uv = {parameters['trip'] * 1e6:.2f}",
+        f"a_bend_lsb = {max(abs(value) for _, value in parameters['a_bend']) / LSB:.3f}",
+        f"inp_bend_uv = {max(abs(value) for _, value in parameters['inp_bend']) * 1e6:.2f}",
+        f"coarse_residual = {parameters['coarse_residual']:.6f}",
+        f"tap_residual = {parameters['tap_residual']:.6f}",
+        f"preamp_gain = {parameters['preamp_gain']:.3f}",
+    ]
+    return lines
+
+
+def harness(root):
+    path = root / "build" / "model" / "model_harness"
+    if not path.is_file():
+        raise BlockError(f"{path} is missing, run make model")
+    return path
+
+
+def model_code(root, parameter_file, difference, reset_level):
+    """The model's code for one difference in volts."""
+    done = subprocess.run(
+        [str(harness(root)), f"+column_parameters={parameter_file}", f"+reset_level={reset_level:.9g}", f"+difference={difference:.12g}"],
+        capture_output=True, text=True)
+    match = re.search(r"(?m)^model_code = (\d+)$", done.stdout)
+    if done.returncode != 0 or not match:
+        raise BlockError(f"the model harness failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return int(match[1])
+
+
+def model_transitions(root, parameter_file, reset_level, path, resolution):
+    """Run the transition search of the model harness into path."""
+    done = subprocess.run(
+        [str(harness(root)), f"+column_parameters={parameter_file}", f"+reset_level={reset_level:.9g}",
+         f"+transitions={path}", f"+lsb={LSB:.12g}", f"+resolution={resolution:g}"],
+        capture_output=True, text=True)
+    if done.returncode != 0 or not Path(path).is_file():
+        raise BlockError(f"the model harness failed: {(done.stdout + done.stderr).strip()[-400:]}")
