@@ -5,7 +5,6 @@ MODEL_HARNESS := build/model/model_harness
 MODEL_SIM := signoff sim signoff/kisrampcolumn.toml
 MODEL_OUT := build/work/model
 LINEARITY_SAMPLES ?= 200
-DIFFERENCE ?=
 
 .PHONY: model model-convert linearity-run plot-linearity
 
@@ -20,3 +19,22 @@ $(MODEL_HARNESS): $(MODEL_SOURCES)
 		-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" -Mdir build/model/obj -o model_harness \
 		$(MODEL_SOURCES) > build/model/build.log 2>&1 || { tail -20 build/model/build.log >&2; exit 1; }
 	cp build/model/obj/model_harness $@
+
+# extract the model's parameters at tt
+MODEL_PARAMETERS := build/model/column_parameters.txt
+$(MODEL_PARAMETERS): $(NETLISTS) $(LAYOUT_GDS) benches/vrefp.inc benches/bank_ladder.sp benches/column_sweep.sp \
+		benches/column_trip.sp benches/step_residual.sp scripts/column_blocks.py scripts/model_parameters.py
+	$(MODEL_SIM) model_parameters --corner tt --out $(MODEL_OUT)/parameters
+	cp $(MODEL_OUT)/parameters/spec/model_parameters/tt/column_parameters.txt $@
+
+# convert one input of CODE + 0.5 LSB on the model at tt
+model-convert: code-check model $(MODEL_PARAMETERS)
+	@python3 scripts/model_convert.py $(MODEL_PARAMETERS) $(CODE).5
+
+# run the mismatch columns and plot the worst one's DNL and INL
+LINEARITY_PNG := doc/linearity_tt.png
+linearity-run: model netlists
+	-$(MODEL_SIM) linearity --corner tt --samples $(LINEARITY_SAMPLES) --out $(MODEL_OUT)/linearity
+
+plot-linearity: linearity-run
+	PYTHONPATH=scripts python3 scripts/plot_linearity.py '$(MODEL_OUT)/linearity/spec/linearity/tt_sample_*/transitions.txt' $(LINEARITY_PNG)
