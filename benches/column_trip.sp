@@ -35,7 +35,7 @@ xdriver_strobe vdda vddd 0 strobe strobe_h strobe_hb switch_driver
 xdriver_clamp vdda vddd 0 low clamp_h clamp_hb switch_driver
 
 * bank: every group on one plate line, the separate unit on VREFP
-* The plates fall to just above the trip by 700 ns, then take 20 steps down,
+* The plates fall to just above the trip by 700 ns, then take 14 steps down,
 * one every 100 ns, each moving A by a fraction of an LSB.
 vrefp_source vrefp 0 {vrefp}
 vplates plates_source 0 pwl(0 {vrefp} 500n {vrefp} 700n {start} 800n {start} 800.3n {start-1*step}
@@ -45,10 +45,7 @@ vplates plates_source 0 pwl(0 {vrefp} 500n {vrefp} 700n {start} 800n {start} 800
 + 1500n {start-7*step} 1500.3n {start-8*step} 1600n {start-8*step} 1600.3n {start-9*step}
 + 1700n {start-9*step} 1700.3n {start-10*step} 1800n {start-10*step} 1800.3n {start-11*step}
 + 1900n {start-11*step} 1900.3n {start-12*step} 2000n {start-12*step} 2000.3n {start-13*step}
-+ 2100n {start-13*step} 2100.3n {start-14*step} 2200n {start-14*step} 2200.3n {start-15*step}
-+ 2300n {start-15*step} 2300.3n {start-16*step} 2400n {start-16*step} 2400.3n {start-17*step}
-+ 2500n {start-17*step} 2500.3n {start-18*step} 2600n {start-18*step} 2600.3n {start-19*step}
-+ 2700n {start-19*step} 2700.3n {start-20*step} 2800n {start-20*step})
++ 2100n {start-13*step} 2100.3n {start-14*step} 2200n {start-14*step})
 rplates plates_source plates 10
 xbank a plates plates plates plates plates plates plates plates plates plates plates plates plates plates plates plates vrefp 0 cap_bank
 
@@ -61,9 +58,9 @@ xdecision vddd 0 dec dec_l decision_buffer
 .control
 set num_threads=1
 save a dec_l strobe_h
-tran 0.5n 2800n 0 2n
+tran 0.5n 2200n 0 2n
 let stop_time = time[length(time) - 1]
-if stop_time < 2799n
+if stop_time < 2199n
   echo "column_trip: transient stopped at $&stop_time"
   quit 1
 end

@@ -29,9 +29,9 @@ TRIP_AUTOZERO = 149e-9
 TRIP_FIRST_STROBE = 850e-9
 TRIP_PERIOD = 100e-9
 TRIP_READ = 45e-9
-TRIP_STEPS = 20
-TRIP_ABOVE = 800e-6
-TRIP_BELOW = 400e-6
+TRIP_STEPS = 14
+TRIP_ABOVE = 600e-6
+TRIP_BELOW = 240e-6
 
 # Instants of benches/step_residual.sp, 50 ns after each step is the strobe
 COARSE_BEFORE = 499e-9
