@@ -25,12 +25,12 @@ SWEEP_LEAST_SPAN = 0.9
 BEND_POINTS = 41
 
 # Instants and window of benches/column_trip.sp
-TRIP_AUTOZERO = 149e-9
-TRIP_FIRST_STROBE = 850e-9
+TRIP_AUTOZERO = 269e-9
+TRIP_FIRST_STROBE = 870e-9
 TRIP_PERIOD = 100e-9
 TRIP_READ = 45e-9
-TRIP_STEPS = 14
-TRIP_ABOVE = 600e-6
+TRIP_STEPS = 16
+TRIP_ABOVE = 800e-6
 TRIP_BELOW = 240e-6
 
 # Instants of benches/step_residual.sp, 50 ns after each step is the strobe
