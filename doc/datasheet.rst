@@ -144,9 +144,14 @@ Performance
      - extracted core, ``autozero_settling`` bench
    * - DNL and INL, worst of 200 columns
      - 0.8 and 2 LSB
-     - not measured, the model is not built yet
-     -
-     - model
+     - 0.337 and 1.409 LSB, bank and ladder mismatch only (``make plot-linearity``)
+     - tt
+     - model, ``linearity`` bench
+   * - Model code against transistors
+     - 2 LSB
+     - 0 LSB at 1075, 1 LSB at 21 and 4070
+     - tt
+     - model against the extracted core, ``model_agreement`` bench
 
 Comparator core layout
 ----------------------

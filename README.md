@@ -39,7 +39,8 @@ The comparator core is drawn (layout/comparator_core.tcl) and every row of signo
 | autozero_settling (own row) | 0.5 LSB | 0.002, 0.109, 0.040, 0.039 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
 | cm_loop_stability (own row) | 60 deg | 76.4, 79.8, 77.5, 75.4 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
 | logic_bench_icarus, logic_bench_verilator, logic_reset | 0 | 0 failures in each, 0 unknown outputs | tt | RTL | met |
-| dnl, inl, model_agreement | 0.8, 2, 2 LSB | the real-number model is not built yet | | | open |
+| dnl, inl | 0.8, 2 LSB | 0.337 LSB (sample 191) and 1.409 LSB (sample 64), worst of 200 columns, from `make plot-linearity`, not from the CI run | tt | model, with the bank and ladder of each sample from the schematic | met |
+| model_agreement | 2 LSB | 1075: 0, 4070: 1, 21: 1 LSB, from `signoff sim` runs of single codes, not from the CI run | tt | model against the extracted core | met at the three codes run |
 | flow rows | 0 | the OpenROAD flow of adc_ctrl is not built yet | | | open |
 
 The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS in the same run, with decision times of 3.8 to 5.0 ns over the four corners on the extracted core alone. It covers 79,259 um2 and adds 1,412 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group. The nominal offset of the extracted core is +228 uV at tt (`signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0`), which shifts every code by up to 1 LSB (R6-1 in the Design review). The planted layout fault, one C1 unit wired as a C2 unit, is caught by LVS.
@@ -57,6 +58,8 @@ conversion_corners is open with a reason that starts with 'tool:'. The kit gives
 ## Run times
 
 One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 172 CPU-seconds at tt (code 1075) and 160 CPU-seconds at ss_hot (code 3150), measured with `/usr/bin/time` on `signoff sim signoff/kisrampcolumn.toml conversion` with the widened core. The power run took 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`, measured before the core was widened), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The offset run, 30 samples at tt, takes about 27 CPU-minutes. The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 129.1 CPU-minutes (7,707 s user and 41 s system) and 22.9 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as an earlier clean-clone run of the same design, which took 116.5 CPU-minutes and 22.0 minutes. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 65 minutes there at full use of both).
+
+The model's rows were not in that run. A model_agreement run took 237 to 311 CPU-s at tt (about 27 of them in the block runs), and a linearity sample 1.8 CPU-s, so the eight codes, the 200 samples and the 200 samples again under the bank_unit_missing fault add about 48 CPU-minutes. That takes the whole run to about 177 CPU-minutes, past the 150 that fit CI on 2 cores.
 
 ## Conversion sequence
 
@@ -103,9 +106,81 @@ The bench pixel (benches/bench_pixel.spice) is an sg13_hv_nmos source follower (
 
 While SH is closed the pixel drives the column and the bank, about 7.25 pF. The converter needs a pixel output conductance (gm + gmb of the follower with its select switch) of at least 480 uS at the column sink's 20 uA, which settles each level within 15 ns at the slow hot corner. The bench pixel gives 517 uS at ss_hot and leaves 0.107 LSB of the reset step unsettled when SH opens (``make pixel-settling``, schematic, run before the preamplifier was widened; the crossings on the widened core give 0 to 0.008 LSB). A pixel of 350 uS left 1.52 LSB.
 
+## Real-number model
+
+model/column_model.sv is a real-number model of the analog column. The unchanged adc_ctrl drives it (sh, az, strobe, sel_n, sel_t, tap_g, tap_u in, dec out), so every step and step-back is the logic's own. The model follows charge conservation at A and INP.
+
+| Quantity | Equation |
+|---|---|
+| Auto-zero level | A_az is the column level when AZ opens |
+| Held level | A_held = V_reset + e_sh when SH opens |
+| Ramp | C_A (A - A_held) = -Σ C_k (VREFP - V_k) - C_u (VREFP - V_u) + C_A (a(A - A_az) - a(A_held - A_az)), with C_A = Σ C_k + C_u + C_p |
+| Ladder | T_t = VREFN + (VREFP - VREFN) Σ_{i<t} R_i / Σ R_i, T0 = VREFN |
+| Comparator | v = INP - INN = g (A - A_az) + b(A - A_az) + V_os |
+| Decision | crossed when v + r (v_before - v) < 0 at the rising strobe, with v_before the input before the last step |
+
+V_k and V_u are the bottom-plate voltages (VREFP, VREFN or the selected tap). a() is the A bend, the charge that INP's gate and the junctions on A take beyond the end-point line, in volts at A. b() is the INP bend. r is the coarse residual after a step that moves a group between VREFP and VREFN, and the tap residual after every other step. The equation for A is solved by four fixed-point passes, since a() is a few hundred microvolts at most.
+
+No parameter is typed in. The model reads them from a file that a bench writes from block runs at its own corner:
+
+| Parameter | Run | Taken as |
+|---|---|---|
+| C_1 .. C_16, C_u | benches/bank_ladder.sp | one AC point with A driven and every bottom plate on its own source |
+| R_1 .. R_16 | benches/bank_ladder.sp | the operating point of the ladder between VREFP and VREFN, each drop over the current |
+| VREFP | benches/vrefp.inc | the full-scale trim of the transistor benches |
+| e_sh | benches/column_sweep.sp | the step of A when SH opens, with the column at 1.6 V through 2.9 kOhm |
+| C_p, g, a(), b() | benches/column_sweep.sp | every group's plates fall from VREFP to VREFN in 1 us with A and INP floating, and end-point lines over the sweep |
+| V_os | benches/column_trip.sp | after the conversion's sampling order (COLRST, CLAMP, AZ, SH), 16 steps of 65 uV at A through the trip, one every 100 ns with the strobe 50 ns after each |
+| r (coarse, tap) | benches/step_residual.sp | the preamplifier output 50 ns after a group step and after a tap step, each ending at the comparator's balance |
+
+V_os includes the latch's offset and its kickback, which the preamplifier's zero crossing alone misses by 220 to 280 uV at tt. The trip run is one transient with KLU and Gear integration, because with reltol=1e-4 it took 41 CPU-s instead of 13.
+
+The testbench model/model_harness.sv puts adc_ctrl and the model together with the bench pixel's two levels. With `+difference=V` it converts one difference, and with `+transitions=FILE` it finds every transition k (the difference at which the code first reaches k) by bracketing above the previous one and bisecting to 0.01 LSB. `make model` builds it with Verilator into build/model/model_harness, and `make all` includes it.
+
+### Model benches
+
+| Bench | Row | What it runs |
+|---|---|---|
+| model_agreement | model_agreement | the block runs, the model at (code + 0.5) LSB, then benches/conversion.sp on transistors. It prints every parameter, both codes and difference_lsb |
+| linearity | dnl, inl | one mismatch sample: benches/bank_ladder.sp at the sample's seed, the transition search, and the worst DNL and INL against the end-point line (scripts/transfer_linearity.py) |
+| model_parameters | none | the block runs alone, for `make model-convert` |
+
+The linearity bench takes the bank and the ladder of its own sample and holds the rest ideal. C_p, g, V_os and e_sh move or scale every transition alike and drop out of an end-point fit. The bends and the step residuals are nominal effects, and their runs take about 25 CPU-s, more than ten times the 2 CPU-s that a sample may take, so the worst INL below leaves out the A bend (0.68 LSB at tt in model_agreement).
+
+The planted fault bank_unit_missing deletes unit C9_16 from the bank schematic. Each fine step of group 9 then falls one LSB short, and codes go missing between 2048 and 2303, so the dnl row fails with 1 LSB.
+
+### Model results
+
+The parameters at tt, from the model_parameters run of `make model-convert` on this tree (build/work/model/parameters), with the extracted core and the other blocks on their schematics:
+
+| Parameter | Value |
+|---|---|
+| C_1 .. C_16, C_u | 320.256 fF each, 20.016 fF |
+| R_1 .. R_16 | 3923.76 to 3923.77 Ohm |
+| C_p | 246.96 fF |
+| e_sh | +9.67 uV |
+| g | 0.93035 |
+| A bend, INP bend | 0.681 LSB and 630 uV at most |
+| Trip, V_os | A 79 uV above A_az, so V_os = -56 uV at INP |
+| Coarse and tap residual | 0.00075 and 0.0054 of the step (preamplifier gain 16.5) |
+
+Each model_agreement run below took 237 to 311 CPU-s, of which the block runs take about 27 and the transistor conversion the rest (`/usr/bin/time` on `signoff sim signoff/kisrampcolumn.toml model_agreement --corner tt --at code=N`, with the machine loaded by other runs). The runs at 1075 and 4070 had a trip run of 20 steps, the run at 21 one of 14, and none of them had the conversion's sampling order yet (trips of +19.9 uV and -0.9 uV). The last column is the model as it stands, whose trip run has that order:
+
+| Code | Transistors | Model in that run | Difference | Model now |
+|---|---|---|---|---|
+| 21 | 20 | 21 | 1 LSB | 21 |
+| 1075 | 1075 | 1075 | 0 LSB | 1075 |
+| 4070 | 4069 | 4070 | 1 LSB | 4069 |
+
+At the other five codes the model now gives 555, 1590, 2110, 2629 and 3149, the codes of the CI run's transistor conversions. The conversion's sampling order moves the trip to 79 uV above A_az. The comparator_offset bench gives +228 uV for the same core, a figure that also holds its own SH injection, and the difference has not been traced.
+
+Each linearity sample takes 1.8 CPU-s (`/usr/bin/time` on scripts/linearity.py in a sample's folder), 0.2 s of it in ngspice and 1.3 s in the transition search. The 200 samples of `make plot-linearity` gave a worst DNL of 0.337 LSB (sample 191) and a worst INL of 1.409 LSB (sample 64). In a scratch copy with the bank_unit_missing fault, three samples gave a DNL of 1 LSB and an INL of 7.8 to 8.4 LSB.
+
+![DNL and INL of the worst of 200 mismatch columns at tt, from the model](doc/linearity_tt.png)
+
 ## Using it
 
-You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), xschem, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout with its Python module, make, Python 3 with pytest (and matplotlib for `make plot-conversion`), the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), xschem, Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout with its Python module, make, Python 3 with pytest (and matplotlib for `make plot-conversion` and `make plot-linearity`), the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -116,4 +191,7 @@ You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), x
 | `make crossings`, `make comparator-crossings` | the short benches and two conversions at the crossings of the specification's ranges (review/crossings.toml), outside CI |
 | `make layout`, `make layout-png` | draws the comparator core in Magic (build/layout/comparator_core.gds) and its picture |
 | `make logic-tb` | the self-checking testbench of adc_ctrl in Icarus and Verilator |
+| `make model` | builds the model's testbench with Verilator (part of `make all`) |
+| `make model-convert CODE=N` | extracts the model's parameters at tt once (build/model/column_parameters.txt) and converts N + 0.5 LSB on the model |
+| `make plot-linearity` | runs the 200 mismatch columns of the linearity bench and plots the worst one into doc/linearity_tt.png |
 
