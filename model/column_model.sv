@@ -117,6 +117,7 @@ module column_model (
     derive();
     dec = 1'b0;
     holding = 1'b0;
+    last_sel_n = '0;
     input_now = 0.0;
     input_before = 0.0;
     residual = 0.0;
