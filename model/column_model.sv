@@ -42,7 +42,8 @@ module column_model (
   real charge_held;
   bit  holding;
   real input_now, input_before, residual;
-  logic [16:0] last_sel_n;
+  realtime step_time;
+  logic [16:0] sel_n_now, sel_n_before;
 
   // Read one named value from the parameter file
   function automatic bit take(input string name, input real value);
@@ -117,7 +118,9 @@ module column_model (
     derive();
     dec = 1'b0;
     holding = 1'b0;
-    last_sel_n = '0;
+    step_time = -1.0;
+    sel_n_now = '0;
+    sel_n_before = '0;
     input_now = 0.0;
     input_before = 0.0;
     residual = 0.0;
@@ -190,14 +193,21 @@ module column_model (
   always @(posedge sh) holding = 1'b0;
 
   // Follow each step, keeping what is left of it at the strobe.
-  // A step that moves a group between VREFP and VREFN settles as a coarse step, every other as a tap step.
+  // The selects of one clock edge can arrive as separate events, so the
+  // state before the step is taken at the first of them only. A step that
+  // moves a group between VREFP and VREFN settles as a coarse step, every
+  // other as a tap step.
   always @(sel_n or sel_t or tap_g or tap_u) begin
-    if (holding) begin
+    if ($realtime != step_time) begin
+      step_time = $realtime;
       input_before = input_now;
-      input_now = comparator_input(a_level());
-      residual = (sel_n != last_sel_n) ? coarse_residual : tap_residual;
+      sel_n_before = sel_n_now;
     end
-    last_sel_n = sel_n;
+    sel_n_now = sel_n;
+    if (holding) begin
+      input_now = comparator_input(a_level());
+      residual = (sel_n != sel_n_before) ? coarse_residual : tap_residual;
+    end
   end
 
   // Decide at the strobe

@@ -181,10 +181,10 @@ def test_deck_parameter_is_read_and_a_missing_one_fails(tmp_path):
         column_blocks.deck_param(deck, "col_reset_target")
 
 
-def harness(*arguments):
+def harness(*arguments, parameters="model_ideal.txt"):
     path = ROOT / "build" / "model" / "model_harness"
     assert path.is_file(), "build the model harness first (make model)"
-    done = subprocess.run([str(path), f"+column_parameters={CASES / 'model_ideal.txt'}", "+reset_level=1.6", *arguments],
+    done = subprocess.run([str(path), f"+column_parameters={CASES / parameters}", "+reset_level=1.6", *arguments],
                           capture_output=True, text=True, check=True)
     return done.stdout
 
@@ -197,3 +197,11 @@ def test_ideal_model_converts_the_bin_centre(code):
 
 def test_ideal_model_clamps_the_top():
     assert "model_code = 4095\n" in harness(f"+difference={4100.5 / 4096!r}")
+
+
+def test_tap_residual_keeps_a_fine_step_that_barely_crossed():
+    # Fine step 2 crosses 31.9 LSB by 0.1 LSB. Half of the 16 LSB step left at
+    # the strobe reads it as not crossed, and the unit scan then crosses at once.
+    difference = f"+difference={31.9 / 4096!r}"
+    assert "model_code = 31\n" in harness(difference)
+    assert "model_code = 32\n" in harness(difference, parameters="model_tap_residual.txt")
