@@ -174,7 +174,7 @@ Each model_agreement run below took 237 to 311 CPU-s, of which the block runs ta
 
 At the other five codes the model now gives 555, 1590, 2110, 2629 and 3149, the codes of the CI run's transistor conversions. The conversion's sampling order moves the trip to 79 uV above A_az. The comparator_offset bench gives +228 uV for the same core, a figure that also holds its own SH injection, and the difference has not been traced.
 
-Each linearity sample takes 1.8 CPU-s (`/usr/bin/time` on scripts/linearity.py in a sample's folder), 0.2 s of it in ngspice and 1.3 s in the transition search, and the 200 samples of `make plot-linearity` took 316 CPU-s. They gave a worst DNL of 0.337 LSB (sample 191) and a worst INL of 1.409 LSB (sample 64). The nominal column with the parameters above, bends and residuals included, has a DNL of 0.188 LSB (code 1791) and an INL of 0.837 LSB (transition 1536) on its own (model_harness +transitions on build/model/column_parameters.txt). The linearity bench leaves that part out, and both bends are bowls near mid-scale like the INL of sample 64, so the two can add. In a scratch copy with the bank_unit_missing fault, three samples gave a DNL of 1 LSB and an INL of 7.8 to 8.4 LSB.
+Each linearity sample takes 1.8 CPU-s (`/usr/bin/time` on scripts/linearity.py in a sample's folder), 0.2 s of it in ngspice and 1.3 s in the transition search, and the 200 samples of `make plot-linearity` took 316 CPU-s. They gave a worst DNL of 0.337 LSB (sample 191) and a worst INL of 1.409 LSB (sample 64). The nominal column with the parameters above, bends and residuals included, has a DNL of 0.188 LSB (code 1791) and an INL of 0.837 LSB (transition 1536) on its own (model_harness +transitions on build/model/column_parameters.txt). The linearity bench leaves that part out. Its INL is a bowl of -0.84 LSB near mid-scale, of the same sign and shape as the INL of sample 64, so the two can add. In a scratch copy with the bank_unit_missing fault, three samples gave a DNL of 1 LSB and an INL of 7.8 to 8.4 LSB.
 
 ![DNL and INL of the worst of 200 mismatch columns at tt, from the model](doc/linearity_tt.png)
 
