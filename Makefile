@@ -10,7 +10,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODE ?=
 
-.PHONY: all netlists top-check unit-tests signoff test convert code-check pending vrefp review-az review-sh review-1023 plot-conversion plot-noise
+.PHONY: all netlists top-check unit-tests signoff test convert code-check pending vrefp review-az review-sh review-1023 plot-conversion plot-noise datasheet-table
 all: netlists top-check cosim logic-spice
 
 netlists: $(NETLISTS)
@@ -98,3 +98,8 @@ plot-conversion: all
 plot-noise: all
 	signoff sim signoff/kisrampcolumn.toml comparator_noise --corner ss_hot --out build/work/noise-plot
 	python3 scripts/plot_noise.py build/work/noise-plot/spec/comparator_noise/ss_hot/noise_density.txt ss_hot doc/comparator_noise_density.png
+
+# write the performance table of the datasheet and the README from the last make test
+datasheet-table:
+	python3 scripts/datasheet_table.py --run build/signoff/kisrampcolumn signoff/kisrampcolumn.toml \
+	  --run build/signoff/comparator_core signoff/comparator_core.toml --rst doc/performance.rst --readme README.md
