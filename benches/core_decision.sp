@@ -44,8 +44,13 @@ xswn col sh a vssa sg13_hv_nmos w=10u l=0.45u ng=2 m=1
 xswp col shb a vdda sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 
 * bank stand-in with two ramp steps, a preset at 500 ns and the test step at 600 ns
+* Each step is the gain of a source on a unit edge, so that a trial resumed
+* from a snapshot can set it with alter.
 vrefp vrefp 0 {vrefp}
-vramp ramps 0 pwl(0 {vrefp} 500n {vrefp} 501n {vrefp - vr1} 600n {vrefp - vr1} 601n {vrefp - vr2})
+vpreset_edge preset_edge 0 pwl(0 0 500n 0 501n 1)
+vtest_edge test_edge 0 pwl(0 0 600n 0 601n 1)
+epreset preset vrefp preset_edge 0 {-vr1}
+etest ramps preset test_edge 0 {vr1 - vr2}
 rramp ramps ramp 100
 xbank1 a vrefp cap_cmim w=26.1u l=26.1u
 xbank2 a vrefp cap_cmim w=26.1u l=26.1u
@@ -64,113 +69,5 @@ xbuffer_p dec_l dec vddd vddd sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 xbuffer_n dec_l dec vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 .options method=gear reltol=1e-4
-.control
-set num_threads=1
-save a dec strobe vdda
-
-* rising DEC: preset far from crossing, then bisect the test step
-alterparam vr1 = 0.05
-set low = 0.02
-set high = 0.3
-repeat 12
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam vr2 = $middle
-  reset
-  tran 0.5n 700n
-  let crossed = -1
-  let ratio = v(dec) / v(vdda)
-  meas tran crossed find ratio at=698n
-  if crossed < 0
-    echo "error: decision not measured"
-    quit 1
-  end
-  if crossed > 0.5
-    set high = $middle
-  else
-    set low = $middle
-  end
-end
-if $low = 0.02 or $high = 0.3
-  echo "error: trip point outside the search window"
-  quit 1
-end
-let first = -1
-let second = -1
-meas tran first find v(a) at=595n
-meas tran second find v(a) at=645n
-let per_volt = (first - second) / ($middle - 0.05)
-if per_volt <= 0
-  echo "error: ramp gain not measured"
-  quit 1
-end
-set per_volt = "$&per_volt"
-let test = $high + 100e-6 / per_volt
-set test = "$&test"
-alterparam vr2 = $test
-reset
-tran 0.1n 800n
-let ratio = v(dec) / v(vdda)
-let strobe_ratio = v(strobe) / v(vdda)
-let rise_ns = -1
-meas tran strobe_at when strobe_ratio=0.5 rise=2
-meas tran dec_at when ratio=0.5 rise=1 td=640n
-let rise_ns = (dec_at - strobe_at) * 1e9
-if rise_ns <= 0
-  echo "error: rising decision not measured"
-  quit 1
-end
-print rise_ns
-set rise_ns = "$&rise_ns"
-
-* falling DEC: preset crossed, then bisect the test step
-alterparam vr1 = 0.35
-set low = 0.02
-set high = 0.3
-repeat 12
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam vr2 = $middle
-  reset
-  tran 0.5n 700n
-  let crossed = -1
-  let ratio = v(dec) / v(vdda)
-  meas tran crossed find ratio at=698n
-  if crossed < 0
-    echo "error: decision not measured"
-    quit 1
-  end
-  if crossed > 0.5
-    set high = $middle
-  else
-    set low = $middle
-  end
-end
-if $low = 0.02 or $high = 0.3
-  echo "error: trip point outside the search window"
-  quit 1
-end
-let test = $low - 100e-6 / $per_volt
-set test = "$&test"
-alterparam vr2 = $test
-reset
-tran 0.1n 800n
-let ratio = v(dec) / v(vdda)
-let strobe_ratio = v(strobe) / v(vdda)
-let fall_ns = -1
-meas tran strobe_at when strobe_ratio=0.5 rise=2
-meas tran dec_at when ratio=0.5 fall=1 td=640n
-let fall_ns = (dec_at - strobe_at) * 1e9
-if fall_ns <= 0
-  echo "error: falling decision not measured"
-  quit 1
-end
-print fall_ns
-
-let decision_ns = fall_ns
-if $rise_ns > fall_ns
-  let decision_ns = $rise_ns
-end
-print decision_ns
-.endc
+.include $ROOT/benches/decision_search.inc
 .end
