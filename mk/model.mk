@@ -6,7 +6,7 @@ MODEL_SIM := signoff sim signoff/kisrampcolumn.toml
 MODEL_OUT := build/work/model
 LINEARITY_SAMPLES ?= 200
 
-.PHONY: model model-convert linearity-run plot-linearity
+.PHONY: model model-convert linearity-run plot-linearity column-agreement
 
 all: model
 
@@ -38,3 +38,10 @@ linearity-run: model netlists
 
 plot-linearity: linearity-run
 	PYTHONPATH=scripts python3 scripts/plot_linearity.py '$(MODEL_OUT)/linearity/spec/linearity/tt_sample_*/transitions.txt' $(LINEARITY_PNG)
+
+# compare the linearity bench's bends and residuals at tt with those of the separate block runs
+column-agreement: model netlists
+	$(MODEL_SIM) model_parameters --corner tt --out $(MODEL_OUT)/parameters
+	$(MODEL_SIM) linearity --corner tt --samples 0 --out $(MODEL_OUT)/nominal
+	PYTHONPATH=scripts python3 scripts/column_agreement.py $(MODEL_OUT)/parameters/spec/model_parameters/tt/column_parameters.txt \
+		$(MODEL_OUT)/nominal/spec/linearity/tt/column_parameters.txt

@@ -23,6 +23,7 @@ SWEEP_END = 1500e-9
 SWEEP_SETTLED = 1599e-9
 SWEEP_LEAST_SPAN = 0.9
 BEND_POINTS = 41
+COLUMN_BEND_POINTS = 61
 
 # Instants and window of benches/column_trip.sp
 TRIP_AUTOZERO = 269e-9
@@ -33,13 +34,23 @@ TRIP_STEPS = 16
 TRIP_ABOVE = 800e-6
 TRIP_BELOW = 240e-6
 
-# Instants of benches/step_residual.sp, 50 ns after each step is the strobe
-COARSE_BEFORE = 499e-9
-COARSE_STROBE = 550e-9
-COARSE_SETTLED = 690e-9
-TAP_BEFORE = 1099e-9
-TAP_STROBE = 1150e-9
-TAP_SETTLED = 1290e-9
+# Steps of benches/step_residual.sp, read 1 ns before, at the strobe 50 ns
+# after, and settled 190 ns after
+COARSE_STEP = 500e-9
+TAP_STEP = 1100e-9
+STEP_BEFORE = -1e-9
+STEP_STROBE = 50e-9
+STEP_SETTLED = 190e-9
+
+# Instants of benches/column_linearity.sp
+# The sweep is read from 5 ns into the ramp, because the first nanosecond
+# carries a start transient of about 12 uV that would tilt the end-point line.
+COLUMN_AUTOZERO = 9e-9
+COLUMN_SWEEP_START = 350e-9
+COLUMN_SWEEP_END = 1345e-9
+COLUMN_COARSE_STEP = 1560e-9
+COLUMN_TAP_STEP = 1860e-9
+COLUMN_NAMES = ["a", "plates", "xcomparator.inp", "xcomparator.inn", "xcomparator.out1", "xcomparator.out2"]
 
 
 class BlockError(Exception):
@@ -110,16 +121,15 @@ def bank_and_ladder(values):
     return {"c_group": groups, "c_unit": unit, "r_segment": segments}
 
 
-def sweep_parameters(table, bank):
-    """Injection, C_p, INP gain and both bends from the column sweep.
+def bends(table, a_autozero, start, end, swept, bank, points=BEND_POINTS):
+    """C_p, the INP gain and both bends from a sweep of A downwards from start to end.
 
-    The end-point lines over the sweep carry the linear parts (C_A and the INP
-    gain), so both bends are zero at the start and at the end of the sweep."""
-    a_autozero = at(table, "a", SWEEP_AUTOZERO)
-    injection = at(table, "a", SWEEP_AFTER_SH) - at(table, "a", SWEEP_BEFORE_SH)
-    rows = [index for index, time in enumerate(table["time"]) if SWEEP_START <= time <= SWEEP_END]
-    if len(rows) < BEND_POINTS:
-        raise BlockError("the sweep has too few rows")
+    swept is the bank capacitance on the swept plates. The end-point lines over
+    the sweep carry the linear parts (C_A and the INP gain), so both bends are
+    zero at the start and at the end of the sweep."""
+    rows = [index for index, time in enumerate(table["time"]) if start <= time <= end]
+    if len(rows) < points:
+        raise BlockError(f"the sweep has {len(rows)} rows, fewer than {points}")
     rise = [table["a"][index] - a_autozero for index in rows]
     plates = [table["plates"][index] for index in rows]
     inp = [table["xcomparator.inp"][index] for index in rows]
@@ -131,9 +141,8 @@ def sweep_parameters(table, bank):
 
     # full scale: the end-point step of A over the plates' swing
     a_per_plate = span / (plates[0] - plates[-1])
-    groups = sum(bank["c_group"])
-    c_a = groups / a_per_plate
-    c_p = c_a - groups - bank["c_unit"]
+    c_a = swept / a_per_plate
+    c_p = c_a - sum(bank["c_group"]) - bank["c_unit"]
     if c_p <= 0:
         raise BlockError(f"C_p is {c_p:.4g} F")
     inp_gain = (inp[0] - inp[-1]) / span
@@ -144,15 +153,8 @@ def sweep_parameters(table, bank):
     a_bend = sorted((r, r - (rise[0] + a_per_plate * (p - plates[0]))) for r, p in zip(rise, plates))
     inp_bend = sorted((r, v - (inp[0] + inp_gain * (r - rise[0]))) for r, v in zip(rise, inp))
     low, high = rise[-1], rise[0]
-    grid = [low + (high - low) * k / (BEND_POINTS - 1) for k in range(BEND_POINTS - 1)] + [high]
-
-    # trip estimate from the settled end, for the window of the trip run
-    end_rise = at(table, "a", SWEEP_SETTLED) - a_autozero
-    end_input = at(table, "xcomparator.inp", SWEEP_SETTLED) - at(table, "xcomparator.inn", SWEEP_SETTLED)
-    trip_estimate = end_rise - end_input / inp_gain
+    grid = [low + (high - low) * k / (points - 1) for k in range(points - 1)] + [high]
     return {
-        "a_autozero": a_autozero,
-        "sh_injection": injection,
         "c_p": c_p,
         "c_a": c_a,
         "inp_gain": inp_gain,
@@ -161,8 +163,21 @@ def sweep_parameters(table, bank):
         "a_per_plate": a_per_plate,
         "plate_end": plates[-1],
         "rise_end": rise[-1],
-        "trip_estimate": trip_estimate,
     }
+
+
+def sweep_parameters(table, bank):
+    """Injection, C_p, INP gain and both bends from the column sweep, with every group swept."""
+    a_autozero = at(table, "a", SWEEP_AUTOZERO)
+    sweep = bends(table, a_autozero, SWEEP_START, SWEEP_END, sum(bank["c_group"]), bank)
+    sweep["a_autozero"] = a_autozero
+    sweep["sh_injection"] = at(table, "a", SWEEP_AFTER_SH) - at(table, "a", SWEEP_BEFORE_SH)
+
+    # trip estimate from the settled end, for the window of the trip run
+    end_rise = at(table, "a", SWEEP_SETTLED) - a_autozero
+    end_input = at(table, "xcomparator.inp", SWEEP_SETTLED) - at(table, "xcomparator.inn", SWEEP_SETTLED)
+    sweep["trip_estimate"] = end_rise - end_input / sweep["inp_gain"]
+    return sweep
 
 
 def trip_window(sweep):
@@ -196,7 +211,7 @@ def trip_offset(table, vddd, inp_gain, inp_bend):
     return -(inp_gain * trip + interpolate(inp_bend, trip)), trip
 
 
-def step_residuals(table):
+def step_residuals(table, coarse_step=COARSE_STEP, tap_step=TAP_STEP):
     """Share of a coarse step and of a tap step left at the strobe, at the comparator input."""
     def output(time):
         return at(table, "xcomparator.out1", time) - at(table, "xcomparator.out2", time)
@@ -204,17 +219,32 @@ def step_residuals(table):
     def difference(time):
         return at(table, "xcomparator.inp", time) - at(table, "xcomparator.inn", time)
 
-    tap_step = difference(TAP_BEFORE) - difference(TAP_SETTLED)
-    preamp_gain = (output(TAP_BEFORE) - output(TAP_SETTLED)) / tap_step
+    tap_before, tap_strobe, tap_settled = (tap_step + offset for offset in (STEP_BEFORE, STEP_STROBE, STEP_SETTLED))
+    tap_size = difference(tap_before) - difference(tap_settled)
+    preamp_gain = (output(tap_before) - output(tap_settled)) / tap_size
     if abs(preamp_gain) < 2:
         raise BlockError(f"the preamplifier gain is {preamp_gain:.3f}")
-    tap = (output(TAP_STROBE) - output(TAP_SETTLED)) / (output(TAP_BEFORE) - output(TAP_SETTLED))
-    coarse_step = difference(COARSE_BEFORE) - difference(COARSE_SETTLED)
-    coarse = (output(COARSE_STROBE) - output(COARSE_SETTLED)) / preamp_gain / coarse_step
+    tap = (output(tap_strobe) - output(tap_settled)) / (output(tap_before) - output(tap_settled))
+
+    # the coarse step overdrives the preamplifier, so it is referred by the tap step's gain
+    coarse_before, coarse_strobe, coarse_settled = (coarse_step + offset for offset in (STEP_BEFORE, STEP_STROBE, STEP_SETTLED))
+    coarse_size = difference(coarse_before) - difference(coarse_settled)
+    coarse = (output(coarse_strobe) - output(coarse_settled)) / preamp_gain / coarse_size
     for name, share in (("tap", tap), ("coarse", coarse)):
         if not -1 < share < 1:
             raise BlockError(f"the {name} step leaves {share:.3f} of itself at the strobe")
     return {"coarse_residual": coarse, "tap_residual": tap, "preamp_gain": preamp_gain}
+
+
+def column_parameters(table, bank):
+    """C_p, the INP gain, both bends and both residuals from the run of benches/column_linearity.sp.
+
+    Groups 2 to 16 are swept, group 1 makes the measured steps."""
+    a_autozero = at(table, "a", COLUMN_AUTOZERO)
+    parameters = bends(table, a_autozero, COLUMN_SWEEP_START, COLUMN_SWEEP_END, sum(bank["c_group"][1:]), bank,
+                       COLUMN_BEND_POINTS)
+    parameters.update(step_residuals(table, COLUMN_COARSE_STEP, COLUMN_TAP_STEP))
+    return parameters
 
 
 def parameter_lines(parameters):
@@ -228,6 +258,63 @@ def parameter_lines(parameters):
     lines += [f"a_bend {x:.9e} {value:.9e}" for x, value in parameters["a_bend"]]
     lines += [f"inp_bend {x:.9e} {value:.9e}" for x, value in parameters["inp_bend"]]
     return "\n".join(lines) + "\n"
+
+
+def read_parameter_lines(text):
+    """A model parameter file read back: scalars by name, the bends as point lists."""
+    scalars = {}
+    bends = {"a_bend": [], "inp_bend": []}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if not all(NUMBER.fullmatch(word) for word in words[1:]):
+            raise BlockError(f"parameter line {line.strip()!r} is not a name and numbers")
+        values = [float(word) for word in words[1:]]
+        if words[0] in bends and len(values) == 2:
+            bends[words[0]].append(tuple(values))
+        elif words[0] not in bends and len(values) == 1 and words[0] not in scalars:
+            scalars[words[0]] = values[0]
+        else:
+            raise BlockError(f"parameter line {line.strip()!r} is not understood")
+    needed = ["inp_gain", "coarse_residual", "tap_residual"]
+    missing = [name for name in needed if name not in scalars] + [name for name, points in bends.items() if len(points) < 2]
+    if missing:
+        raise BlockError("the parameters have no " + ", ".join(missing))
+    for name, points in bends.items():
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise BlockError(f"{name} is not in rising order")
+    return scalars | bends
+
+
+def bend_difference(reference, other):
+    """Largest difference of two bends on the reference's points that both cover.
+
+    Each bend is first taken against its own end-point line over the common
+    range, because a linear part moves every transition in proportion and drops
+    out of an end-point fit."""
+    low = max(reference[0][0], other[0][0])
+    high = min(reference[-1][0], other[-1][0])
+    points = [x for x, _ in reference if low <= x <= high]
+    if len(points) < 3:
+        raise BlockError("the two bends share fewer than three points")
+    low, high = points[0], points[-1]
+
+    def against_line(bend):
+        start, end = interpolate(bend, low), interpolate(bend, high)
+        return [interpolate(bend, x) - start - (end - start) * (x - low) / (high - low) for x in points]
+
+    return max(abs(a - b) for a, b in zip(against_line(reference), against_line(other)))
+
+
+def agreement(reference, other):
+    """Differences of other's bends (in LSB at A) and residuals from reference's."""
+    return {
+        "a_bend_difference_lsb": bend_difference(reference["a_bend"], other["a_bend"]) / LSB,
+        "inp_bend_difference_lsb": bend_difference(reference["inp_bend"], other["inp_bend"]) / (reference["inp_gain"] * LSB),
+        "coarse_residual_difference": other["coarse_residual"] - reference["coarse_residual"],
+        "tap_residual_difference": other["tap_residual"] - reference["tap_residual"],
+    }
 
 
 def deck_param(path, name):
@@ -258,6 +345,12 @@ def values_of(text, names):
 def bank_ladder_run(root, folder, header, netlist):
     names = [f"c_group{k}" for k in range(1, GROUPS + 1)] + ["c_unit"] + [f"r_segment{k}" for k in range(1, SEGMENTS + 1)]
     return bank_and_ladder(values_of(run_block(root, folder, header, netlist, "bank_ladder"), names))
+
+
+def column_run(root, folder, header, netlist, bank):
+    """Bends and residuals of one column, in one run of benches/column_linearity.sp."""
+    run_block(root, folder, header, netlist, "column_linearity")
+    return column_parameters(read_table((folder / "column_linearity.txt").read_text(), COLUMN_NAMES), bank)
 
 
 def extract(root, folder, header, netlist, vddd):

@@ -12,21 +12,22 @@ import transfer_linearity
 RESOLUTION = 0.01
 
 
-def sample_parameters(root, bank):
-    """The model's parameters for one column: its own bank and ladder, the rest held ideal.
+def sample_parameters(root, bank, column):
+    """The model's parameters for one column: its own bank, ladder, C_p, INP gain, bends and residuals.
 
-    C_p, the INP gain, the comparator offset and the SH injection scale or
-    shift every transition alike, so they drop out of an end-point fit. The
-    bends and the step residuals are the nominal circuit's and do not come from
-    mismatch. They are held at zero because their runs take about 25 CPU-s,
-    more than ten samples' budget; model_agreement prints their nominal values."""
+    The comparator offset V_os and the SH injection e_sh are held at zero.
+    Each moves the trip point or A_held by the same voltage at every code, so
+    it shifts every transition alike and drops out of the end-point fit (e_sh
+    also moves the point at which the A bend is read, by 10 uV, which is worth
+    less than 0.001 LSB). C_p and the INP gain come from the sample's own run,
+    because with the bends in they no longer drop out: C_p sets the span of
+    A - A_az over which the A bend is read, and the INP gain weighs the INP bend
+    against the step that each residual is taken from."""
     parameters = {"vrefp": column_blocks.deck_param(root / "benches" / "vrefp.inc", "vrefp"), "vrefn": 0.0}
     parameters.update(bank)
-    parameters.update({
-        "c_p": 0.0, "sh_injection": 0.0, "inp_gain": 1.0, "offset": 0.0,
-        "coarse_residual": 0.0, "tap_residual": 0.0,
-        "a_bend": [(-1.0, 0.0), (2.0, 0.0)], "inp_bend": [(-1.0, 0.0), (2.0, 0.0)],
-    })
+    parameters.update({name: column[name] for name in (
+        "c_p", "inp_gain", "a_bend", "inp_bend", "coarse_residual", "tap_residual")})
+    parameters.update({"sh_injection": 0.0, "offset": 0.0})
     return parameters
 
 
@@ -41,8 +42,12 @@ def main():
     # measure this sample's bank and ladder
     print(f"linearity: bank and ladder of sample {seed}", file=sys.stderr)
     bank = column_blocks.bank_ladder_run(root, folder, header, netlist)
+
+    # sweep and step this sample's column
+    print(f"linearity: bends and step residuals of sample {seed}", file=sys.stderr)
+    column = column_blocks.column_run(root, folder, header, netlist, bank)
     parameter_file = folder / "column_parameters.txt"
-    parameter_file.write_text(column_blocks.parameter_lines(sample_parameters(root, bank)))
+    parameter_file.write_text(column_blocks.parameter_lines(sample_parameters(root, bank, column)))
 
     # find every transition on the model
     print("linearity: searching the transitions", file=sys.stderr)
@@ -53,6 +58,12 @@ def main():
     segments = bank["r_segment"]
     print(f"group_spread_pct = {(max(groups) - min(groups)) / (sum(groups) / len(groups)) * 100:.4f}")
     print(f"segment_spread_pct = {(max(segments) - min(segments)) / (sum(segments) / len(segments)) * 100:.4f}")
+    print(f"c_p_ff = {column['c_p'] * 1e15:.2f}")
+    print(f"inp_gain = {column['inp_gain']:.5f}")
+    print(f"a_bend_lsb = {max(abs(value) for _, value in column['a_bend']) / column_blocks.LSB:.3f}")
+    print(f"inp_bend_uv = {max(abs(value) for _, value in column['inp_bend']) * 1e6:.2f}")
+    print(f"coarse_residual = {column['coarse_residual']:.6f}")
+    print(f"tap_residual = {column['tap_residual']:.6f}")
 
 
 if __name__ == "__main__":

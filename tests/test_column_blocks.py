@@ -205,3 +205,136 @@ def test_tap_residual_keeps_a_fine_step_that_barely_crossed():
     difference = f"+difference={31.9 / 4096!r}"
     assert "model_code = 31\n" in harness(difference)
     assert "model_code = 32\n" in harness(difference, parameters="model_tap_residual.txt")
+
+
+def column_table(a_per_plate=0.89, gain=0.93, a_bend=150e-6, inp_bend=-600e-6, coarse_share=0.0014, tap_share=0.006,
+                 preamp_gain=-16.5):
+    """A run of the column deck with known parts: a sweep of groups 2 to 16, then a coarse and a tap step."""
+    a_autozero, top, bottom = 0.61, 0.995, -0.0101
+    coarse_at, tap_at = column_blocks.COLUMN_COARSE_STEP, column_blocks.COLUMN_TAP_STEP
+    coarse_size, tap_size = 62e-3, 3.9e-3
+    table = {name: [] for name in ["time"] + column_blocks.COLUMN_NAMES}
+    for step in range(2061):
+        time = step * 1e-9
+        start, end = column_blocks.COLUMN_SWEEP_START, column_blocks.COLUMN_SWEEP_END
+        share = min(max((time - start) / (end - start), 0.0), 1.0)
+        if time < 30e-9:
+            rise = 0.0
+        elif time <= end:
+            rise = top + (bottom - top) * share
+        elif time < coarse_at:
+            rise = coarse_size if time >= coarse_at - 200e-9 else bottom
+        elif time < tap_at - 100e-9:
+            rise = 0.0
+        else:
+            rise = tap_size if time < tap_at else 0.0
+        plates = 0.03 + rise / a_per_plate
+        shape = math.sin(math.pi * share) if start <= time <= end else 0.0
+        settled = preamp_gain * gain * rise
+        output = settled
+        if coarse_at <= time < coarse_at + 100e-9:
+            output += preamp_gain * gain * coarse_share * coarse_size
+        if tap_at <= time < tap_at + 100e-9:
+            output += preamp_gain * gain * tap_share * tap_size
+        table["time"].append(time)
+        table["a"].append(a_autozero + rise + a_bend * shape)
+        table["plates"].append(plates)
+        table["xcomparator.inp"].append(1.2 + gain * (rise + a_bend * shape) + inp_bend * shape)
+        table["xcomparator.inn"].append(1.2)
+        table["xcomparator.out1"].append(1.0 + output / 2)
+        table["xcomparator.out2"].append(1.0 - output / 2)
+    return table
+
+
+def test_column_run_gives_known_parameters():
+    column = column_blocks.column_parameters(column_table(), BANK)
+    assert column["c_p"] == pytest.approx(15 * 320e-15 / 0.89 - 5.14e-12, rel=1e-6)
+    assert column["inp_gain"] == pytest.approx(0.93, abs=1e-9)
+    assert max(value for _, value in column["a_bend"]) == pytest.approx(150e-6, rel=0.01)
+    assert min(value for _, value in column["inp_bend"]) == pytest.approx(-600e-6, rel=0.01)
+    assert column["coarse_residual"] == pytest.approx(0.0014, abs=1e-9)
+    assert column["tap_residual"] == pytest.approx(0.006, abs=1e-9)
+    assert len(column["a_bend"]) == column_blocks.COLUMN_BEND_POINTS
+
+
+@pytest.mark.parametrize("case", [{"a_per_plate": 0.999}, {"preamp_gain": -1.0}, {"tap_share": 1.5}])
+def test_implausible_column_run_fails(case):
+    with pytest.raises(column_blocks.BlockError):
+        column_blocks.column_parameters(column_table(**case), BANK)
+
+
+def test_column_run_with_too_few_sweep_rows_fails():
+    table = column_table()
+    keep = [index for index, time in enumerate(table["time"])
+            if not column_blocks.COLUMN_SWEEP_START < time < column_blocks.COLUMN_SWEEP_END or index % 20 == 0]
+    with pytest.raises(column_blocks.BlockError):
+        column_blocks.column_parameters({name: [values[k] for k in keep] for name, values in table.items()}, BANK)
+
+
+def test_parameter_file_reads_back():
+    parameters = column_blocks.read_parameter_lines((CASES / "model_ideal.txt").read_text())
+    assert parameters["inp_gain"] == 0.97
+    assert parameters["c_group1"] == 320e-15
+    assert parameters["a_bend"] == [(-0.1, 0.0), (1.1, 0.0)]
+
+
+@pytest.mark.parametrize("change", [("inp_gain 0.97", "inp_gain 0.97 1"), ("inp_gain 0.97", "inp_gain nine"),
+                                    ("inp_gain 0.97\n", ""), ("a_bend 1.1 0\n", ""), ("a_bend 1.1 0", "a_bend -0.2 0"),
+                                    ("offset 0", "offset 0\noffset 0")])
+def test_garbled_parameter_file_fails(change):
+    text = (CASES / "model_ideal.txt").read_text()
+    assert change[0] in text
+    with pytest.raises(column_blocks.BlockError):
+        column_blocks.read_parameter_lines(text.replace(change[0], change[1], 1))
+
+
+def bend(bump, slope=0.0, low=-0.01, high=0.99, points=41):
+    xs = [low + (high - low) * k / (points - 1) for k in range(points)]
+    return [(x, bump * math.sin(math.pi * (x - low) / (high - low)) + slope * x) for x in xs]
+
+
+def test_bend_difference_ignores_a_linear_part():
+    assert column_blocks.bend_difference(bend(100e-6), bend(100e-6, slope=50e-6)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bend_difference_is_known_in_both_orders():
+    assert column_blocks.bend_difference(bend(100e-6), bend(-50e-6)) == pytest.approx(150e-6, rel=1e-9)
+    assert column_blocks.bend_difference(bend(-50e-6), bend(100e-6)) == pytest.approx(150e-6, rel=1e-9)
+
+
+def test_bends_without_common_points_fail():
+    with pytest.raises(column_blocks.BlockError):
+        column_blocks.bend_difference(bend(100e-6), bend(100e-6, low=1.5, high=2.5))
+
+
+def test_agreement_in_lsb_at_a():
+    reference = {"a_bend": bend(0.0), "inp_bend": bend(0.0), "inp_gain": 0.5, "coarse_residual": 0.001, "tap_residual": 0.005}
+    other = {"a_bend": bend(column_blocks.LSB), "inp_bend": bend(column_blocks.LSB), "inp_gain": 0.9,
+             "coarse_residual": 0.0015, "tap_residual": 0.004}
+    differences = column_blocks.agreement(reference, other)
+    assert differences["a_bend_difference_lsb"] == pytest.approx(1.0, rel=1e-9)
+    assert differences["inp_bend_difference_lsb"] == pytest.approx(2.0, rel=1e-9)
+    assert differences["coarse_residual_difference"] == pytest.approx(0.0005, abs=1e-12)
+    assert differences["tap_residual_difference"] == pytest.approx(-0.001, abs=1e-12)
+
+
+def agreement_script(*names):
+    print(f"test_column_blocks: comparing {' with '.join(names)}")
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "column_agreement.py"), *[str(CASES / name) for name in names]],
+                          capture_output=True, text=True)
+
+
+def test_agreement_script_prints_known_differences():
+    done = agreement_script("column_agreement_reference.txt", "column_agreement_other.txt")
+    assert done.returncode == 0
+    assert "a_bend_difference_lsb = 0.5000\n" in done.stdout
+    assert "inp_bend_difference_lsb = 1.0000\n" in done.stdout
+    assert "coarse_residual_difference = +0.000500\n" in done.stdout
+    assert "tap_residual_difference = -0.000500\n" in done.stdout
+
+
+@pytest.mark.parametrize("names", [("column_agreement_reference.txt", "none.txt"),
+                                   ("column_agreement_reference.txt", "model_table.txt"),
+                                   ("model_ideal.txt", "column_agreement_other.txt")])
+def test_agreement_script_fails_on_a_missing_or_unfit_file(names):
+    assert agreement_script(*names).returncode == 1
