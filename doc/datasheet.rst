@@ -144,9 +144,9 @@ Performance
      - extracted core, ``autozero_settling`` bench
    * - DNL and INL, worst of 200 columns
      - 0.8 and 2 LSB
-     - 0.337 and 1.409 LSB, bank and ladder mismatch only (``make plot-linearity``)
+     - 0.703 LSB (sample 101) and 1.971 LSB (sample 72), with each column's bank, ladder, bends and step residuals at its seed (``make plot-linearity``)
      - tt
-     - model, ``linearity`` bench
+     - model, ``linearity`` bench, from the schematic with the extracted core
    * - Model code against transistors
      - 2 LSB
      - 0 LSB at 1075, 1 LSB at 21 and 4070

@@ -39,7 +39,7 @@ The comparator core is drawn (layout/comparator_core.tcl) and every row of signo
 | autozero_settling (own row) | 0.5 LSB | 0.002, 0.109, 0.040, 0.039 LSB | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
 | cm_loop_stability (own row) | 60 deg | 76.4, 79.8, 77.5, 75.4 deg | tt, ss_hot, ss_cold, ff_cold | extracted core | met |
 | logic_bench_icarus, logic_bench_verilator, logic_reset | 0 | 0 failures in each, 0 unknown outputs | tt | RTL | met |
-| dnl, inl | 0.8, 2 LSB | 0.337 LSB (sample 191) and 1.409 LSB (sample 64), worst of 200 columns, from `make plot-linearity`, not from the CI run | tt | model, with the bank and ladder of each sample from the schematic | met |
+| dnl, inl | 0.8, 2 LSB | 0.703 LSB (sample 101) and 1.971 LSB (sample 72), worst of 200 columns, from `make plot-linearity`, not from the CI run | tt | model, with each column's bank, ladder, bends and step residuals from the schematic with the extracted core at the sample's seed | met |
 | model_agreement | 2 LSB | 1075: 0, 4070: 1, 21: 1 LSB, from `signoff sim` runs of single codes, not from the CI run | tt | model against the extracted core | met at the three codes run |
 | flow_violations | 0 | 0 violations after detailed routing, 0 antenna nets | slow and fast Liberty | routed adc_ctrl | met |
 | flow_setup_slow, flow_hold_slow | 0 ns | setup 3.316 ns, hold 0.390 ns | slow (1.08 V, 125 C) | routed adc_ctrl, 5 % derate | met |
@@ -63,7 +63,7 @@ The flow rows come from `signoff sim signoff/kisrampcolumn.toml logic_flow --out
 
 One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 172 CPU-seconds at tt (code 1075) and 160 CPU-seconds at ss_hot (code 3150), measured with `/usr/bin/time` on `signoff sim signoff/kisrampcolumn.toml conversion` with the widened core. The power run took 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`, measured before the core was widened), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The offset run, 30 samples at tt, takes about 27 CPU-minutes. The logic flow takes 2.8 CPU-minutes on one thread (168 s, 158.5 s user and 9.8 s system) and 3.1 minutes of wall time, measured with `/usr/bin/time` on the `signoff sim` run above, and the routed netlist's simulation takes 1.1 CPU-seconds. The CI run above did not include the flow yet, which adds about 3 CPU-minutes to it. The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 129.1 CPU-minutes (7,707 s user and 41 s system) and 22.9 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as an earlier clean-clone run of the same design, which took 116.5 CPU-minutes and 22.0 minutes. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 65 minutes there at full use of both).
 
-The model's rows were not in that run. A model_agreement run took 237 to 311 CPU-s at tt (about 27 of them in the block runs), and a linearity sample 1.8 CPU-s, so the eight codes, the 200 samples and the 200 samples again under the bank_unit_missing fault add about 48 CPU-minutes. That takes the whole run to about 177 CPU-minutes, past the 150 that fit CI on 2 cores.
+The model's rows were not in that run. A model_agreement run took 237 to 311 CPU-s at tt (about 27 of them in the block runs), and a linearity sample 5.3 to 6.1 CPU-s (Model results, below), so the eight codes, the 200 samples and the 200 samples again under the bank_unit_missing fault add about 77 CPU-minutes. That takes the whole run to about 206 CPU-minutes, past the 150 that fit CI on 2 cores.
 
 ## Conversion sequence
 
@@ -137,7 +137,7 @@ No parameter is typed in. The model reads them from a file that a bench writes f
 | V_os | benches/column_trip.sp | after the conversion's sampling order (COLRST, CLAMP, AZ, SH), 16 steps of 65 uV at A through the trip, one every 100 ns with the strobe 50 ns after each |
 | r (coarse, tap) | benches/step_residual.sp | the preamplifier output 50 ns after a group step and after a tap step, each ending at the comparator's balance |
 
-V_os includes the latch's offset and its kickback, which the preamplifier's zero crossing alone misses by 220 to 280 uV at tt. The trip run is one transient with KLU and Gear integration, because with reltol=1e-4 it took 41 CPU-s instead of 13.
+V_os includes the latch's offset and its kickback, which the preamplifier's zero crossing alone misses by 220 to 280 uV at tt. The trip run is one transient with KLU and Gear integration, because with reltol=1e-4 it took 41 CPU-s instead of 13. The linearity bench takes C_p, g, a(), b() and r from a run of its own, described below.
 
 The testbench model/model_harness.sv puts adc_ctrl and the model together with the bench pixel's two levels. With `+difference=V` it converts one difference, and with `+transitions=FILE` it finds every transition k (the difference at which the code first reaches k) by bracketing above the previous one and bisecting to 0.01 LSB. `make model` builds it with Verilator into build/model/model_harness, and `make all` includes it.
 
@@ -146,10 +146,35 @@ The testbench model/model_harness.sv puts adc_ctrl and the model together with t
 | Bench | Row | What it runs |
 |---|---|---|
 | model_agreement | model_agreement | the block runs, the model at (code + 0.5) LSB, then benches/conversion.sp on transistors. It prints every parameter, both codes and difference_lsb |
-| linearity | dnl, inl | one mismatch sample: benches/bank_ladder.sp at the sample's seed, the transition search, and the worst DNL and INL against the end-point line (scripts/transfer_linearity.py) |
+| linearity | dnl, inl | one mismatch sample: benches/bank_ladder.sp and benches/column_linearity.sp at the sample's seed, the transition search, and the worst DNL and INL against the end-point line (scripts/transfer_linearity.py) |
 | model_parameters | none | the block runs alone, for `make model-convert` |
 
-The linearity bench takes the bank and the ladder of its own sample and holds the rest ideal. C_p, g, V_os and e_sh move or scale every transition alike and drop out of an end-point fit. The bends and the step residuals are nominal effects, and their runs take about 25 CPU-s, more than ten times the 2 CPU-s that a sample may take, so the worst INL below leaves out the A bend (0.68 LSB at tt in model_agreement).
+### Linearity bench
+
+Each linearity sample builds the model of its own column from two ngspice runs at the sample's seed. benches/bank_ladder.sp gives the bank and the ladder as above. benches/column_linearity.sp is one transient of one column, with the bias, the extracted comparator core, the decision buffer, the sample switch, the bank, group 1 on its group_switch, the ladder, the tap_mux with its two level shifters for T7 and T8, and three switch_drivers (SH, AZ, and one held low for COLRST, STROBE and CLAMP). It gives C_p, g, a() and b() from a sweep of groups 2 to 16 on one plate line, and both residuals from steps of group 1 that end at the comparator's balance.
+
+| Time | Event |
+|---|---|
+| 10 ns | AZ and SH open together, with the column at the signal level |
+| 25 to 45 ns | the plate line carries A to 1.0 V above the balance |
+| 345 ns to 1.345 us | the plate line sweeps A down to 10 mV below the balance (read from 350 ns) |
+| 1.36 us | group 1 goes from VREFN to VREFP, and the plate line lifts A by the 10 mV that the sweep left below the balance |
+| 1.56 us | coarse step: group 1 from VREFP to VREFN, read 1 ns before, at 50 ns (the strobe) and at 190 ns |
+| 1.76 us | group 1 joins the tap bus at T8, and the plate line drops so that only one tap step is left above the balance |
+| 1.86 us | tap step: T8 to T7, read like the coarse step |
+
+V_os and e_sh are held at zero. Each moves every transition by the same voltage and drops out of the end-point fit (with the block runs' parameters, zeroing both leaves the nominal DNL and INL unchanged to 0.0001 LSB). C_p and g no longer drop out once the bends are in, so they are the sample's own. The run keeps the sweep rate (1 V/us) and the 300 ns at the top of benches/column_sweep.sp, because the bends follow both: a 300 ns sweep moved them by 0.2 LSB or more. Group 1 sits on VREFN during the sweep, since a plate on the tap bus lags the sweep through the tap's source resistance. The run uses trapezoidal integration with steps of up to 10 ns and breakpoints every 5 ns over the first 60 ns of each measured step. Gear integration took twice the Newton iterations on mismatch samples, and without the breakpoints the residuals lose their accuracy.
+
+`make column-agreement` runs both the block runs (model_parameters) and the linearity bench without mismatch at tt, and compares them with scripts/column_agreement.py. Each bend is taken against its own end-point line over the range that both cover and compared at the block runs' points:
+
+| Quantity | Block runs | Linearity bench | Difference |
+|---|---|---|---|
+| a(), largest | 0.681 LSB | 0.683 LSB | 0.008 LSB at most |
+| b(), largest, referred to A | 2.776 LSB | 2.780 LSB | 0.029 LSB at most |
+| Coarse residual | 0.000749 | 0.001412 | +0.000662 |
+| Tap residual | 0.005385 | 0.006300 | +0.000915 |
+
+Both residuals of the linearity bench are larger. benches/step_residual.sp runs with a 2 ns maximum step, which is too coarse for the tail at the strobe, and gives 0.00095 and 0.00621 with 0.5 ns steps. The rest of the coarse difference comes from group 2, which sits on the tap bus in that bench during the coarse step and pulls A back with the tap's time constant. No group is on the tap bus during scan 1 of a conversion, as in the linearity bench. With 0.5 ns steps on samples 148 and 99 (the smallest and the largest coarse residual of the 200 below), the linearity bench's residuals moved by 0.00011 at most and its bends by 0.017 LSB at most.
 
 The planted fault bank_unit_missing deletes unit C9_16 from the bank schematic. Each fine step of group 9 then falls one LSB short, and codes go missing between 2048 and 2303, so the dnl row fails with 1 LSB.
 
@@ -178,7 +203,9 @@ Each model_agreement run below took 237 to 311 CPU-s, of which the block runs ta
 
 At the other five codes the model now gives 555, 1590, 2110, 2629 and 3149, the codes of the CI run's transistor conversions. The conversion's sampling order moves the trip to 79 uV above A_az. The comparator_offset bench gives +228 uV for the same core, a figure that also holds its own SH injection, and the difference has not been traced.
 
-Each linearity sample takes 1.8 CPU-s (`/usr/bin/time` on scripts/linearity.py in a sample's folder), 0.2 s of it in ngspice and 1.3 s in the transition search, and the 200 samples of `make plot-linearity` took 316 CPU-s. They gave a worst DNL of 0.337 LSB (sample 191) and a worst INL of 1.409 LSB (sample 64). The nominal column with the parameters above, bends and residuals included, has a DNL of 0.188 LSB (code 1791) and an INL of 0.837 LSB (transition 1536) on its own (model_harness +transitions on build/model/column_parameters.txt). The linearity bench leaves that part out. Its INL is a bowl of -0.84 LSB near mid-scale, of the same sign and shape as the INL of sample 64, so the two can add. In a scratch copy with the bank_unit_missing fault, three samples gave a DNL of 1 LSB and an INL of 7.8 to 8.4 LSB.
+The 200 samples of `make plot-linearity` (run with `-j 4` into build/work/model/linearity) took 1,223 CPU-s (1,195 s user and 27 s system, with the plot) and 312 s of wall time, so 6.1 CPU-s per sample. They gave a worst DNL of 0.703 LSB (sample 101, code 2303) and a worst INL of 1.971 LSB (sample 72, transition 1280). Both rows are met, the INL by 0.03 LSB. Before each column carried its own bends and residuals, the worst figures were 0.337 and 1.409 LSB. Five samples (`/usr/bin/time` on `signoff sim signoff/kisrampcolumn.toml linearity --corner tt --samples 5`) took 26.4 CPU-s, 5.3 per sample, of which the column run takes about 3.8 s, the bank and ladder run 0.3 s and the transition search 1.1 s. A sample stays within its 10 CPU-s, but the 400 samples of a CI run now cost about 41 CPU-minutes instead of 12. The separate block runs cost 8.3 s (column_sweep.sp) and 8.2 s (step_residual.sp) in ngspice alone at tt.
+
+The nominal column on the linearity bench's parameters has a DNL of 0.359 LSB (code 767) and an INL of 1.021 LSB (transition 1536), against 0.188 and 0.837 LSB on the block runs' parameters (model_harness +transitions). The bends add 0.02 LSB of that and the residuals the rest. Each coarse step leaves 0.0014 of its 256 LSB at the strobe, so a scan 1 decision is taken about 0.36 LSB below the trip of a fine decision, and the DNL and INL spike at every multiple of 256 LSB. Over the 200 samples the coarse residual lies between 0.00053 and 0.0024 and the tap residual between 0.0048 and 0.0082, and the INL of sample 72 is a bowl of -1.5 LSB near mid-scale with such a spike on it. In a scratch copy with the bank_unit_missing fault, three samples gave a DNL of 1 LSB (9 to 13 missing codes) and an INL of 7.6 to 7.9 LSB.
 
 ![DNL and INL of the worst of 200 mismatch columns at tt, from the model](doc/linearity_tt.png)
 
@@ -199,6 +226,7 @@ You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), x
 | `make model` | builds the model's testbench with Verilator (part of `make all`) |
 | `make model-convert CODE=N` | extracts the model's parameters at tt once (build/model/column_parameters.txt) and converts N + 0.5 LSB on the model |
 | `make plot-linearity` | runs the 200 mismatch columns of the linearity bench and plots the worst one into doc/linearity_tt.png |
+| `make column-agreement` | compares the linearity bench's bends and residuals at tt with those of the separate block runs |
 | `make logic-flow` | takes adc_ctrl through the stock ORFS flow in build/flow and prints the routing violations and the slack at the slow and fast corners |
 | `make logic-routed` | simulates the routed netlist of adc_ctrl in Icarus with the same testbench, after running the flow if its inputs changed |
 
