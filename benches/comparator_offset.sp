@@ -31,9 +31,11 @@ vstrobe strobel 0 pwl(0 0 570n 0 570.2n {vddd})
 xshift_strobe vdda vddd vssa strobel strobe strobe_b switch_driver
 xsw vdda vssa col a sh shb colrst sample_switch
 
-* bank stand-in, part of it stepped down at 520 ns like a ramp step
+* bank stand-in, part of it stepped down at 520 ns like a ramp step; each
+* trial sets the step through the gain of eramp
 vrefp vrefp 0 {vrefp}
-vramp ramps 0 pwl(0 {vrefp} 520n {vrefp} 521n {vrefp - vr})
+vstep step 0 pwl(0 0 520n 0 521n 1)
+eramp ramps vrefp step 0 {-vr}
 rramp ramps ramp 100
 xbank1 a vrefp cap_cmim w=26.1u l=26.1u
 xbank2 a vrefp cap_cmim w=26.1u l=26.1u
@@ -49,67 +51,92 @@ xbuffer vddd vssa dec dec_l decision_buffer
 
 .options method=gear reltol=1e-4
 .control
-set num_threads=1
-save a dec vdda
-set low = 0.085
-set high = 0.125
+* snload reads this deck again and runs this block inside every trial, where
+* it must do nothing
+if $?offset_trial
+  echo "trial state loaded"
+else
+  set offset_trial
+  set num_threads=1
+  save a dec vdda
+  set low = 0.085
+  set high = 0.125
 
-* bisect the ramp step at which DEC goes high
-repeat 9
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam vr = $middle
-  reset
+  * run the sampling sequence once and keep the state just before the ramp step
+  * Every trial resumes from this snapshot, so it starts from exactly the state
+  * that the whole sampling sequence leaves. snload needs the deck's file name,
+  * which signoff sets to run.sp.
+  stop when time > 515n
   tran 0.5n 620n
-  * A trial close to the trip can stall the solver at the strobe edge. It is run again with a finer step, twice at most; a third stall
-  * leaves DEC unmeasured and fails the bench.
-  let stop = time[length(time) - 1]
-  if stop < 619n
-    echo "ramp step $middle V stalled the solver, run again at 0.4 ns"
-    reset
-    tran 0.4n 620n
-  end
-  let stop = time[length(time) - 1]
-  if stop < 619n
-    echo "ramp step $middle V stalled the solver, run again at 0.3 ns"
-    reset
-    tran 0.3n 620n
-  end
-  let crossed = -1
-  let ratio = v(dec) / v(vdda)
-  meas tran crossed find ratio at=618n
-  if crossed < 0
-    echo "error: decision not measured"
+  delete all
+  let held = -1
+  meas tran held find v(a) at=515n
+  if held < 0
+    echo "error: held level of A not measured"
     quit 1
   end
-  if crossed > 0.5
-    set high = $middle
-  else
-    set low = $middle
+  set held = "$&held"
+  snsave offset_state.snap
+
+  * bisect the ramp step at which DEC goes high
+  repeat 9
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    remcirc
+    snload run.sp offset_state.snap
+    alter eramp gain = -$middle
+    resume
+
+    * A trial close to the trip can stall the solver at the strobe edge. It is run again from the start with a finer step,
+    * twice at most; a third stall leaves DEC unmeasured and fails the bench.
+    let stop = time[length(time) - 1]
+    if stop < 619n
+      echo "ramp step $middle V stalled the solver, run again at 0.4 ns"
+      reset
+      alter eramp gain = -$middle
+      tran 0.4n 620n
+    end
+    let stop = time[length(time) - 1]
+    if stop < 619n
+      echo "ramp step $middle V stalled the solver, run again at 0.3 ns"
+      reset
+      alter eramp gain = -$middle
+      tran 0.3n 620n
+    end
+    let crossed = -1
+    let ratio = v(dec) / v(vdda)
+    meas tran crossed find ratio at=618n
+    if crossed < 0
+      echo "error: decision not measured"
+      quit 1
+    end
+    if crossed > 0.5
+      set high = $middle
+    else
+      set low = $middle
+    end
+    echo "ramp step $middle V, crossed $&crossed"
   end
-  echo "ramp step $middle V, crossed $&crossed"
-end
 
-* the trip must fall inside the search window
-let low_end = $low
-let high_end = $high
-if low_end < 0.0851 or high_end > 0.1249
-  echo "error: trip outside the search window"
-  quit 1
-end
+  * the trip must fall inside the search window
+  let low_end = $low
+  let high_end = $high
+  if low_end < 0.0851 or high_end > 0.1249
+    echo "error: trip outside the search window"
+    quit 1
+  end
 
-* descent of A at the trip
-let descent = -1
-let held = -1
-let after = -1
-meas tran held find v(a) at=515n
-meas tran after find v(a) at=565n
-let descent = held - after
-if descent < 0
-  echo "error: descent of A not measured"
-  quit 1
+  * descent of A at the trip
+  let descent = -1
+  let after = -1
+  meas tran after find v(a) at=565n
+  let descent = $held - after
+  if after < 0 or descent < 0
+    echo "error: descent of A not measured"
+    quit 1
+  end
+  let offset_uv = (0.02 - descent) * 1e6
+  print offset_uv
 end
-let offset_uv = (0.02 - descent) * 1e6
-print offset_uv
 .endc
 .end
