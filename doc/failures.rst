@@ -179,6 +179,12 @@ Offset bench stalled at the strobe edge
 ---------------------------------------
 Sample 16 of the offset bench on the schematic stopped 1.6 ns after the strobe with a time step too small (reported at IREF) on the ninth trial of its search, which lay within about 15 uV of the trip at A. The same trial stalled again with the step 0.1 uV larger, so the stall follows the time points and not the overdrive. A trial that ends early is now run again with a 0.4 ns and then a 0.3 ns step, which passed, and a third stall fails the bench.
 
+Offset search repeated the sampling sequence
+--------------------------------------------
+Each of the nine trials of the offset search ran the whole 620 ns transient, although the trials differ only after the ramp step at 520 ns, so one sample took about 70 CPU-seconds at tt. The bench now runs the sampling sequence once, stops at 515 ns and keeps the circuit's state with snsave. Each trial loads that state with snload, sets its ramp step through the gain of a controlled source and resumes to 620 ns, so it still decides on the real latch after the whole sequence through the real drivers. snload reads the deck again and runs its control block, which therefore does nothing once its own variable is set, and it needs the deck's file name, which signoff sets to run.sp. A trial that stalls is still run again from the start with a finer step.
+
+The nominal run went from 69.4 to 22.0 CPU-seconds and three mismatch samples from 208.7 to 91.3 CPU-seconds (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, then ``--samples 3``, extracted core). Every trial decided as before. The nominal offset stayed at +228 uV, and samples 1 to 3 moved from -133, +201 and +479 uV to -129, +200 and +475 uV. That is within the search's own resolution of about 15 uV at A (a final ramp step of 78 uV through a divider of 0.19), and it comes from the ramp step now being made by a controlled source.
+
 Logic power run stopped between larger steps
 --------------------------------------------
 With steps above 2 ns between the clock edges the logic power run stopped with a timestep too small, each time at or just after a rising edge, and ngspice named CLK as the node in trouble. With the PULSE clock it stopped at the start of an edge (549.9 ns with trapezoids and 50 ns steps, 2.35 us and 4.65 us with Gear and 50 or 10 ns steps). The same clock written as PWL corners got past those edges, but trapezoidal runs still stopped 0.5 to 1.3 ns after a rising edge (2.05, 3.15 and 5.65 us). There the trapezoids rang, and CLK and the supply current changed sign at every time point (2 mV and 1 mA between the edges). With xmu 0.4 the ringing is gone and the runs of codes 1998 and 2630 at tt ran through. Gear did not ring either, but it read 3.3 % more logic power than the 2 ns trapezoidal run and took more time points.
