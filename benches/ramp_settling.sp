@@ -192,7 +192,7 @@ CLSTAP ls_tap 0 100f
 
 .control
 save v(a) v(xcomparator.inp) v(xcomparator.out1) v(xcomparator.out2) v(ls_in) v(ls_out) vdda vddd i(VLSA) i(VLSD)
-tran 0.05n 3800n 0 0.5n
+tran 0.05n 3800n 0 1n
 
 * stop if the transient gave up early
 let stop_time = time[length(time) - 1]
