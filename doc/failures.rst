@@ -185,6 +185,19 @@ Each of the nine trials of the offset search ran the whole 620 ns transient, alt
 
 The nominal run went from 69.4 to 22.0 CPU-seconds and three mismatch samples from 208.7 to 91.3 CPU-seconds (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, then ``--samples 3``, extracted core). Every trial decided as before. The nominal offset stayed at +228 uV, and samples 1 to 3 moved from -133, +201 and +479 uV to -129, +200 and +475 uV. That is within the search's own resolution of about 15 uV at A (a final ramp step of 78 uV through a divider of 0.19), and it comes from the ramp step now being made by a controlled source.
 
+Ramp settling run held to 0.5 ns steps
+--------------------------------------
+The ramp settling run took about 115 CPU-seconds at each corner with a 0.5 ns step limit over its 3.8 us, and the fault ladder_segments_long runs it again at every corner. Its settling errors are small differences of held levels, and at tt they moved by up to 0.006 LSB between a 0.5 ns and a 0.25 ns limit, some up and some down. That is the bench's own resolution. A 1 ns limit halves the run, keeps every settling error within 0.005 LSB of the 0.5 ns run, and keeps the step sizes, the level shifter's delays and its charge within 0.2 % (``signoff sim signoff/kisrampcolumn.toml ramp_settling``, extracted core on A):
+
+======  =================  ===============  =============  ===========
+Corner  error_lsb, 0.5 ns  error_lsb, 1 ns  CPU-s, 0.5 ns  CPU-s, 1 ns
+======  =================  ===============  =============  ===========
+tt      0.0905             0.0908           116.3          59.3
+ss_hot  0.1335             0.1291           113.7          57.6
+======  =================  ===============  =============  ===========
+
+The tap error at the preamplifier output moved from 0.149 to 0.146 LSB at tt and from 0.426 to 0.427 LSB at ss_hot. A 2 ns limit took no less CPU than 1 ns and moved that figure by 0.02 LSB at tt, and 5 ns moved it by 0.12 LSB, so neither was kept.
+
 Logic power run stopped between larger steps
 --------------------------------------------
 With steps above 2 ns between the clock edges the logic power run stopped with a timestep too small, each time at or just after a rising edge, and ngspice named CLK as the node in trouble. With the PULSE clock it stopped at the start of an edge (549.9 ns with trapezoids and 50 ns steps, 2.35 us and 4.65 us with Gear and 50 or 10 ns steps). The same clock written as PWL corners got past those edges, but trapezoidal runs still stopped 0.5 to 1.3 ns after a rising edge (2.05, 3.15 and 5.65 us). There the trapezoids rang, and CLK and the supply current changed sign at every time point (2 mV and 1 mA between the edges). With xmu 0.4 the ringing is gone and the runs of codes 1998 and 2630 at tt ran through. Gear did not ring either, but it read 3.3 % more logic power than the 2 ns trapezoidal run and took more time points.
