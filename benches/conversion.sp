@@ -2,7 +2,9 @@ kisrampcolumn conversion on transistors
 
 .include $ROOT/benches/conversion_circuit.inc
 
-.option klu
+* The bridges and d_cosim make ngspice lower trtol to 1, so xtrtol sets 3 in
+* its place. 7 stopped the transient with a time step too small at 5.3 us.
+.option klu xtrtol=3
 
 .control
 save clk dec col vddd v(xdut.a) strobe valid code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
