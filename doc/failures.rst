@@ -187,7 +187,7 @@ The nominal run went from 69.4 to 22.0 CPU-seconds and three mismatch samples fr
 
 Ramp settling run held to 0.5 ns steps
 --------------------------------------
-The ramp settling run took about 115 CPU-seconds at each corner with a 0.5 ns step limit over its 3.8 us, and the fault ladder_segments_long runs it again at every corner. Its settling errors are small differences of held levels, and at tt they moved by up to 0.006 LSB between a 0.5 ns and a 0.25 ns limit, some up and some down. That is the bench's own resolution. A 1 ns limit halves the run, keeps every settling error within 0.005 LSB of the 0.5 ns run, and keeps the step sizes, the level shifter's delays and its charge within 0.2 % (``signoff sim signoff/kisrampcolumn.toml ramp_settling``, extracted core on A):
+The ramp settling run took about 115 CPU-seconds at each corner with a 0.5 ns step limit over its 3.8 us, and the fault ladder_segments_long runs it again at every corner. Its settling errors are small differences of held levels, and they moved by up to 0.006 LSB at tt and 0.007 LSB at ss_hot between a 0.5 ns and a 0.25 ns limit, some up and some down. That is the bench's own resolution, and error_lsb at ss_hot with a 0.25 ns limit is 0.1271. A 1 ns limit halves the run, keeps every settling error within 0.005 LSB of the 0.5 ns run, and keeps the step sizes, the level shifter's delays and its charge within 0.2 % (``signoff sim signoff/kisrampcolumn.toml ramp_settling``, extracted core on A):
 
 ======  =================  ===============  =============  ===========
 Corner  error_lsb, 0.5 ns  error_lsb, 1 ns  CPU-s, 0.5 ns  CPU-s, 1 ns
@@ -197,6 +197,19 @@ ss_hot  0.1335             0.1291           113.7          57.6
 ======  =================  ===============  =============  ===========
 
 The tap error at the preamplifier output moved from 0.149 to 0.146 LSB at tt and from 0.426 to 0.427 LSB at ss_hot. A 2 ns limit took no less CPU than 1 ns and moved that figure by 0.02 LSB at tt, and 5 ns moved it by 0.12 LSB, so neither was kept.
+
+Conversion run held to a trtol of 1
+-----------------------------------
+ngspice lowers trtol from 7 to 1 when XSPICE devices are present (the bridges and d_cosim of the conversion bench), which multiplies the time points. The earlier finding that dropping the 2 ns step limit made more time points came from ngspice's own limit, min(tstep, tstop/50), which is 0.5 ns for this run. A 5 ns limit changed nothing (217.0 against 218.6 CPU-seconds for code 1075 at tt), so the steps are set by the truncation error and not by the limit, and the limit stays at 2 ns. ``.option xtrtol=3`` sets trtol to 3 in place of 1 (xtrtol=7 stopped with a time step too small at 5.3 us):
+
+====  ========================  =======================  ==============  ==============
+Code  Code and error, trtol 1   Code and error, trtol 3  CPU-s, trtol 1  CPU-s, trtol 3
+====  ========================  =======================  ==============  ==============
+1075  1075, +0.0133 LSB         1075, +0.0133 LSB        218.6           166.0
+3150  3149, -1.00 LSB (CI run)  3149, -0.9998 LSB                        196.7
+====  ========================  =======================  ==============  ==============
+
+Each run is ``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=N`` on the extracted core, and the two runs of code 1075 ran side by side. The figure with trtol 1 for code 3150 is the one of the clean-clone CI run in the README. The other six codes at tt and the corners have not been converted with trtol 3 yet.
 
 Logic power run stopped between larger steps
 --------------------------------------------
