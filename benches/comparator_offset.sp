@@ -75,7 +75,7 @@ else
     echo "error: held level of A not measured"
     quit 1
   end
-  set held = "$&held"
+  set state_plot = $curplot
   snsave offset_state.snap
 
   * bisect the ramp step at which DEC goes high
@@ -126,11 +126,12 @@ else
     quit 1
   end
 
-  * descent of A at the trip
+  * descent of A at the trip, with the held level from the first run's plot,
+  * because a level passed on through a variable keeps only six digits
   let descent = -1
   let after = -1
   meas tran after find v(a) at=565n
-  let descent = $held - after
+  let descent = {$state_plot}.held - after
   if after < 0 or descent < 0
     echo "error: descent of A not measured"
     quit 1
