@@ -6,9 +6,10 @@ adc_ctrl cell netlist, logic power over one conversion
 * Supply and inputs
 vsupply vddd 0 {vddd}
 * Clock of 100 ns with 0.2 ns edges, written as corners. A PULSE source
-* stopped runs with steps above 2 ns at the start of a rising edge.
+* stopped runs with steps above 2 ns at the start of a rising edge. The first
+* edge is the conversion's own at 150 ns, because reset holds every flop
+* before it and each edge costs about 25 time points.
 vclk clk_src 0 pwl(0 0
-+ 49.9n 0 50.1n {vddd} 99.9n {vddd} 100.1n 0
 + 149.9n 0 150.1n {vddd} 199.9n {vddd} 200.1n 0
 + 249.9n 0 250.1n {vddd} 299.9n {vddd} 300.1n 0
 + 349.9n 0 350.1n {vddd} 399.9n {vddd} 400.1n 0
@@ -193,15 +194,18 @@ rcharge charge 0 1e15
 * Time points at the ends of the window
 vwindow window 0 pwl(0 0 150n 0 5750n 0)
 
-* Steps grow up to 10 ns between the edges. Plain trapezoids rang after each
+* Steps grow up to 50 ns between the edges. Plain trapezoids rang after each
 * rising edge (CLK and the supply current changed sign at every point) and
 * stopped runs with a timestep too small, so xmu 0.4 damps them. Gear read
 * 2 to 3 % more charge than trapezoids at 2 ns steps, and took more points.
-.option noinit method=trap xmu=0.4 klu
+* The direct operating point fails on the cells' noise nodes, and source
+* stepping (gminsteps=0) finds it in less than half the iterations of gmin
+* stepping.
+.option noinit method=trap xmu=0.4 klu gminsteps=0
 
 .control
 save charge vddd code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
-tran 2n 5.8u 0 10n
+tran 2n 5.8u 0 50n
 let last = length(time) - 1
 if time[last] < 5.79u
   echo "logic power: transient ended early"

@@ -64,17 +64,20 @@ def decision_points(text):
 
 
 def edges_only(points, step=1e-3):
-    """The points where the level moves, and the last flat point before each move.
+    """The two ends of every move of the level, and the first and last points.
 
     Every time point of the converter's run would become a PWL breakpoint and
-    force the logic run to as many time steps, so flat stretches are dropped."""
+    force the logic run to as many time steps, so flat stretches and the points
+    inside each move are dropped. A move becomes one straight edge."""
     kept = [points[0]]
+    moving = False
     for index in range(1, len(points)):
-        time, volts = points[index]
-        if abs(volts - points[index - 1][1]) > step:
-            if points[index - 1] is not kept[-1]:
-                kept.append(points[index - 1])
-            kept.append(points[index])
+        moved = abs(points[index][1] - points[index - 1][1]) > step
+        if moved and not moving and points[index - 1] is not kept[-1]:
+            kept.append(points[index - 1])
+        if moving and not moved:
+            kept.append(points[index - 1])
+        moving = moved
     if points[-1] is not kept[-1]:
         kept.append(points[-1])
     return kept

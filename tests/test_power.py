@@ -78,6 +78,11 @@ def test_include_that_holds_itself_fails(tmp_path):
         power.inlined(".include $ROOT/loop.inc\n", tmp_path)
 
 
-def test_flat_stretches_are_dropped():
+def test_flat_stretches_and_inner_points_are_dropped():
     points = [(0.0, 0.0), (1e-9, 0.0), (2e-9, 0.0), (3e-9, 0.6), (4e-9, 1.2), (5e-9, 1.2), (6e-9, 1.2)]
-    assert power.edges_only(points) == [(0.0, 0.0), (2e-9, 0.0), (3e-9, 0.6), (4e-9, 1.2), (6e-9, 1.2)]
+    assert power.edges_only(points) == [(0.0, 0.0), (2e-9, 0.0), (4e-9, 1.2), (6e-9, 1.2)]
+
+
+def test_move_at_the_end_keeps_its_last_point():
+    points = [(0.0, 1.2), (1e-9, 1.2), (2e-9, 0.8), (3e-9, 0.3), (4e-9, 0.1)]
+    assert power.edges_only(points) == [(0.0, 1.2), (1e-9, 1.2), (4e-9, 0.1)]
