@@ -65,7 +65,8 @@ else
   * run the sampling sequence once and keep the state just before the ramp step
   * Every trial resumes from this snapshot, so it starts from exactly the state
   * that the whole sampling sequence leaves. snload needs the deck's file name,
-  * which signoff sets to run.sp.
+  * which signoff sets to run.sp. ngspice logs the stop as "Too many iterations
+  * without convergence", which is not a failure here.
   stop when time > 515n
   tran 0.5n 620n
   delete all
