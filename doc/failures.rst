@@ -47,6 +47,17 @@ Slow logic power run
 --------------------
 An XSPICE file source for the decisions set trtol to 1, made about 1.5 times more time points and stopped with a time step too small. The decisions are now a plain PWL source. Each Newton iteration loads all 5,776 PSP devices of the cell netlist, about 30 ms, and a time point takes about five iterations at the edges and two between them. With a 2 ns maximum step the run took 5,716 time points and 15.4 CPU-minutes at tt. Steps of up to 10 ns between the edges bring it to 3,559 time points and 9.7 CPU-minutes. The rest is set by the clock edges, about 30 time points and 150 iterations each, and a looser trtol or reltol saved a tenth of the iterations at most, because the fewer points took more iterations each.
 
+The clock now starts with the conversion's first edge at 150 ns, because reset holds every flop before it. Steps grow to 50 ns, the operating point is found by source stepping (143 Newton iterations against 347 for gmin stepping, which ngspice takes after the direct solve fails on a noise node of the cells), and each move of the decisions reaches the logic run as one straight edge (20 PWL points in place of 121 for code 2048). Every clock edge still costs about 23 time points, because ngspice cuts the step to a tenth at each corner of a PWL source and then at most doubles it from one point to the next. The logic deck of the power run at tt (code 2048, decisions of the transistor conversion with the extracted core, logic on the kit's cell netlists) was run twice side by side:
+
+=======  ===========  =================  =====  ===========
+Deck     Time points  Newton iterations  CPU-s  Logic power
+=======  ===========  =================  =====  ===========
+Before   3,331        16,369             657    27.752 uW
+After    2,654        14,721             578    27.765 uW
+=======  ===========  =================  =====  ===========
+
+The standalone logic_power bench (code 2630) gave 28.3735 uW against 28.3623 uW before. Options that did not help were a smooth clock from a B source (a tanh of a sine, with no corners), which stopped with a time step too small at CLK at 291 ns, and abstol 1e-9 with vntol 1e-5, bypass=1, rshunt=1e12 and a charge integrator with a thousand times less capacitance, which changed the iterations by 2.3 % at most.
+
 Cascodes squeezed at the higher auto-zero level
 -----------------------------------------------
 Moving the preamplifier outputs from 0.86 V to 1.3 V left the PMOS cascodes with almost no drain voltage at a VBC of 0.26 V. The VBC resistor string grew from 4 to 12 segments, so VBC is about 0.8 V and every device keeps at least 0.32 V.
@@ -85,7 +96,7 @@ Three conversion runs at ss_hot (codes 1075, 3150 and 1023.7 LSB) did not finish
 
 Logic power run slowed by every time point of the conversion
 ------------------------------------------------------------
-The power bench first passed every time point of the converter's decision output (about 19,000) into the logic run as a PWL source. Each became a breakpoint, and the logic run took over 30 CPU-minutes where 17 were expected. The decisions are now cut to the points where the level moves (about 100).
+The power bench first passed every time point of the converter's decision output (about 19,000) into the logic run as a PWL source. Each became a breakpoint, and the logic run took over 30 CPU-minutes where 17 were expected. The decisions were then cut to the points where the level moves (about 100), and now to the two ends of each move (20 points for code 2048).
 
 Two conversions in every conversion run
 ---------------------------------------
@@ -210,6 +221,8 @@ Code  Code and error, trtol 1   Code and error, trtol 3  CPU-s, trtol 1  CPU-s, 
 ====  ========================  =======================  ==============  ==============
 
 Each run is ``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=N`` on the extracted core, and the two runs of code 1075 ran side by side. The figure with trtol 1 for code 3150 is the one of the clean-clone CI run in the README. The other six codes at tt and the corners have not been converted with trtol 3 yet.
+
+The same option in the conversion of the power run took 7,994 time points in place of 10,614 and brought the whole power run from 768.1 to 696.2 CPU-seconds at tt, with 0.37618 mW against 0.37627 mW. That is 9.4 % of the run, and a change of solver settings is kept only when it saves at least a tenth of a bench's CPU, so the power run keeps the trtol of 1.
 
 Logic power run stopped between larger steps
 --------------------------------------------

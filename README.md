@@ -56,7 +56,19 @@ conversion_corners is open with a reason that starts with 'tool:'. The kit gives
 
 ## Run times
 
-One conversion run (one conversion of 56 cycles from a set previous state, about 720 PSP devices in the converter, KLU) takes 172 CPU-seconds at tt (code 1075) and 160 CPU-seconds at ss_hot (code 3150), measured with `/usr/bin/time` on `signoff sim signoff/kisrampcolumn.toml conversion` with the widened core. The power run took 12.4 CPU-minutes at tt (745 s user and system, `signoff sim signoff/kisrampcolumn.toml power --corner tt --schematic`, measured before the core was widened), of which the logic on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids with steps of up to 10 ns) takes 9.7. The logic's cost is set by Newton iterations at the 116 clock edges (Slow logic power run, in the Design failures document). The offset run takes 24 CPU-seconds for the nominal sample and about 23 for each mismatch sample at tt (69.5 s for three samples with `--samples 3`), so about 12 CPU-minutes for the row's 30 samples, because it runs the sampling sequence once and resumes every trial of its search from a snapshot (Offset search repeated the sampling sequence, in the Design failures document). The whole `.ci/run` on a fresh clone of this tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 129.1 CPU-minutes (7,707 s user and 41 s system) and 22.9 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as an earlier clean-clone run of the same design, which took 116.5 CPU-minutes and 22.0 minutes. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 65 minutes there at full use of both).
+The table gives the CPU time (user and system, measured with `/usr/bin/time`) of single runs of `signoff sim signoff/kisrampcolumn.toml BENCH`, on the extracted core with the other blocks on their schematics. CPU time grows with the load on the machine, so each change was measured against a reference run on the same day, side by side where the table says so. The Design failures document gives the figures before and after each change (Offset search repeated the sampling sequence, Ramp settling run held to 0.5 ns steps, Conversion run held to a trtol of 1, Slow logic power run).
+
+| Bench | Run | CPU-seconds now | CPU-seconds before | What changed |
+|---|---|---|---|---|
+| conversion | code 1075 at tt | 166 | 219, side by side | trtol 3 in place of the 1 that ngspice sets for XSPICE devices |
+| conversion | code 3150 at tt | 197 | | trtol 3 |
+| power | tt | 768 (12.8 minutes) | 877, on a busier machine | logic run: clock from the conversion's first edge, steps up to 50 ns, source stepping, each decision move as one straight edge |
+| power, logic deck alone | tt, code 2048 | 578 | 657, side by side | as above |
+| ramp_settling | tt, ss_hot | 59, 58 | 116, 114 | 1 ns step limit in place of 0.5 ns |
+| comparator_offset | nominal, tt | 24 | 69 | sampling sequence run once, each trial resumed from a snapshot |
+| comparator_offset | 3 samples, tt | 70 | 209 | as above |
+
+One conversion run converts once (56 cycles from a set previous state, about 720 PSP devices in the converter, KLU). With the trtol of 1 it took 172 CPU-seconds at tt (code 1075) and 160 at ss_hot (code 3150) on a quieter machine. The logic of the power run on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids) costs most of the power run, and its cost is set by Newton iterations at the clock edges. With 30 samples at about 23 CPU-seconds each, the offset row takes about 12 CPU-minutes. Before these changes, the whole `.ci/run` on a fresh clone of the tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 129.1 CPU-minutes (7,707 s user and 41 s system) and 22.9 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as an earlier clean-clone run of the same design, which took 116.5 CPU-minutes and 22.0 minutes. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 65 minutes there at full use of both).
 
 ## Conversion sequence
 
