@@ -83,7 +83,12 @@ else
   repeat 9
     let middle = ($low + $high) / 2
     set middle = "$&middle"
+    * drop the last trial's plot, so that a trial that does not run can't be
+    * read from it
     remcirc
+    if $?trial_plot
+      destroy $trial_plot
+    end
     snload run.sp offset_state.snap
     alter eramp gain = -$middle
     resume
@@ -92,18 +97,19 @@ else
     * twice at most; a third stall leaves DEC unmeasured and fails the bench.
     let stop = time[length(time) - 1]
     if stop < 619n
-      echo "ramp step $middle V stalled the solver, run again at 0.4 ns"
+      echo "ramp step $middle V ended early, run again from the start at 0.4 ns"
       reset
       alter eramp gain = -$middle
       tran 0.4n 620n
     end
     let stop = time[length(time) - 1]
     if stop < 619n
-      echo "ramp step $middle V stalled the solver, run again at 0.3 ns"
+      echo "ramp step $middle V ended early, run again from the start at 0.3 ns"
       reset
       alter eramp gain = -$middle
       tran 0.3n 620n
     end
+    set trial_plot = $curplot
     let crossed = -1
     let ratio = v(dec) / v(vdda)
     meas tran crossed find ratio at=618n
