@@ -47,7 +47,7 @@ Slow logic power run
 --------------------
 An XSPICE file source for the decisions set trtol to 1, made about 1.5 times more time points and stopped with a time step too small. The decisions are now a plain PWL source. Each Newton iteration loads all 5,776 PSP devices of the cell netlist, about 30 ms, and a time point takes about five iterations at the edges and two between them. With a 2 ns maximum step the run took 5,716 time points and 15.4 CPU-minutes at tt. Steps of up to 10 ns between the edges bring it to 3,559 time points and 9.7 CPU-minutes. The rest is set by the clock edges, about 30 time points and 150 iterations each, and a looser trtol or reltol saved a tenth of the iterations at most, because the fewer points took more iterations each.
 
-The clock now starts with the conversion's first edge at 150 ns, because reset holds every flop before it. Steps grow to 50 ns, the operating point is found by source stepping (143 Newton iterations against 347 for gmin stepping, which ngspice takes after the direct solve fails on a noise node of the cells), and each move of the decisions reaches the logic run as one straight edge (20 PWL points in place of 121 for code 2048). Every clock edge still costs about 23 time points, because ngspice cuts the step to a tenth at each corner of a PWL source and then at most doubles it from one point to the next. The logic deck of the power run at tt (code 2048, decisions of the transistor conversion with the extracted core, logic on the kit's cell netlists) was run twice side by side:
+The clock now starts with the conversion's first edge at 150 ns, because reset holds every flop before it. Steps grow to 50 ns, the operating point is found by source stepping (143 Newton iterations against 347 for gmin stepping, which ngspice takes after the direct solve fails on a noise node of the cells), and each move of the decisions reaches the logic run as one straight edge (20 PWL points in place of 121 for code 2048). Every clock edge still costs about 23 time points, because ngspice cuts the step to a tenth at each corner of a PWL source and then at most doubles it from one point to the next. The logic deck of the power run at tt (code 2048, decisions of the transistor conversion with the extracted core, logic on the kit's cell netlists) was run twice side by side with ngspice, before and after the change:
 
 =======  ===========  =================  =====  ===========
 Deck     Time points  Newton iterations  CPU-s  Logic power
@@ -56,7 +56,7 @@ Before   3,331        16,369             657    27.752 uW
 After    2,654        14,721             578    27.765 uW
 =======  ===========  =================  =====  ===========
 
-The standalone logic_power bench (code 2630) gave 28.3735 uW against 28.3623 uW before. Options that did not help were a smooth clock from a B source (a tanh of a sine, with no corners), which stopped with a time step too small at CLK at 291 ns, and abstol 1e-9 with vntol 1e-5, bypass=1, rshunt=1e12 and a charge integrator with a thousand times less capacitance, which changed the iterations by 2.3 % at most.
+The standalone logic_power bench (code 2630) gave 28.3735 uW against 28.3623 uW before. Over the first 1.2 us of the standalone deck, options that did not help were a smooth clock from a B source (a tanh of a sine, with no corners), which stopped with a time step too small at CLK at 291 ns, and abstol 1e-9 with vntol 1e-5, bypass=1, rshunt=1e12 and a charge integrator with a thousand times less capacitance, which changed the iterations by 2.3 % at most.
 
 Cascodes squeezed at the higher auto-zero level
 -----------------------------------------------
@@ -198,7 +198,7 @@ The nominal run went from 69.4 to 24.0 CPU-seconds and three mismatch samples fr
 
 Ramp settling run held to 0.5 ns steps
 --------------------------------------
-The ramp settling run took about 115 CPU-seconds at each corner with a 0.5 ns step limit over its 3.8 us, and the fault ladder_segments_long runs it again at every corner. Its settling errors are small differences of held levels, and they moved by up to 0.006 LSB at tt and 0.007 LSB at ss_hot between a 0.5 ns and a 0.25 ns limit, some up and some down. That is the bench's own resolution, and error_lsb at ss_hot with a 0.25 ns limit is 0.1271. A 1 ns limit halves the run, keeps every settling error within 0.005 LSB of the 0.5 ns run, and keeps the step sizes, the level shifter's delays and its charge within 0.2 % (``signoff sim signoff/kisrampcolumn.toml ramp_settling``, extracted core on A):
+The ramp settling run took about 115 CPU-seconds at each corner with a 0.5 ns step limit over its 3.8 us, and the fault ladder_segments_long runs it again at every corner. Its settling errors are small differences of held levels, and they moved by up to 0.006 LSB at tt and 0.007 LSB at ss_hot between a 0.5 ns and a 0.25 ns limit, some up and some down. That is the bench's own resolution, and error_lsb at ss_hot with a 0.25 ns limit is 0.1271 (the 0.25 ns runs are the signoff deck run again with ngspice with only the limit changed). A 1 ns limit halves the run, keeps every settling error within 0.005 LSB of the 0.5 ns run, and keeps the step sizes, the level shifter's delays and its charge within 0.2 % (``signoff sim signoff/kisrampcolumn.toml ramp_settling``, extracted core on A):
 
 ======  =================  ===============  =============  ===========
 Corner  error_lsb, 0.5 ns  error_lsb, 1 ns  CPU-s, 0.5 ns  CPU-s, 1 ns
