@@ -8,7 +8,7 @@ vsupply vddd 0 {vddd}
 * Clock of 100 ns with 0.2 ns edges, written as corners. A PULSE source
 * stopped runs with steps above 2 ns at the start of a rising edge. The first
 * edge is the conversion's own at 150 ns, because reset holds every flop
-* before it and each edge costs about 25 time points.
+* before it and each edge costs about 23 time points.
 vclk clk_src 0 pwl(0 0
 + 149.9n 0 150.1n {vddd} 199.9n {vddd} 200.1n 0
 + 249.9n 0 250.1n {vddd} 299.9n {vddd} 300.1n 0
