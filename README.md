@@ -23,7 +23,7 @@ While the pixel drives A up from the column discharge, a PMOS follower in the co
 
 ## Results
 
-The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Each figure below comes from `.ci/run` on a clean clone of this tree with the shared folder beside it and an empty HOME (`make test`, which runs `signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md). Signed code errors are read from the conversion logs of that run with scripts/conversion_error.py.
+The comparator core is drawn (layout/comparator_core.tcl) and every row of signoff/kisrampcolumn.toml simulates its extracted netlist, with the other blocks on their schematics. Each figure below comes from `.ci/run` on a clean clone of this tree with the shared folder beside it and an empty HOME (`make test`, which runs `signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`, whose tables are in build/signoff/NAME/spec/table.md). Signed code errors are read from the conversion logs of that run with scripts/conversion_error.py. The offset, ramp settling, power and conversion benches were changed for run time after that run, and their figures with the changed benches are compared with the ones before in the Design failures document (see Run times).
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
