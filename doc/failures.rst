@@ -53,7 +53,7 @@ The clock now starts with the conversion's first edge at 150 ns, because reset h
 Deck     Time points  Newton iterations  CPU-s  Logic power
 =======  ===========  =================  =====  ===========
 Before   3,331        16,369             657    27.752 uW
-After    2,654        14,721             578    27.765 uW
+After    2,654        14,721             579    27.765 uW
 =======  ===========  =================  =====  ===========
 
 The standalone logic_power bench (code 2630) gave 28.3735 uW against 28.3623 uW before. Over the first 1.2 us of the standalone deck, options that did not help were a smooth clock from a B source (a tanh of a sine, with no corners), which stopped with a time step too small at CLK at 291 ns, and abstol 1e-9 with vntol 1e-5, bypass=1, rshunt=1e12 and a charge integrator with a thousand times less capacitance, which changed the iterations by 2.3 % at most.

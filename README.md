@@ -63,7 +63,7 @@ The table gives the CPU time (user and system, measured with `/usr/bin/time`) of
 | conversion | code 1075 at tt | 166 | 219, side by side | trtol 3 in place of the 1 that ngspice sets for XSPICE devices |
 | conversion | code 3150 at tt | 197 | | trtol 3 |
 | power | tt | 768 (12.8 minutes) | 877, on a busier machine | logic run: clock from the conversion's first edge, steps up to 50 ns, source stepping, each decision move as one straight edge |
-| power, logic deck alone | tt, code 2048 | 578 | 657, side by side | as above |
+| power, logic deck alone | tt, code 2048 | 579 | 657, side by side | as above |
 | ramp_settling | tt, ss_hot | 59, 58 | 116, 114 | 1 ns step limit in place of 0.5 ns |
 | comparator_offset | nominal, tt | 24 | 69 | sampling sequence run once, each trial resumed from a snapshot |
 | comparator_offset | 3 samples, tt | 70 | 209 | as above |
