@@ -194,7 +194,7 @@ Offset search repeated the sampling sequence
 --------------------------------------------
 Each of the nine trials of the offset search ran the whole 620 ns transient, although the trials differ only after the ramp step at 520 ns, so one sample took about 70 CPU-seconds at tt. The bench now runs the sampling sequence once, stops at 515 ns and keeps the circuit's state with snsave. Each trial loads that state with snload, sets its ramp step through the gain of a controlled source and resumes to 620 ns, so it still decides on the real latch after the whole sequence through the real drivers. snload reads the deck again and runs its control block, which therefore does nothing once its own variable is set, and it needs the deck's file name, which signoff sets to run.sp. A trial that stalls is still run again from the start with a finer step.
 
-The nominal run went from 69.4 to 24.0 CPU-seconds and three mismatch samples from 208.7 to 69.5 CPU-seconds (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, then ``--samples 3``, extracted core). Every trial decided as before, and the offsets are the same to the microvolt (+228 uV nominal, and -133, +201 and +479 uV for samples 1 to 3). The held level is read from the plot of the first run at the end. A first version passed it on through a variable, which keeps six digits, and moved the samples by up to 4 uV. Each trial drops the plot of the one before, and a trial that does not reach 620 ns, whether it stalled or its snapshot did not load, is run again from the start. A 1 ns step limit on the same search saved 9 % of the CPU but moved sample 2 from +201 to +232 uV, because its seventh trial, 0.2 mV of ramp step from the trip, decided the other way, so it was not kept.
+The nominal run went from 69.4 to 24.0 CPU-seconds and three mismatch samples from 208.7 to 69.5 CPU-seconds (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, then ``--samples 3``, extracted core). Every trial decided as before, and the offsets are the same to the microvolt (+228 uV nominal, and -133, +201 and +479 uV for samples 1 to 3). The held level is read from the plot of the first run at the end. A first version passed it on through a variable, which keeps six digits, and moved the samples by up to 4 uV. Each trial drops the plot of the one before, and a trial that does not reach 620 ns, whether it stalled or its snapshot did not load, is run again from the start. A 1 ns step limit on the same search saved 9 % of the CPU but moved sample 2 from +201 to +232 uV, because its seventh trial, about 0.1 mV of ramp step from the trip, decided the other way, so it was not kept.
 
 Ramp settling run held to 0.5 ns steps
 --------------------------------------
