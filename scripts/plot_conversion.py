@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 import conversion_error  # noqa: E402
 
-FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_code_\d+$")
+FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_code_[0-9.]+$")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 

@@ -39,6 +39,7 @@ def test_empty_density_fails():
 def test_corner_comes_from_the_run_folder():
     assert plot_conversion.corner_of("build/spec/conversion/ss_hot_code_1075/run.log") == "ss_hot"
     assert plot_conversion.corner_of("build/spec/conversion/tt_code_21/run.log") == "tt"
+    assert plot_conversion.corner_of("build/spec/conversion/ff_cold_code_4070.0/run.log") == "ff_cold"
 
 
 def test_unnamed_run_folder_fails():
