@@ -23,7 +23,7 @@ $(MODEL_HARNESS): $(MODEL_SOURCES)
 # extract the model's parameters at tt
 MODEL_PARAMETERS := build/model/column_parameters.txt
 $(MODEL_PARAMETERS): $(NETLISTS) $(LAYOUT_GDS) benches/vrefp.inc benches/bank_ladder.sp benches/column_sweep.sp \
-		benches/column_trip.sp benches/step_residual.sp scripts/column_blocks.py scripts/model_parameters.py
+		benches/column_trip.sp benches/column_linearity.sp scripts/column_blocks.py scripts/model_parameters.py
 	$(MODEL_SIM) model_parameters --corner tt --out $(MODEL_OUT)/parameters
 	cp $(MODEL_OUT)/parameters/spec/model_parameters/tt/column_parameters.txt $@
 

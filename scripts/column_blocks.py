@@ -34,10 +34,7 @@ TRIP_STEPS = 16
 TRIP_ABOVE = 800e-6
 TRIP_BELOW = 240e-6
 
-# Steps of benches/step_residual.sp, read 1 ns before, at the strobe 50 ns
-# after, and settled 190 ns after
-COARSE_STEP = 500e-9
-TAP_STEP = 1100e-9
+# Each step is read 1 ns before, at the strobe 50 ns after, and settled 190 ns after
 STEP_BEFORE = -1e-9
 STEP_STROBE = 50e-9
 STEP_SETTLED = 190e-9
@@ -211,7 +208,7 @@ def trip_offset(table, vddd, inp_gain, inp_bend):
     return -(inp_gain * trip + interpolate(inp_bend, trip)), trip
 
 
-def step_residuals(table, coarse_step=COARSE_STEP, tap_step=TAP_STEP):
+def step_residuals(table, coarse_step, tap_step):
     """Share of a coarse step and of a tap step left at the strobe, at the comparator input."""
     def output(time):
         return at(table, "xcomparator.out1", time) - at(table, "xcomparator.out2", time)
@@ -371,9 +368,10 @@ def extract(root, folder, header, netlist, vddd):
     parameters["offset"], parameters["trip"] = trip_offset(trip_table, vddd, sweep["inp_gain"], sweep["inp_bend"])
 
     # a coarse step and a tap step, each ending at the comparator's balance
-    run_block(root, folder, header, netlist, "step_residual")
-    step_names = ["xcomparator.inp", "xcomparator.inn", "xcomparator.out1", "xcomparator.out2"]
-    parameters.update(step_residuals(read_table((folder / "step_residual.txt").read_text(), step_names)))
+    # The column run places the groups as adc_ctrl does in scan 1 and resolves
+    # the strobe instant, so its residuals are the ones the linearity bench uses too.
+    column = column_run(root, folder, header, netlist, parameters)
+    parameters.update({name: column[name] for name in ("coarse_residual", "tap_residual", "preamp_gain")})
     return parameters
 
 

@@ -152,7 +152,7 @@ def step_table(tap_share=0.01, coarse_share=0.0008, preamp_gain=-16.5):
 
 
 def test_steps_give_known_residuals():
-    shares = column_blocks.step_residuals(step_table())
+    shares = column_blocks.step_residuals(step_table(), 500e-9, 1100e-9)
     assert shares["tap_residual"] == pytest.approx(0.01, abs=1e-9)
     assert shares["coarse_residual"] == pytest.approx(0.0008, abs=1e-9)
     assert shares["preamp_gain"] == pytest.approx(-16.5, rel=1e-9)
@@ -161,7 +161,7 @@ def test_steps_give_known_residuals():
 @pytest.mark.parametrize("case", [{"preamp_gain": -1.0}, {"tap_share": 1.5}])
 def test_implausible_steps_fail(case):
     with pytest.raises(column_blocks.BlockError):
-        column_blocks.step_residuals(step_table(**case))
+        column_blocks.step_residuals(step_table(**case), 500e-9, 1100e-9)
 
 
 def test_bank_with_a_dead_group_fails():
