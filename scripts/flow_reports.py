@@ -1,4 +1,4 @@
-"""Slack and violations from the OpenROAD flow's reports."""
+"""Slack, violations and strobe gate arrivals from the OpenROAD flow's reports."""
 
 import re
 from pathlib import Path
@@ -9,6 +9,11 @@ CORNER = re.compile(r"^Corner:\s+(\S+)\s*$")
 ROUTE_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$")
 ROUTE_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.\s*$")
 ANTENNA_COUNT = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.\s*$")
+GATE_HEADER = re.compile(r"^strobe gate at corner (\S+)$")
+GATE_CELL = re.compile(r"^gate (\S+) (\S+)$")
+GATE_PIN = re.compile(r"^(clock|data) pin (\S+)$")
+NUMBER = r"(-?\d+\.\d+|---)"
+ARRIVAL = re.compile(rf"^\((\S+) ([\^v])\) r {NUMBER}:{NUMBER} f {NUMBER}:{NUMBER}$")
 
 
 class ReportError(Exception):
@@ -79,3 +84,58 @@ def route_violations(path):
     if antenna is None:
         raise ReportError(f"{path}: no antenna check after routing")
     return drc, antenna
+
+
+def rise_arrivals(lines, pin, name):
+    """Rise and fall arrivals (min, max) at a pin, launched by the rising clock edge."""
+    found = [ARRIVAL.match(line) for line in lines]
+    if not all(found):
+        raise ReportError(f"{name}: unread arrival line at {pin}")
+    rising = [match for match in found if match.group(1) == "clk" and match.group(2) == "^"]
+    if len(rising) != 1:
+        raise ReportError(f"{name}: no single arrival from the rising edge of clk at {pin}")
+    values = [None if text == "---" else float(text) for text in rising[0].groups()[2:]]
+    return {"rise": (values[0], values[1]), "fall": (values[2], values[3])}
+
+
+def strobe_gate_arrivals(path, corner):
+    """Earliest search and latest rising clk in ns at the strobe gate of one corner."""
+    name = str(path)
+    lines = [line.strip() for line in read(path).splitlines() if line.strip()]
+    if not lines:
+        raise ReportError(f"{name}: empty report")
+
+    # Check the header and the gate
+    header = GATE_HEADER.match(lines[0])
+    if not header or header.group(1) != corner:
+        raise ReportError(f"{name}: not a strobe gate report of corner {corner}")
+    if len(lines) < 2 or not GATE_CELL.match(lines[1]):
+        raise ReportError(f"{name}: no gate line")
+
+    # Split the arrival lines by pin
+    sections = {}
+    current = None
+    for line in lines[2:]:
+        match = GATE_PIN.match(line)
+        if match:
+            current = match.group(1)
+            if current in sections:
+                raise ReportError(f"{name}: {current} pin given twice")
+            sections[current] = (match.group(2), [])
+        elif current is None:
+            raise ReportError(f"{name}: unread line '{line}'")
+        else:
+            sections[current][1].append(line)
+    if set(sections) != {"clock", "data"}:
+        raise ReportError(f"{name}: no clock and data pin")
+
+    # Take the latest rise of clk and the earliest edge of search
+    clock = rise_arrivals(sections["clock"][1], sections["clock"][0], name)
+    data = rise_arrivals(sections["data"][1], sections["data"][0], name)
+    clock_latest = clock["rise"][1]
+    if clock_latest is None:
+        raise ReportError(f"{name}: clk does not rise at the clock pin")
+    data_earliest = [edge[0] for edge in data.values() if edge[0] is not None]
+    if not data_earliest:
+        raise ReportError(f"{name}: search does not arrive at the data pin")
+    return min(data_earliest), clock_latest

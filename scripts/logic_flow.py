@@ -58,6 +58,13 @@ def figures(folder):
         setup, hold = flow_reports.worst_slacks(reports / f"6_corner_{corner}.rpt", corner)
         values[f"setup_slack_{corner}_ns"] = setup
         values[f"hold_slack_{corner}_ns"] = hold
+
+    # Search must move only after clk has risen at the strobe gate
+    for corner in CORNERS:
+        search, clock = flow_reports.strobe_gate_arrivals(reports / f"6_strobe_gate_{corner}.rpt", corner)
+        print(f"logic_flow: {corner} strobe gate, clk rises by {clock:.3f} ns and search moves from {search:.3f} ns",
+              file=sys.stderr)
+        values[f"strobe_gate_margin_{corner}_ns"] = round(search - clock, 3)
     return values
 
 

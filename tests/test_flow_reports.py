@@ -65,3 +65,38 @@ def test_route_counts():
 def test_bad_route_log_fails(name):
     with pytest.raises(flow_reports.ReportError):
         flow_reports.route_violations(CASES / name)
+
+
+def test_known_strobe_gate_arrivals():
+    assert flow_reports.strobe_gate_arrivals(CASES / "flow_strobe_gate_fast.rpt", "fast") == (
+        pytest.approx(0.360), pytest.approx(0.125))
+    assert flow_reports.strobe_gate_arrivals(CASES / "flow_strobe_gate_slow.rpt", "slow") == (
+        pytest.approx(0.843), pytest.approx(0.291))
+
+
+def test_late_clock_stays_late():
+    search, clock = flow_reports.strobe_gate_arrivals(CASES / "flow_strobe_gate_clock_late.rpt", "fast")
+    assert search - clock == pytest.approx(-0.088)
+
+
+@pytest.mark.parametrize("rise, fall", [("0.300", "0.360"), ("0.360", "0.300")])
+def test_earliest_edge_of_search(tmp_path, rise, fall):
+    text = (CASES / "flow_strobe_gate_fast.rpt").read_text()
+    text = text.replace("r 0.361:0.415 f 0.360:0.414", f"r {rise}:0.415 f {fall}:0.414")
+    path = tmp_path / "6_strobe_gate_fast.rpt"
+    path.write_text(text)
+    search, clock = flow_reports.strobe_gate_arrivals(path, "fast")
+    assert search == pytest.approx(0.300)
+    assert clock == pytest.approx(0.125)
+
+
+@pytest.mark.parametrize("name, corner", [
+    ("flow_strobe_gate_fast.rpt", "slow"),
+    ("flow_strobe_gate_garbled.rpt", "fast"),
+    ("flow_strobe_gate_cut.rpt", "fast"),
+    ("flow_strobe_gate_no_rise.rpt", "fast"),
+    ("flow_no_such.rpt", "fast"),
+])
+def test_bad_strobe_gate_report_fails(name, corner):
+    with pytest.raises(flow_reports.ReportError):
+        flow_reports.strobe_gate_arrivals(CASES / name, corner)

@@ -13,3 +13,16 @@ foreach corner $::env(CORNERS) {
       -format full_clock_expanded -digits 3 >> $report
   }
 }
+
+# Time the strobe gate in a session of its own at each corner. With both
+# corners loaded, the fast corner takes its pin capacitances from the slow
+# Liberty, which made search reach the gate 9 ps early.
+set strobe_gate [file join [file dirname [file normalize [info script]]] strobe_gate.tcl]
+foreach corner $::env(CORNERS) {
+  set report $::env(REPORTS_DIR)/6_strobe_gate_$corner.rpt
+  file delete $report
+  puts "corner_report: writing $report"
+  set ::env(STROBE_GATE_CORNER) $corner
+  set ::env(STROBE_GATE_REPORT) $report
+  exec [info nameofexecutable] -no_init -no_splash -exit $strobe_gate >@ stdout 2>@ stderr
+}
