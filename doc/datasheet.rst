@@ -156,7 +156,7 @@ Performance
 Conversion control
 ------------------
 
-adc_ctrl is synthesised, placed and routed on sg13g2_stdcell by the stock ORFS flow for ihp-sg13g2 (``make logic-flow``, or the ``logic_flow`` bench). Yosys reads rtl/adc_ctrl.sv with its built-in slang front end. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the kit together, with a 5 % derate early and late. Each slack below is read from a report of one corner alone on the routed design with its extracted wiring. The constraints are in flow/adc_ctrl/constraint.sdc, and each port's delay counts from the clock edge at the clk port.
+adc_ctrl is synthesised, placed and routed on sg13g2_stdcell by the stock ORFS flow for ihp-sg13g2 (``make logic-flow``, or the ``logic_flow`` bench). Yosys reads rtl/adc_ctrl.sv with its built-in slang front end. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the kit together, with a 5 % derate early and late. Each slack below is read from a report of one corner on the routed design with its extracted wiring. The constraints are in flow/adc_ctrl/constraint.sdc, and each port's delay counts from the clock edge at the clk port.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,8 @@ adc_ctrl is synthesised, placed and routed on sg13g2_stdcell by the stock ORFS f
 
 The strobe is search gated by the low half of the clock, so clk to strobe is timed as a path, and search must settle before the falling edge.
 
+The same gate (an sg13g2_nor2b_1 with clk on A and search on B_N) also holds a race at the rising edge. search is launched by that edge, and the strobe stays low only if clk has risen at A before search moves at B_N. OpenSTA infers no clock-gating check on this cell, so the flow's reporting step times the race itself. At each corner it loads the routed design with that corner's Liberty alone and finds the gate as the one cell that takes search and the clock on its two inputs and drives the strobe output through buffers. It reports the earliest arrival of either edge of search at the data input with the early derate, and the latest rising arrival of clk at the clock input with the late derate. The strobe gate margin is the first minus the second, and it must be at least 0 ns. The bench fails if a report is missing, if the gate is not found or found twice, or if an arrival cannot be read.
+
 .. list-table::
    :header-rows: 1
 
@@ -211,14 +213,20 @@ The strobe is search gated by the low half of the clock, so clk to strobe is tim
      - 0 ns
      - 0.390 ns
      - 0.133 ns
+   * - Strobe gate margin
+     - 0 ns
+     - 0.552 ns (search 0.843 ns, clk 0.291 ns)
+     - 0.235 ns (search 0.360 ns, clk 0.125 ns)
    * - Violations after detailed routing
      - 0
      - 0, and 0 antenna nets
      -
 
-The figures come from ``signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow``, routed layout. The block holds 11,853 um2 of cells at 49 % utilization.
+The figures come from ``signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow``, routed layout with its extracted wiring. That run took 178 CPU-seconds (166 s user and 12 s system). The block holds 11,853 um2 of cells at 49 % utilization.
 
-``make logic-routed`` simulates the routed netlist once in Icarus with the kit's sg13g2_stdcell Verilog models, which carry no delays, and the RTL testbench. OpenSTA infers no clock-gating check on the sg13g2_nor2b_1 that makes the strobe, so the race between search and clk at that gate when search rises is not among the figures. On the routed design search reaches the gate about 0.23 ns after clk at the fast corner and 0.56 ns after it at the slow corner (OpenSTA on the routed database of the run above).
+The slacks are reported with both corners loaded in one OpenSTA session, in which the fast corner takes its pin capacitances from the slow Liberty. With the fast Liberty alone, the same routed design has a setup slack of 3.929 ns and a hold slack of 0.136 ns, and at the slow corner both sessions agree. The strobe gate is timed with one corner loaded for this reason. The two-corner session gives a fast margin of 0.229 ns, 6 ps less.
+
+``make logic-routed`` simulates the routed netlist once in Icarus with the kit's sg13g2_stdcell Verilog models, which carry no delays, and the RTL testbench.
 
 Comparator core layout
 ----------------------

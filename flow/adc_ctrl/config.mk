@@ -36,5 +36,5 @@ export CTS_BUF_DISTANCE = 100
 export FASTROUTE_TCL = $(ADC_CTRL_FLOW)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Write the timing of each corner alone
+# Write the timing of each corner
 export POST_FINAL_REPORT_TCL = $(ADC_CTRL_FLOW)/corner_report.tcl

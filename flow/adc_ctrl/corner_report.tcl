@@ -1,4 +1,4 @@
-# Timing of each corner alone
+# Timing of each corner
 
 # Write the worst path of every group at each corner on the routed, extracted
 # design, because the flow's own summary takes the worst over both corners.

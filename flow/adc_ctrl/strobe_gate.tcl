@@ -13,7 +13,7 @@ proc pins_of {object direction} {
   return [get_pins -quiet -of_objects $object -filter "direction == $direction"]
 }
 
-# Arrivals at a pin, min and max of each edge for each launching edge
+# Report the arrivals at a pin
 proc arrivals {pin} {
   sta::redirect_string_begin
   report_arrival -digits 3 [get_full_name $pin]
@@ -104,9 +104,9 @@ if {[llength $driver] != 1 || [get_full_name [get_cells -of_objects $driver]] ne
   fail "[get_full_name $gate] does not drive strobe"
 }
 
-# Asking a pin for its clocks leaves the arrivals of that session
-# incomplete, so report_arrival printed nothing for the data pin. Throw them
-# away so that they are found again from the start.
+# Throw the arrivals away before reporting them. Asking a pin for its clocks
+# leaves them incomplete, and report_arrival then printed nothing for the
+# data pin.
 sta::arrivals_invalid
 
 # Write the arrivals at both pins

@@ -44,6 +44,7 @@ The comparator core is drawn (layout/comparator_core.tcl) and every row of signo
 | flow_violations | 0 | 0 violations after detailed routing, 0 antenna nets | slow and fast Liberty | routed adc_ctrl | met |
 | flow_setup_slow, flow_hold_slow | 0 ns | setup 3.316 ns, hold 0.390 ns | slow (1.08 V, 125 C) | routed adc_ctrl, 5 % derate | met |
 | flow_setup_fast, flow_hold_fast | 0 ns | setup 3.922 ns, hold 0.133 ns | fast (1.32 V, -40 C) | routed adc_ctrl, 5 % derate | met |
+| strobe_gate_margin_slow, strobe_gate_margin_fast (own rows) | 0 ns | search after clk at the strobe gate by 0.552 ns (slow) and 0.235 ns (fast) | slow and fast Liberty, each alone | routed adc_ctrl, 5 % derate | met |
 
 The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS in the same run, with decision times of 3.8 to 5.0 ns over the four corners on the extracted core alone. It covers 79,259 um2 and adds 1,412 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group. The nominal offset of the extracted core is +228 uV at tt (`signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0`), which shifts every code by up to 1 LSB (R6-1 in the Design review). The planted layout fault, one C1 unit wired as a C2 unit, is caught by LVS.
 
@@ -57,7 +58,7 @@ The project's own figures printed beside the rows, from the same run: the compar
 
 conversion_corners is open with a reason that starts with 'tool:'. The kit gives extracted wiring as its cparasitic device, which follows the capacitor corner like the MIM bank, but the sign-off extraction writes the drawn core's wiring as plain capacitors, so at the wcs and bcs corners the wiring on A and INP does not move with the bank, and code 3150 moves by 10 to 11 LSB in the CI run above. The project's own bench conversion_tracking runs the same conversion with the extracted wiring of the core scaled as cparasitic and stands in for the row at the two corners of the capacitor spread. The MOS capacitance on A and INP does not follow the corner either, and is what remains there (Crossings, in the Design review).
 
-The flow rows come from `signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow` on this tree, not from the CI run above. The bench runs scripts/logic_flow.py, which takes rtl/adc_ctrl.sv through the stock ORFS flow for ihp-sg13g2 with the design files in flow/adc_ctrl and reads each slack from a report of that corner alone on the routed design with its extracted wiring (Conversion control, in the datasheet). Every run of the flow met every flow row, so no constraint or flow setting had to change to close one. `make logic-routed` simulated the routed netlist of the same flow (build/flow, the same netlist byte for byte) once in Icarus with the kit's cell models, which carry no delays, and tb/adc_ctrl_tb.sv. It passed with 226 codes checked, 14 late decisions, 0 failures and 0 unknown outputs.
+The flow rows come from `signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow` on this tree, not from the CI run above. The bench runs scripts/logic_flow.py, which takes rtl/adc_ctrl.sv through the stock ORFS flow for ihp-sg13g2 with the design files in flow/adc_ctrl and reads each slack from a report of that corner on the routed design with its extracted wiring. The strobe gate margins come from the same routed design, loaded again with each corner's Liberty alone, and give the time by which search moves after clk has risen at the gate that makes the strobe (Conversion control, in the datasheet). The run of this tree took 178 CPU-seconds (166 s user and 12 s system) and gave the slacks above and margins of 0.552 ns (slow) and 0.235 ns (fast). Every run of the flow met every flow row, so no constraint or flow setting had to change to close one. `make logic-routed` simulated the routed netlist of the same flow (build/flow, the same netlist byte for byte) once in Icarus with the kit's cell models, which carry no delays, and tb/adc_ctrl_tb.sv. It passed with 226 codes checked, 14 late decisions, 0 failures and 0 unknown outputs.
 
 ## Run times
 
@@ -237,6 +238,6 @@ You need the machine's tools on PATH: ngspice with d_cosim and Icarus (ivlng), x
 | `make model-convert CODE=N` | extracts the model's parameters at tt once (build/model/column_parameters.txt) and converts N + 0.5 LSB on the model |
 | `make plot-linearity` | runs the 200 mismatch columns of the linearity bench and plots the worst one into doc/linearity_tt.png |
 | `make column-agreement` | compares the linearity bench's bends and residuals at tt with those of the separate block runs |
-| `make logic-flow` | takes adc_ctrl through the stock ORFS flow in build/flow and prints the routing violations and the slack at the slow and fast corners |
+| `make logic-flow` | takes adc_ctrl through the stock ORFS flow in build/flow and prints the routing violations, the slack and the strobe gate margin at the slow and fast corners |
 | `make logic-routed` | simulates the routed netlist of adc_ctrl in Icarus with the same testbench, after running the flow if its inputs changed |
 
