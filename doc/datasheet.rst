@@ -222,7 +222,7 @@ The same gate (an sg13g2_nor2b_1 with clk on A and search on B_N) also holds a r
      - 0, and 0 antenna nets
      -
 
-The figures come from ``signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow``, routed layout with its extracted wiring. That run took 178 CPU-seconds (166 s user and 12 s system). The block holds 11,853 um2 of cells at 49 % utilization.
+The figures come from ``signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow``, routed layout with its extracted wiring. That run took 166 CPU-seconds (156 s user and 10 s system). The block holds 11,853 um2 of cells at 49 % utilization.
 
 The slacks are reported with both corners loaded in one OpenSTA session, in which the fast corner takes its pin capacitances from the slow Liberty. With the fast Liberty alone, the same routed design has a setup slack of 3.929 ns and a hold slack of 0.136 ns, and at the slow corner both sessions agree. The strobe gate is timed with one corner loaded for this reason. The two-corner session gives a fast margin of 0.229 ns, 6 ps less.
 

@@ -58,7 +58,7 @@ The project's own figures printed beside the rows, from the same run: the compar
 
 conversion_corners is open with a reason that starts with 'tool:'. The kit gives extracted wiring as its cparasitic device, which follows the capacitor corner like the MIM bank, but the sign-off extraction writes the drawn core's wiring as plain capacitors, so at the wcs and bcs corners the wiring on A and INP does not move with the bank, and code 3150 moves by 10 to 11 LSB in the CI run above. The project's own bench conversion_tracking runs the same conversion with the extracted wiring of the core scaled as cparasitic and stands in for the row at the two corners of the capacitor spread. The MOS capacitance on A and INP does not follow the corner either, and is what remains there (Crossings, in the Design review).
 
-The flow rows come from `signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow` on this tree, not from the CI run above. The bench runs scripts/logic_flow.py, which takes rtl/adc_ctrl.sv through the stock ORFS flow for ihp-sg13g2 with the design files in flow/adc_ctrl and reads each slack from a report of that corner on the routed design with its extracted wiring. The strobe gate margins come from the same routed design, loaded again with each corner's Liberty alone, and give the time by which search moves after clk has risen at the gate that makes the strobe (Conversion control, in the datasheet). The run of this tree took 178 CPU-seconds (166 s user and 12 s system) and gave the slacks above and margins of 0.552 ns (slow) and 0.235 ns (fast). Every run of the flow met every flow row, so no constraint or flow setting had to change to close one. `make logic-routed` simulated the routed netlist of the same flow (build/flow, the same netlist byte for byte) once in Icarus with the kit's cell models, which carry no delays, and tb/adc_ctrl_tb.sv. It passed with 226 codes checked, 14 late decisions, 0 failures and 0 unknown outputs.
+The flow rows come from `signoff sim signoff/kisrampcolumn.toml logic_flow --out build/work/flow` on this tree, not from the CI run above. The bench runs scripts/logic_flow.py, which takes rtl/adc_ctrl.sv through the stock ORFS flow for ihp-sg13g2 with the design files in flow/adc_ctrl and reads each slack from a report of that corner on the routed design with its extracted wiring. The strobe gate margins come from the same routed design, loaded again with each corner's Liberty alone, and give the time by which search moves after clk has risen at the gate that makes the strobe (Conversion control, in the datasheet). The run of this tree took 166 CPU-seconds (156 s user and 10 s system) and gave the slacks above and margins of 0.552 ns (slow) and 0.235 ns (fast). Every run of the flow met every flow row, so no constraint or flow setting had to change to close one. `make logic-routed` simulated the routed netlist of the same flow (build/flow, the same netlist byte for byte) once in Icarus with the kit's cell models, which carry no delays, and tb/adc_ctrl_tb.sv. It passed with 226 codes checked, 14 late decisions, 0 failures and 0 unknown outputs.
 
 ## Run times
 
