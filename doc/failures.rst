@@ -47,6 +47,17 @@ Slow logic power run
 --------------------
 An XSPICE file source for the decisions set trtol to 1, made about 1.5 times more time points and stopped with a time step too small. The decisions are now a plain PWL source. Each Newton iteration loads all 5,776 PSP devices of the cell netlist, about 30 ms, and a time point takes about five iterations at the edges and two between them. With a 2 ns maximum step the run took 5,716 time points and 15.4 CPU-minutes at tt. Steps of up to 10 ns between the edges bring it to 3,559 time points and 9.7 CPU-minutes. The rest is set by the clock edges, about 30 time points and 150 iterations each, and a looser trtol or reltol saved a tenth of the iterations at most, because the fewer points took more iterations each.
 
+The clock now starts with the conversion's first edge at 150 ns, because reset holds every flop before it. Steps grow to 50 ns, the operating point is found by source stepping (143 Newton iterations against 347 for gmin stepping, which ngspice takes after the direct solve fails on a noise node of the cells), and each move of the decisions reaches the logic run as one straight edge (20 PWL points in place of 121 for code 2048). Every clock edge still costs about 23 time points, because ngspice cuts the step to a tenth at each corner of a PWL source and then at most doubles it from one point to the next. The logic deck of the power run at tt (code 2048, decisions of the transistor conversion with the extracted core, logic on the kit's cell netlists) was run twice side by side with ngspice, before and after the change:
+
+=======  ===========  =================  =====  ===========
+Deck     Time points  Newton iterations  CPU-s  Logic power
+=======  ===========  =================  =====  ===========
+Before   3,331        16,369             657    27.752 uW
+After    2,654        14,721             579    27.765 uW
+=======  ===========  =================  =====  ===========
+
+The standalone logic_power bench (code 2630) gave 28.3735 uW against 28.3623 uW before. Over the first 1.2 us of the standalone deck, options that did not help were a smooth clock from a B source (a tanh of a sine, with no corners), which stopped with a time step too small at CLK at 291 ns, and abstol 1e-9 with vntol 1e-5, bypass=1, rshunt=1e12 and a charge integrator with a thousand times less capacitance, which changed the iterations by 2.3 % at most.
+
 Cascodes squeezed at the higher auto-zero level
 -----------------------------------------------
 Moving the preamplifier outputs from 0.86 V to 1.3 V left the PMOS cascodes with almost no drain voltage at a VBC of 0.26 V. The VBC resistor string grew from 4 to 12 segments, so VBC is about 0.8 V and every device keeps at least 0.32 V.
@@ -85,7 +96,7 @@ Three conversion runs at ss_hot (codes 1075, 3150 and 1023.7 LSB) did not finish
 
 Logic power run slowed by every time point of the conversion
 ------------------------------------------------------------
-The power bench first passed every time point of the converter's decision output (about 19,000) into the logic run as a PWL source. Each became a breakpoint, and the logic run took over 30 CPU-minutes where 17 were expected. The decisions are now cut to the points where the level moves (about 100).
+The power bench first passed every time point of the converter's decision output (about 19,000) into the logic run as a PWL source. Each became a breakpoint, and the logic run took over 30 CPU-minutes where 17 were expected. The decisions were then cut to the points where the level moves (about 100), and now to the two ends of each move (20 points for code 2048).
 
 Two conversions in every conversion run
 ---------------------------------------
@@ -178,6 +189,40 @@ The bench's replica pixels were servoed to their column targets by tanh sources 
 Offset bench stalled at the strobe edge
 ---------------------------------------
 Sample 16 of the offset bench on the schematic stopped 1.6 ns after the strobe with a time step too small (reported at IREF) on the ninth trial of its search, which lay within about 15 uV of the trip at A. The same trial stalled again with the step 0.1 uV larger, so the stall follows the time points and not the overdrive. A trial that ends early is now run again with a 0.4 ns and then a 0.3 ns step, which passed, and a third stall fails the bench.
+
+Offset search repeated the sampling sequence
+--------------------------------------------
+Each of the nine trials of the offset search ran the whole 620 ns transient, although the trials differ only after the ramp step at 520 ns, so one sample took about 70 CPU-seconds at tt. The bench now runs the sampling sequence once, stops at 515 ns and keeps the circuit's state with snsave. Each trial loads that state with snload, sets its ramp step through the gain of a controlled source and resumes to 620 ns, so it still decides on the real latch after the whole sequence through the real drivers. snload reads the deck again and runs its control block, which therefore does nothing once its own variable is set, and it needs the deck's file name, which signoff sets to run.sp. A trial that stalls is still run again from the start with a finer step.
+
+The nominal run went from 69.4 to 24.0 CPU-seconds and three mismatch samples from 208.7 to 69.5 CPU-seconds (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, then ``--samples 3``, extracted core). Every trial decided as before, and the offsets are the same to the microvolt (+228 uV nominal, and -133, +201 and +479 uV for samples 1 to 3). The held level is read from the plot of the first run at the end. A first version passed it on through a variable, which keeps six digits, and moved the samples by up to 4 uV. Each trial drops the plot of the one before, and a trial that does not reach 620 ns, whether it stalled or its snapshot did not load, is run again from the start. A 1 ns step limit on the same search saved 9 % of the CPU but moved sample 2 from +201 to +232 uV, because its seventh trial, about 0.1 mV of ramp step from the trip, decided the other way, so it was not kept.
+
+Ramp settling run held to 0.5 ns steps
+--------------------------------------
+The ramp settling run took about 115 CPU-seconds at each corner with a 0.5 ns step limit over its 3.8 us, and the fault ladder_segments_long runs it again at every corner. Its settling errors are small differences of held levels, and they moved by up to 0.006 LSB at tt and 0.007 LSB at ss_hot between a 0.5 ns and a 0.25 ns limit, some up and some down. That is the bench's own resolution, and error_lsb at ss_hot with a 0.25 ns limit is 0.1271 (the 0.25 ns runs are the signoff deck run again with ngspice with only the limit changed). A 1 ns limit halves the run, keeps every settling error within 0.005 LSB of the 0.5 ns run, and keeps the step sizes, the level shifter's delays and its charge within 0.2 % (``signoff sim signoff/kisrampcolumn.toml ramp_settling``, extracted core on A):
+
+======  =================  ===============  =============  ===========
+Corner  error_lsb, 0.5 ns  error_lsb, 1 ns  CPU-s, 0.5 ns  CPU-s, 1 ns
+======  =================  ===============  =============  ===========
+tt      0.0905             0.0908           116.3          59.3
+ss_hot  0.1335             0.1291           113.7          57.6
+======  =================  ===============  =============  ===========
+
+The tap error at the preamplifier output moved from 0.149 to 0.146 LSB at tt and from 0.426 to 0.427 LSB at ss_hot. A 2 ns limit took no less CPU than 1 ns and moved that figure by 0.02 LSB at tt, and 5 ns moved it by 0.12 LSB, so neither was kept.
+
+Conversion run held to a trtol of 1
+-----------------------------------
+ngspice lowers trtol from 7 to 1 when XSPICE devices are present (the bridges and d_cosim of the conversion bench), which multiplies the time points. The earlier finding that dropping the 2 ns step limit made more time points came from ngspice's own limit, min(tstep, tstop/50), which is 0.5 ns for this run. A 5 ns limit changed nothing (217.0 against 218.6 CPU-seconds for code 1075 at tt), so the steps are set by the truncation error and not by the limit, and the limit stays at 2 ns. ``.option xtrtol=3`` sets trtol to 3 in place of 1 (xtrtol=7 stopped with a time step too small at 5.3 us):
+
+====  ========================  =======================  ==============  ==============
+Code  Code and error, trtol 1   Code and error, trtol 3  CPU-s, trtol 1  CPU-s, trtol 3
+====  ========================  =======================  ==============  ==============
+1075  1075, +0.0133 LSB         1075, +0.0133 LSB        218.6           166.0
+3150  3149, -1.00 LSB (CI run)  3149, -0.9998 LSB                        196.7
+====  ========================  =======================  ==============  ==============
+
+Each run is ``signoff sim signoff/kisrampcolumn.toml conversion --corner tt --at code=N`` on the extracted core, and the two runs of code 1075 ran side by side. The figure with trtol 1 for code 3150 is the one of the clean-clone CI run in the README. The other six codes at tt and the corners have not been converted with trtol 3 yet.
+
+The same option in the conversion of the power run took 7,994 time points in place of 10,614 and brought the whole power run from 768.1 to 696.2 CPU-seconds at tt, with 0.37618 mW against 0.37627 mW. That is 9.4 % of the run, and a change of solver settings is kept only when it saves at least a tenth of a bench's CPU, so the power run keeps the trtol of 1.
 
 Logic power run stopped between larger steps
 --------------------------------------------
