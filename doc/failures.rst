@@ -196,6 +196,27 @@ Each of the nine trials of the offset search ran the whole 620 ns transient, alt
 
 The nominal run went from 69.4 to 24.0 CPU-seconds and three mismatch samples from 208.7 to 69.5 CPU-seconds (``signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0``, then ``--samples 3``, extracted core). Every trial decided as before, and the offsets are the same to the microvolt (+228 uV nominal, and -133, +201 and +479 uV for samples 1 to 3). The held level is read from the plot of the first run at the end. A first version passed it on through a variable, which keeps six digits, and moved the samples by up to 4 uV. Each trial drops the plot of the one before, and a trial that does not reach 620 ns, whether it stalled or its snapshot did not load, is run again from the start. A 1 ns step limit on the same search saved 9 % of the CPU but moved sample 2 from +201 to +232 uV, because its seventh trial, about 0.1 mV of ramp step from the trip, decided the other way, so it was not kept.
 
+Decision search repeated the sampling sequence
+----------------------------------------------
+Both decision benches (comparator_decision in the converter's configuration and in the drawn core's own) bisected the trip with 12 transients of 700 ns at a 0.5 ns step limit in each direction, and then timed each direction with a run of 800 ns at 0.1 ns. The trials differ only after the test step at 600 ns, and the two directions only after the preset step at 500 ns, but every run went through the whole sampling sequence again, so one corner took 84 to 105 CPU-seconds. The two decks now share one search, ``benches/decision_search.inc``. It runs the sampling sequence once up to 495 ns at 0.1 ns and keeps that state with snsave. For each direction it runs the sequence again at 0.5 ns with the preset applied, stops at 595 ns and keeps that state as well. Each trial loads the second state with snload, sets its test step through the gain of a controlled source and resumes to 700 ns, and each timed run resumes from the first state. Every run still decides on the real latch after the whole sequence.
+
+A resumed run keeps the step limit of the run that saved its state, which is why the timed runs have a snapshot of their own. Timed runs resumed from the 0.5 ns state read both decision times about 0.03 ns short at tt (4.092 and 3.182 ns on the converter's bench), so that form was not kept. snload also sets the devices up at 27 C, whatever the corner, and keeps the corner's temperature only in the circuit state that it restores. In the first version the trials at ss_hot therefore ran at 27 C. DEC settled ten times lower, the search went the other way from its ninth trial, and rise_ns read 5.21 ns against 5.02 ns. Each resumed run now sets one model parameter of the bank's capacitors (cmim_core tc1) to its own value, which makes ngspice set every device up again at the restored temperature. The offset bench runs its trials at tt only, where this does not arise. ngspice logs each stop before a snapshot as "Too many iterations without convergence", which is not a failure.
+
+Every trial decides as before, and the figures below are the same before and after to 0.0002 ns. The converter's bench has the extracted core with the bias, the sample switch and the decision buffer on their schematics (``signoff sim signoff/kisrampcolumn.toml comparator_decision --corner C``), and the core's bench has the extracted core alone (``signoff sim signoff/comparator_core.toml comparator_decision --corner C``). decision_ns is rise_ns at every corner. The CPU time is user and system of the whole ``signoff sim``, measured with ``/usr/bin/time``, which includes about 1.5 s for the extraction. The runs at ss_cold and ff_cold were made side by side on a loaded machine, hence their larger times.
+
+=========  =======  ===============  ==============  ===============  ==============  =============  ============
+Bench      Corner   rise_ns, before  rise_ns, after  fall_ns, before  fall_ns, after  CPU-s, before  CPU-s, after
+=========  =======  ===============  ==============  ===============  ==============  =============  ============
+converter  tt       4.1249           4.1249          3.2184           3.2183          105.4          52.8
+converter  ss_hot   5.0174           5.0174          3.6407           3.6407          103.3          52.6
+converter  ss_cold  4.5305           4.5305          3.3548           3.3548          142.8          80.6
+converter  ff_cold  3.8164           3.8164          3.1010           3.1010          137.5          81.0
+core       tt       4.2599           4.2599          3.3239           3.3239          83.6           45.3
+core       ss_hot   5.0979           5.0979          3.7175           3.7175          91.8           44.4
+core       ss_cold  4.6148           4.6150          3.4545           3.4545          115.1          69.0
+core       ff_cold  3.9914           3.9914          3.2886           3.2886          114.8          71.5
+=========  =======  ===============  ==============  ===============  ==============  =============  ============
+
 Ramp settling run held to 0.5 ns steps
 --------------------------------------
 The ramp settling run took about 115 CPU-seconds at each corner with a 0.5 ns step limit over its 3.8 us, and the fault ladder_segments_long runs it again at every corner. Its settling errors are small differences of held levels, and they moved by up to 0.006 LSB at tt and 0.007 LSB at ss_hot between a 0.5 ns and a 0.25 ns limit, some up and some down. That is the bench's own resolution, and error_lsb at ss_hot with a 0.25 ns limit is 0.1271 (the 0.25 ns runs are the signoff deck run again with ngspice with only the limit changed). A 1 ns limit halves the run, keeps every settling error within 0.005 LSB of the 0.5 ns run, and keeps the step sizes, the level shifter's delays and its charge within 0.2 % (``signoff sim signoff/kisrampcolumn.toml ramp_settling``, extracted core on A):

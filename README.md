@@ -62,7 +62,7 @@ The flow rows come from `signoff sim signoff/kisrampcolumn.toml logic_flow --out
 
 ## Run times
 
-The table gives the CPU time (user and system, measured with `/usr/bin/time`) of single runs of `signoff sim signoff/kisrampcolumn.toml BENCH`, on the extracted core with the other blocks on their schematics. CPU time grows with the load on the machine, so each change was measured against a reference run on the same day, side by side where the table says so. The Design failures document gives the figures before and after each change (Offset search repeated the sampling sequence, Ramp settling run held to 0.5 ns steps, Conversion run held to a trtol of 1, Slow logic power run).
+The table gives the CPU time (user and system, measured with `/usr/bin/time`) of single runs of `signoff sim signoff/kisrampcolumn.toml BENCH`, on the extracted core with the other blocks on their schematics. CPU time grows with the load on the machine, so each change was measured against a reference run on the same day, side by side where the table says so. The Design failures document gives the figures before and after each change (Offset search repeated the sampling sequence, Decision search repeated the sampling sequence, Ramp settling run held to 0.5 ns steps, Conversion run held to a trtol of 1, Slow logic power run).
 
 | Bench | Run | CPU-seconds now | CPU-seconds before | What changed |
 |---|---|---|---|---|
@@ -73,8 +73,10 @@ The table gives the CPU time (user and system, measured with `/usr/bin/time`) of
 | ramp_settling | tt, ss_hot | 59, 58 | 116, 114 | 1 ns step limit in place of 0.5 ns |
 | comparator_offset | nominal, tt | 24 | 69 | sampling sequence run once, each trial resumed from a snapshot |
 | comparator_offset | 3 samples, tt | 70 | 209 | as above |
+| comparator_decision | tt, ss_hot | 53, 53 | 105, 103 | sampling sequence run once for both directions, each trial and timed run resumed from a snapshot |
+| comparator_decision of `signoff/comparator_core.toml` | tt, ss_hot | 45, 44 | 84, 92 | as above, on the extracted core alone |
 
-One conversion run converts once (56 cycles from a set previous state, about 720 PSP devices in the converter, KLU). With the trtol of 1 it took 172 CPU-seconds at tt (code 1075) and 160 at ss_hot (code 3150) on a quieter machine. The logic of the power run on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids) costs most of the power run, and its cost is set by Newton iterations at the clock edges. With 30 samples at about 23 CPU-seconds each, the offset row takes about 12 CPU-minutes. Before these changes, the whole `.ci/run` on a fresh clone of the tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 129.1 CPU-minutes (7,707 s user and 41 s system) and 22.9 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as an earlier clean-clone run of the same design, which took 116.5 CPU-minutes and 22.0 minutes. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 65 minutes there at full use of both).
+One conversion run converts once (56 cycles from a set previous state, about 720 PSP devices in the converter, KLU). With the trtol of 1 it took 172 CPU-seconds at tt (code 1075) and 160 at ss_hot (code 3150) on a quieter machine. The logic of the power run on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids) costs most of the power run, and its cost is set by Newton iterations at the clock edges. With 30 samples at about 23 CPU-seconds each, the offset row takes about 12 CPU-minutes. The eight decision runs (two benches at four corners) take about 6.5 CPU-minutes at the times above, about half of what they took before. Before these changes, the whole `.ci/run` on a fresh clone of the tree with the shared folder beside it and an empty HOME (with `make test` inside it, so every configuration's whole signoff run) took 129.1 CPU-minutes (7,707 s user and 41 s system) and 22.9 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`, and gave the same figures as an earlier clean-clone run of the same design, which took 116.5 CPU-minutes and 22.0 minutes. The total stays within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 65 minutes there at full use of both).
 
 ## Conversion sequence
 
