@@ -90,6 +90,11 @@ else
       destroy $trial_plot
     end
     snload run.sp offset_state.snap
+
+    * snload sets the devices up at 27 C. Setting a model parameter (the bank's
+    * cmim_core) to its own value makes ngspice set them up again at the
+    * corner's temperature.
+    altermod cmim_core tc1 = @cmim_core[tc1]
     alter eramp gain = -$middle
     resume
 
