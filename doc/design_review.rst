@@ -345,3 +345,53 @@ Crossings
      - not run
 
 Every block bench meets its row at every crossing. The conversions miss because the capacitor corner moves the bank while the core's extracted wiring, written as plain capacitors, stays (R5-2). With that wiring on the kit's corner (conversion_tracking), code 4070 still moves by -5.00 and +4.00 LSB at tt with wcs and bcs passives, which is the cost of the MOS capacitance on A and INP and above the 3 LSB at which it must be cut. The full-scale step gives the shares (``signoff sim review/crossings.toml full_scale`` at tt_wcs and tt_bcs, then copies of its extracted netlist with the core's wiring scaled by cap_cpara and one part taken out): the spread of full scale between the two corners is 0.21 % with everything in place, and falls by 30 % without the two dummies of the sample switch, by 17 % with the input pair at its old 9 um2 units, by 11 % with MZD1 at its drawn area (R6-2) and by 8 % without the holder. The pair at 9 um2 raises the noise at ss_hot to 97.7 uV, and the dummies cancel the sample switch's charge, so no part was cut. That repair stands open in signoff/pending.
+
+Model, linearity and conversion control
+---------------------------------------
+
+Findings made while the real-number model, its benches and the flow of adc_ctrl were built. Each figure names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and outcome
+   * - M-1
+     - The first linearity bench held the bends a() and b() and the step residuals at zero to stay near 2 CPU-s a sample, although the nominal column alone has an INL of 0.837 LSB of the same sign as the worst sample's. Its worst INL of 200 columns, 1.409 LSB, understated the column.
+     - Risks inl
+     - Each sample now runs benches/column_linearity.sp at its own seed and the model carries that column's C_p, g, bends and residuals. V_os and e_sh stay at zero because they drop out of the end-point fit (0.0001 LSB on the nominal column).
+     - ``make plot-linearity`` (200 samples, model): worst DNL 0.703 LSB (sample 101), worst INL 1.971 LSB (sample 72), both met, the INL by 0.03 LSB. A sample costs 5.3 to 6.1 CPU-s.
+   * - M-2
+     - The separate step run of the model's parameters had a 2 ns maximum step, too coarse for the tail at the strobe, and put group 2 on the tap bus during the coarse step, which adc_ctrl never does in scan 1. Its coarse residual was 0.00075 against 0.0014.
+     - Minor, model_agreement
+     - model_agreement and model_parameters take both residuals from the same column run as the linearity bench, and the step run is gone.
+     - ``make model-convert`` at the eight codes (model, tt): 21, 555, 1075, 1590, 2110, 2629, 3149 and 4069, the same codes as before the change.
+   * - M-3
+     - Each coarse step leaves 0.0014 of its 256 LSB at the strobe (0.00053 to 0.0024 over the 200 samples), so a scan 1 decision is taken about 0.36 LSB below the trip of a fine decision. DNL and INL spike at every multiple of 256 LSB, and the worst INL stands 0.03 LSB inside its limit.
+     - Risks dnl and inl
+     - None yet. A faster preamplifier output or a later strobe after a coarse step would cut the spike; both cost power or decision time.
+     - ``make plot-linearity``. Open as a finding, not a row.
+   * - M-4
+     - The model's trip run, after the conversion's sampling order, puts the trip 79 uV above A_az, while the comparator_offset bench gives +228 uV for the same core. Code 21 converts to 21 on the model and to 20 on transistors.
+     - Minor, within model_agreement
+     - None yet. The offset bench holds its own SH injection and a 100 mV ramp step, which the trip run does not.
+     - model_agreement at code 21 (model against extracted core): 1 LSB, met.
+   * - M-5
+     - OpenSTA infers no clock-gating check on the sg13g2_nor2b_1 that makes the strobe from search and the low half of clk, so no slack of the flow covered the race when search rises.
+     - Risks the strobe
+     - The flow loads the routed design with each corner's Liberty alone and reports the arrival of search and of clk's rising edge at that gate. strobe_gate_margin_slow and strobe_gate_margin_fast are rows of the project.
+     - logic_flow (routed adc_ctrl): 0.552 ns slow, 0.235 ns fast, both met.
+   * - M-6
+     - In the flow's session with both corners loaded, OpenSTA uses the slow Liberty's pin capacitances at the fast corner, so the fast slacks differ slightly from a session with the fast Liberty alone (setup 3.922 against 3.929 ns, hold 0.133 against 0.136 ns).
+     - Minor
+     - None. The difference is 7 ps at most and in the safe direction for both rows.
+     - A fast-only OpenSTA session on the routed database of the logic_flow run.
+   * - M-7
+     - ngspice's trtol of 3 in the conversion bench (in place of the 1 that it sets for XSPICE devices) moves a decision near its trip: code 2630 at tt converted to 2629 with trtol 1 and to 2630 with trtol 3.
+     - Minor
+     - Kept, because it cuts a conversion run by about a quarter, the other seven codes at tt gave the same codes as before, and codes 1075 and 3150 gave the same codes at ss_hot, ss_cold and ff_cold.
+     - ``make plot-conversion`` (eight codes at every corner, extracted core) against the CI run before the change.

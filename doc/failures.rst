@@ -200,7 +200,7 @@ Decision search repeated the sampling sequence
 ----------------------------------------------
 Both decision benches (comparator_decision in the converter's configuration and in the drawn core's own) bisected the trip with 12 transients of 700 ns at a 0.5 ns step limit in each direction, and then timed each direction with a run of 800 ns at 0.1 ns. The trials differ only after the test step at 600 ns, and the two directions only after the preset step at 500 ns, but every run went through the whole sampling sequence again, so one corner took 84 to 105 CPU-seconds. The two decks now share one search, ``benches/decision_search.inc``. It runs the sampling sequence once up to 495 ns at 0.1 ns and keeps that state with snsave. For each direction it runs the sequence again at 0.5 ns with the preset applied, stops at 595 ns and keeps that state as well. Each trial loads the second state with snload, sets its test step through the gain of a controlled source and resumes to 700 ns, and each timed run resumes from the first state. Every run still decides on the real latch after the whole sequence.
 
-A resumed run keeps the step limit of the run that saved its state, which is why the timed runs have a snapshot of their own. Timed runs resumed from the 0.5 ns state read both decision times about 0.03 ns short at tt (4.092 and 3.182 ns on the converter's bench), so that form was not kept. snload also sets the devices up at 27 C, whatever the corner, and keeps the corner's temperature only in the circuit state that it restores. In the first version the trials at ss_hot therefore ran at 27 C. DEC settled ten times lower, the search went the other way from its ninth trial, and rise_ns read 5.21 ns against 5.02 ns. Each resumed run now sets one model parameter of the bank's capacitors (cmim_core tc1) to its own value, which makes ngspice set every device up again at the restored temperature. The offset bench runs its trials at tt only, where this does not arise. ngspice logs each stop before a snapshot as "Too many iterations without convergence", which is not a failure.
+A resumed run keeps the step limit of the run that saved its state, which is why the timed runs have a snapshot of their own. Timed runs resumed from the 0.5 ns state read both decision times about 0.03 ns short at tt (4.092 and 3.182 ns on the converter's bench), so that form was not kept. snload also sets the devices up at 27 C, whatever the corner, and keeps the corner's temperature only in the circuit state that it restores. In the first version the trials at ss_hot therefore ran at 27 C. DEC settled ten times lower, the search went the other way from its ninth trial, and rise_ns read 5.21 ns against 5.02 ns. Each resumed run now sets one model parameter of the bank's capacitors (cmim_core tc1) to its own value, which makes ngspice set every device up again at the restored temperature. The offset bench runs its trials at tt only, where this does not arise, but it now sets the devices up again the same way, so that a run at another corner is right too (its nominal offset at tt stays at +228 uV, and ss_hot gives -315 uV, ``signoff sim signoff/kisrampcolumn.toml comparator_offset --samples 0``). ngspice logs each stop before a snapshot as "Too many iterations without convergence", which is not a failure.
 
 Every trial decides as before, and the figures below are the same before and after to 0.0002 ns. The converter's bench has the extracted core with the bias, the sample switch and the decision buffer on their schematics (``signoff sim signoff/kisrampcolumn.toml comparator_decision --corner C``), and the core's bench has the extracted core alone (``signoff sim signoff/comparator_core.toml comparator_decision --corner C``). decision_ns is rise_ns at every corner. The CPU time is user and system of the whole ``signoff sim``, measured with ``/usr/bin/time``, which includes about 1.5 s for the extraction. The runs at ss_cold and ff_cold were made side by side on a loaded machine, hence their larger times.
 
@@ -268,3 +268,7 @@ On the redrawn core the common-mode loop had 59.7 deg of margin at tt and 58.8 d
 Output pole against the noise
 -----------------------------
 The tap step at the preamplifier output left 0.746 LSB at the strobe at ss_hot (output time constant 10.7 ns). One pole sets both the settling and the noise bandwidth, so making the outputs lighter alone trades one for the other. On copies of the extracted netlist, halving the outputs' wiring to VSSA gave 0.468 LSB but 97.4 uV of noise (from 88.8 uV), halving the latch inputs gave 0.591 LSB, and load units of 0.375 um (1.25 times the current) gave 0.569 LSB and 91.1 uV, because the 9 um2 input pair, in moderate inversion, gained less gm than current. The fix raises gm for the same noise: input pair units of 18 um2 in weak inversion, load units of 0.45 um (1.5 times the current) and latch inputs of 14 um2. On the redrawn layout that gives 8.28 ns, 0.426 LSB at the strobe, 82.7 uV and a total with the auto-zero term of 116.9 uV at ss_hot (``signoff sim`` of ramp_settling and comparator_noise). It costs about 12 uA of VDDA at ss_hot and a larger gate capacitance on INP, which raises the INP bend to about 0.8 LSB.
+
+Linearity without the column's own bends
+----------------------------------------
+The first linearity bench took each sample's bank and ladder from the kit's mismatch but held the bends and the step residuals of the model at zero, because their block runs cost about 16 CPU-s a sample. The nominal column alone has an INL of 0.837 LSB of the same sign as the worst sample's, so the worst of 200 columns (1.409 LSB) understated the column. Each sample now runs one column transient of its own (benches/column_linearity.sp) and the model carries that column's bends and residuals. The worst INL rose to 1.971 LSB and the worst DNL from 0.337 to 0.703 LSB (``make plot-linearity``, 200 samples, model), and a sample takes 5.3 to 6.1 CPU-s. The residuals of the coarse steps make most of the difference (Model, linearity and conversion control, in the Design review).

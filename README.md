@@ -50,7 +50,7 @@ The drawn core passes DRC with no violation and matches in LVS, and `signoff run
 
 ![Comparator core layout, drawn by layout/comparator_core.tcl](doc/comparator_core_layout.png)
 
-![Code error of the eight conversions at tt, extracted core](doc/conversion_error_tt.png)
+![Code error of the eight conversions at every corner, extracted core](doc/conversion_error.png)
 
 The plot is made by `make plot-conversion`, which runs the eight conversions at tt again. Its run for this plot gave the same codes as the CI run above.
 
