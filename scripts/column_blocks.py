@@ -4,6 +4,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import conversion_error
@@ -38,6 +39,10 @@ TRIP_BELOW = 240e-6
 STEP_BEFORE = -1e-9
 STEP_STROBE = 50e-9
 STEP_SETTLED = 190e-9
+
+# Solver line of benches/column_linearity.sp and its fallback
+KLU_OPTION = ".option klu method=trap"
+SPARSE_OPTION = ".option method=trap"
 
 # Instants of benches/column_linearity.sp
 # The sweep is read from 5 ns into the ramp, because the first nanosecond
@@ -345,8 +350,16 @@ def bank_ladder_run(root, folder, header, netlist):
 
 
 def column_run(root, folder, header, netlist, bank):
-    """Bends and residuals of one column, in one run of benches/column_linearity.sp."""
-    run_block(root, folder, header, netlist, "column_linearity")
+    """Bends and residuals of one column, in one run of benches/column_linearity.sp.
+
+    KLU finds the starting point of a few mismatch samples singular (three of
+    200 with one bank unit missing), where the sparse solver converges, so such
+    a run is repeated once with the sparse solver."""
+    try:
+        run_block(root, folder, header, netlist, "column_linearity")
+    except BlockError as error:
+        print(f"column_blocks: {error}; running it again with the sparse solver", file=sys.stderr)
+        run_block(root, folder, header, netlist, "column_linearity", [(KLU_OPTION, SPARSE_OPTION)])
     return column_parameters(read_table((folder / "column_linearity.txt").read_text(), COLUMN_NAMES), bank)
 
 

@@ -338,3 +338,29 @@ def test_agreement_script_prints_known_differences():
                                    ("model_ideal.txt", "column_agreement_other.txt")])
 def test_agreement_script_fails_on_a_missing_or_unfit_file(names):
     assert agreement_script(*names).returncode == 1
+
+
+def test_column_run_falls_back_to_the_sparse_solver_once(monkeypatch, tmp_path):
+    calls = []
+
+    def run_block(root, folder, header, netlist, name, replace=()):
+        calls.append(list(replace))
+        if len(calls) == 1:
+            raise column_blocks.BlockError("ngspice failed on column_linearity.sp")
+        return ""
+
+    monkeypatch.setattr(column_blocks, "run_block", run_block)
+    monkeypatch.setattr(column_blocks, "read_table", lambda text, names: {"table": True})
+    monkeypatch.setattr(column_blocks, "column_parameters", lambda table, bank: {"ok": table["table"]})
+    (tmp_path / "column_linearity.txt").write_text("")
+    assert column_blocks.column_run(tmp_path, tmp_path, "h", "n", {}) == {"ok": True}
+    assert calls == [[], [(column_blocks.KLU_OPTION, column_blocks.SPARSE_OPTION)]]
+
+
+def test_column_run_fails_when_the_sparse_solver_fails_too(monkeypatch, tmp_path):
+    def run_block(root, folder, header, netlist, name, replace=()):
+        raise column_blocks.BlockError("ngspice failed on column_linearity.sp")
+
+    monkeypatch.setattr(column_blocks, "run_block", run_block)
+    with pytest.raises(column_blocks.BlockError):
+        column_blocks.column_run(tmp_path, tmp_path, "h", "n", {})
