@@ -2,7 +2,9 @@ kisrampcolumn power of one conversion on transistors
 
 .include $ROOT/benches/conversion_circuit.inc
 
-.option klu
+* The bridges and d_cosim make ngspice lower trtol to 1, so xtrtol sets 3 as
+* in the conversion bench.
+.option klu xtrtol=3
 
 .control
 save dec vdda vddd vrefp_source vdda#branch vddd#branch vrefp_source#branch vrefn_source#branch valid

@@ -3,7 +3,23 @@ kisrampcolumn datasheet
 
 kisrampcolumn is one column of a 12-bit column-parallel ADC for a flat-panel X-ray detector, in IHP SG13G2 with 3.3 V sg13_hv devices and 1.2 V sg13g2_stdcell logic. It converts the reset-minus-signal difference of one pixel in 56 cycles of a 10 MHz clock by a three-scan thermometer code search on a capacitor bank.
 
-The comparator core is drawn, and every figure below comes from its extracted netlist with the other blocks on their schematics, unless it says otherwise. Each names the bench whose run made it. The figures come from ``.ci/run`` on a clean clone of this tree, whose ``make test`` runs ``signoff run signoff/kisrampcolumn.toml`` and ``signoff run signoff/comparator_core.toml``.
+The comparator core is drawn, and every figure below comes from its extracted netlist with the other analog blocks on their schematics, unless it says otherwise. Figures of the model and of the routed logic say so. Each names the bench or the run that made it.
+
+Block diagram
+-------------
+
+::
+
+   pixel --COL--[sample_switch]--A--+--C2--INP--+ preamp +--StrongARM--SR--DEC--[decision_buffer]--> adc_ctrl
+                                    |           |  (AZ)  |
+                          cap_bank top plates  INN--C1--VREFN
+                    16 groups x 16 Cu + 1 Cu
+                    bottom plates B1..B16, BU <--group_switch x17 <--SEL_N, SEL_T (1.2 V) <-- adc_ctrl
+                                   VREFP / VREFN / TAPG / TAPU
+                    ladder (16 x rppd) --> tap_mux G, tap_mux U <--level_shifter x32 <-- adc_ctrl
+                    SH, AZ, CLAMP, COLRST, STROBE <--switch_driver x5 <-- adc_ctrl
+
+The bank is the hold capacitor of the reset level and the ramp generator. Scan 1 switches groups of 16 unit capacitors from VREFP to VREFN, scan 2 moves the group that crossed through the 16 taps of the ladder, and scan 3 moves the separate unit through the same taps. After a step carries the ramp past the held level, the ramp drops back by one step, and CODE = 256c + 16f + u with c, f and u the steps kept in the three scans. C2 holds the signal level and the comparator offset from auto-zero, and C1 is its matched twin on the reference input.
 
 Operating conditions
 --------------------
@@ -81,77 +97,164 @@ Ports
      - out, 1.2 V
      - comparator decision, high when the ramp has crossed the held level
 
-Performance
------------
+Conversion sequence
+-------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
+   * - Time
+     - Clock edge
+     - Event
+   * - 0 ns
+     - rising, cycle 0
+     - SH, AZ, CLAMP and COLRST on, every bottom plate to VREFP
+   * - 50 ns
+     - falling, cycle 0
+     - COLRST off, PIXSEL on, the pixel drives COL and A up to the signal level
+   * - 150 ns
+     - falling, cycle 1
+     - CLAMP off, the auto-zero loop settles INP and INN
+   * - 250 ns
+     - falling, cycle 2
+     - AZ off, signal level and offset held on C2
+   * - 300 ns
+     - rising, cycle 3
+     - PIXRST, the pixel moves to its reset level
+   * - 450 ns
+     - falling, cycle 4
+     - SH off, reset level held on A
+   * - 500 ns
+     - rising, cycle 5
+     - PIXSEL off, scan 1 step 1
+   * - 0.5 to 2.1 us
+     - cycles 5 to 20
+     - scan 1
+   * - 2.2 to 3.8 us
+     - cycles 22 to 37
+     - scan 2
+   * - 3.9 to 5.5 us
+     - cycles 39 to 54
+     - scan 3
+   * - 5.6 us
+     - end of cycle 55
+     - CODE and VALID load
+
+A step is switched at the rising edge and decided at the falling edge, when STROBE fires the latch. DEC is registered in one flop at the next rising edge, and the logic acts on it one cycle later, so after a crossing it undoes the crossing step and the speculative step after it. The spare cycles 21, 38 and 55 take the step-back of step 16.
+
+Performance
+-----------
+
+PERF_INTRO
+
+.. include:: performance.rst
+
+PERF_NOTES
+
+Curves
+------
+
+The eight conversions at every corner, from ``make plot-conversion`` (extracted core, other blocks schematic). CONVERSION_PLOT_NOTE
+
+.. image:: conversion_error.png
+   :alt: Code error of the eight conversions at every corner
+
+DNL and INL of the worst of 200 mismatch columns at tt, from ``make plot-linearity`` (model).
+
+.. image:: linearity_tt.png
+   :alt: DNL and INL of the worst of 200 mismatch columns
+
+The comparator's input-referred noise density at ss_hot, from ``make plot-noise`` (extracted core, .noise of the preamplifier output over its DC gain). Its integral from 1 kHz to 1 GHz is the comparator_noise figure.
+
+.. image:: comparator_noise_density.png
+   :alt: Input-referred noise density of the comparator at ss_hot
+
+Real-number model
+-----------------
+
+model/column_model.sv models the analog column with real values, driven by the unchanged adc_ctrl, so every step and step-back is the logic's own. Its equations and the runs that give each parameter are in the README (Real-number model). ``model_agreement`` extracts the parameters at tt, converts each of the eight codes on the model and on transistors, and prints the difference. ``linearity`` builds the model of one mismatch column at a time and finds all 4095 transitions by bisection to 0.01 LSB.
+
+Linearity bench
+~~~~~~~~~~~~~~~
+
+Each linearity sample builds the model of its own column from two ngspice runs at the sample's seed. benches/bank_ladder.sp gives the bank and the ladder as above. benches/column_linearity.sp is one transient of one column, with the bias, the extracted comparator core, the decision buffer, the sample switch, the bank, group 1 on its group_switch, the ladder, the tap_mux with its two level shifters for T7 and T8, and three switch_drivers (SH, AZ, and one held low for COLRST, STROBE and CLAMP). It gives C_p, g, a() and b() from a sweep of groups 2 to 16 on one plate line, and both residuals from steps of group 1 that end at the comparator's balance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - 10 ns
+     - AZ and SH open together, with the column at the signal level
+   * - 25 to 45 ns
+     - the plate line carries A to 1.0 V above the balance
+   * - 345 ns to 1.345 us
+     - the plate line sweeps A down to 10 mV below the balance (read from 350 ns)
+   * - 1.36 us
+     - group 1 goes from VREFN to VREFP, and the plate line lifts A by the 10 mV that the sweep left below the balance
+   * - 1.56 us
+     - coarse step: group 1 from VREFP to VREFN, read 1 ns before, at 50 ns (the strobe) and at 190 ns
+   * - 1.76 us
+     - group 1 joins the tap bus at T8, and the plate line drops so that only one tap step is left above the balance
+   * - 1.86 us
+     - tap step: T8 to T7, read like the coarse step
+
+V_os and e_sh are held at zero. Each moves every transition by the same voltage and drops out of the end-point fit (with the block runs' parameters, zeroing both leaves the nominal DNL and INL unchanged to 0.0001 LSB). C_p and g no longer drop out once the bends are in, so they are the sample's own. The run keeps the sweep rate (1 V/us) and the 300 ns at the top of benches/column_sweep.sp, because the bends follow both: a 300 ns sweep moved them by 0.2 LSB or more. Group 1 sits on VREFN during the sweep, since a plate on the tap bus lags the sweep through the tap's source resistance. The run uses trapezoidal integration with steps of up to 10 ns and breakpoints every 5 ns over the first 60 ns of each measured step. Gear integration took twice the Newton iterations on mismatch samples, and without the breakpoints the residuals lose their accuracy.
+
+``make column-agreement`` runs both the block runs (model_parameters) and the linearity bench without mismatch at tt, and compares them with scripts/column_agreement.py. Each bend is taken against its own end-point line over the range that both cover and compared at the block runs' points. The sweep of the block runs (benches/column_sweep.sp) and the column run give the same bends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Sweep run
+     - Column run
+     - Difference
+   * - a(), largest
+     - 0.681 LSB
+     - 0.683 LSB
+     - 0.008 LSB at most
+   * - b(), largest, referred to A
+     - 2.776 LSB
+     - 2.780 LSB
+     - 0.029 LSB at most
+
+Both residuals come from the column run in every bench that uses the model. A separate step run gave 0.00075 and 0.0054 before, because its 2 ns maximum step was too coarse for the tail at the strobe and it put a second group on the tap bus during the coarse step, which adc_ctrl never does in scan 1 (M-2 in the Design review). With 0.5 ns steps on samples 148 and 99 (the smallest and the largest coarse residual of the 200 below), the column run's residuals moved by 0.00011 at most and its bends by 0.017 LSB at most.
+
+The planted fault bank_unit_missing deletes unit C9_16 from the bank schematic. Each fine step of group 9 then falls one LSB short, and codes go missing between 2048 and 2303, so the dnl row fails with 1 LSB.
+
+Model results
+~~~~~~~~~~~~~
+
+The parameters at tt, from the model_parameters run of ``make model-convert`` on this tree (build/work/model/parameters), with the extracted core and the other blocks on their schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
      - Value
-     - Corner
-     - Source
-   * - Code error, eight inputs across full scale
-     - 4 LSB
-     - 1.00 LSB worst (codes 21, 2630, 3150 and 4070), four codes within 0.02 LSB
-     - tt
-     - extracted core, ``conversion`` bench
-   * - Code error at 1075 and 3150 LSB
-     - 4 LSB
-     - -2.99 and -10.00 LSB (ss_hot), -2.99 and -10.00 LSB (ss_cold), +5.01 and +11.00 LSB (ff_cold); -3.00 and +3.00 LSB at 3150 at ss_cold and ff_cold with the core's wiring on the kit's capacitor corner (``conversion_tracking``)
-     - ss_hot, ss_cold, ff_cold
-     - extracted core, ``conversion`` bench
-   * - Power of one conversion
-     - 0.4 mW
-     - 0.376 mW (logic 27.8 uW of it)
-     - tt
-     - extracted core, ``power`` bench
-   * - Ramp step error at 50 ns
-     - 0.5 LSB
-     - 0.134 LSB worst
-     - ss_hot
-     - extracted core, ``ramp_settling`` bench
-   * - Comparator input-referred noise
-     - 120 uV (stretch 90 uV)
-     - 82.7 uV, and 116.9 uV with the auto-zero term
-     - ss_hot
-     - extracted core, ``comparator_noise`` bench (.noise estimate)
-   * - Residual offset, mismatch sigma
-     - 400 uV
-     - 236.6 uV over 30 samples (nominal offset +228 uV)
-     - tt
-     - extracted core, ``comparator_offset`` bench
-   * - Decision time at 100 uV
-     - 40 ns
-     - 5.02 ns worst
-     - ss_hot
-     - extracted core, ``comparator_decision`` bench
-   * - Auto-zero phase margin
-     - 60 deg
-     - 91.0 deg worst
-     - ss_hot
-     - extracted core, ``autozero_loop`` bench
-   * - Common-mode loop phase margin
-     - 60 deg (project row)
-     - 75.4 deg worst
-     - ff_cold
-     - extracted core, ``autozero_loop`` bench
-   * - Error stored at auto-zero
-     - 0.5 LSB (project row)
-     - 0.109 LSB worst
-     - ss_hot
-     - extracted core, ``autozero_settling`` bench
-   * - DNL and INL, worst of 200 columns
-     - 0.8 and 2 LSB
-     - 0.703 LSB (sample 101) and 1.971 LSB (sample 72), with each column's bank, ladder, bends and step residuals at its seed (``make plot-linearity``)
-     - tt
-     - model, ``linearity`` bench, from the schematic with the extracted core
-   * - Model code against transistors
-     - 2 LSB
-     - 0 LSB at 1075, 1 LSB at 21 and 4070
-     - tt
-     - model against the extracted core, ``model_agreement`` bench
+   * - C_1 .. C_16, C_u
+     - 320.256 fF each, 20.016 fF
+   * - R_1 .. R_16
+     - 3923.76 to 3923.77 Ohm
+   * - C_p
+     - 246.96 fF
+   * - e_sh
+     - +9.67 uV
+   * - g
+     - 0.93035
+   * - A bend, INP bend
+     - 0.681 LSB and 630 uV at most
+   * - Trip, V_os
+     - A 79 uV above A_az, so V_os = -56 uV at INP
+   * - Coarse and tap residual
+     - 0.0014 and 0.0063 of the step (preamplifier gain 16.5)
+
+AGREEMENT_TEXT
+
+The 200 samples of ``make plot-linearity`` (run with ``-j 4`` into build/work/model/linearity) took 1,223 CPU-s (1,195 s user and 27 s system, with the plot) and 312 s of wall time, so 6.1 CPU-s per sample. They gave a worst DNL of 0.703 LSB (sample 101, code 2303) and a worst INL of 1.971 LSB (sample 72, transition 1280). Both rows are met, the INL by 0.03 LSB. Before each column carried its own bends and residuals, the worst figures were 0.337 and 1.409 LSB. Five samples (``/usr/bin/time`` on ``signoff sim signoff/kisrampcolumn.toml linearity --corner tt --samples 5``) took 26.4 CPU-s, 5.3 per sample, of which the column run takes about 3.8 s, the bank and ladder run 0.3 s and the transition search 1.1 s. A sample stays within its 10 CPU-s, but the 400 samples of a CI run now cost about 41 CPU-minutes instead of 12. The sweep run of the block runs alone costs 8.3 CPU-s in ngspice at tt.
+
+The nominal column on the linearity bench's parameters has a DNL of 0.359 LSB (code 767) and an INL of 1.021 LSB (transition 1536), against 0.188 and 0.837 LSB with the residuals of the former step run (model_harness +transitions). The bends add 0.02 LSB of that and the residuals the rest. Each coarse step leaves 0.0014 of its 256 LSB at the strobe, so a scan 1 decision is taken about 0.36 LSB below the trip of a fine decision, and the DNL and INL spike at every multiple of 256 LSB. Over the 200 samples the coarse residual lies between 0.00053 and 0.0024 and the tap residual between 0.0048 and 0.0082, and the INL of sample 72 is a bowl of -1.5 LSB near mid-scale with such a spike on it. In a scratch copy with the bank_unit_missing fault, three samples gave a DNL of 1 LSB (9 to 13 missing codes) and an INL of 7.6 to 7.9 LSB.
 
 Conversion control
 ------------------
@@ -236,3 +339,8 @@ The comparator core is drawn by layout/comparator_core.tcl in Magic with the kit
 .. image:: comparator_core_layout.png
 
 The noise is an estimate from .noise of the preamplifier output, integrated from 1 kHz to 1 GHz and divided by its DC gain, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Not run
+-------
+
+NOT_RUN
