@@ -119,6 +119,15 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 0.01 else f"{value:.3f}"
 
 
+def worst_sample(spec, samples):
+    """The worst of a row's mismatch samples, against the side that its limit bounds."""
+    if len(samples) != len({where for _, where in samples}):
+        raise TableError(f"row {spec['name']} gives one sample twice")
+    pick = max if "max" in spec else min
+    value, where = pick(samples, key=lambda sample: sample[0])
+    return f"{number(value)} (worst of {len(samples)} samples, sample {where.rsplit(' ', 1)[1]})"
+
+
 def limit_of(spec):
     unit = spec.get("unit", "")
     if "max" in spec and "min" in spec:
@@ -141,7 +150,10 @@ def cell_of(folder, spec, entries, corner):
             parts.append(f"{code}: {signed_error(folder, corner, code):+.2f}")
         return ", ".join(parts)
     if spec["figure"].startswith("model_agreement."):
-        return ", ".join(f"{code}: {number(value)}" for _, code, value, _ in sorted(here, key=lambda entry: float(entry[1])))
+        return ", ".join(f"{code}: {value:g}" for _, code, value, _ in sorted(here, key=lambda entry: float(entry[1])))
+    samples = [(value, where) for _, _, value, where in here if re.search(r" sample \d+$", where)]
+    if samples:
+        return worst_sample(spec, samples)
     parts = []
     for _, _, value, where in here:
         note = where.split(",", 1)[1].strip() if "," in where else ""

@@ -60,3 +60,19 @@ def test_readme_without_markers_fails():
 def test_readme_block_is_replaced():
     text = f"before\n{datasheet_table.BEGIN}\nold\n{datasheet_table.END}\nafter\n"
     assert datasheet_table.replace_block(text, "new\n") == f"before\n{datasheet_table.BEGIN}\nnew\n{datasheet_table.END}\nafter\n"
+
+
+def test_worst_sample_of_a_max_row_in_both_orders():
+    spec = {"name": "dnl", "max": 0.8}
+    assert datasheet_table.worst_sample(spec, [(0.7, "tt sample 2"), (0.3, "tt sample 1")]) == "0.700 (worst of 2 samples, sample 2)"
+    assert datasheet_table.worst_sample(spec, [(0.3, "tt sample 1"), (0.7, "tt sample 2")]) == "0.700 (worst of 2 samples, sample 2)"
+
+
+def test_worst_sample_of_a_min_row_is_the_least():
+    spec = {"name": "margin", "min": 0}
+    assert datasheet_table.worst_sample(spec, [(0.5, "tt sample 1"), (-0.2, "tt sample 2")]) == "-0.200 (worst of 2 samples, sample 2)"
+
+
+def test_sample_given_twice_fails():
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.worst_sample({"name": "dnl", "max": 1}, [(0.1, "tt sample 1"), (0.2, "tt sample 1")])
