@@ -145,16 +145,20 @@ A step is switched at the rising edge and decided at the falling edge, when STRO
 Performance
 -----------
 
-PERF_INTRO
+The table is written by ``make datasheet-table`` from the run of ``.ci/run`` on a clean clone of this tree, with the shared folder beside it and an empty HOME (``make test``, which runs ``signoff run`` on signoff/kisrampcolumn.toml and signoff/comparator_core.toml). Each corner column holds the figure at that corner. A conversion row gives the signed code error of each code, a mismatch row the worst sample or the sigma, and a row of the flow its figure from the flow's own slow and fast Liberty corners. The status is signoff's own. Rows of the project's own (autozero_settling, cm_loop_stability and the two strobe gate margins) are not in the specification's table, and the last row is the drawn core alone, from its own configuration.
 
 .. include:: performance.rst
 
-PERF_NOTES
+The same run prints figures of the project's own beside the rows. With the auto-zero term frozen on C1 and C2, the comparator noise is 116.9 uV at ss_hot (auto-zero term 82.7 uV), within the 120 uV aim. A tap step leaves 0.146, 0.427, 0.232 and 0.045 LSB at the preamplifier output at the strobe (tt, ss_hot, ss_cold, ff_cold), within the 0.5 LSB aim, with an output time constant of 8.28 ns at ss_hot. The INP bend is 0.64, 0.27, 0.79 and 0.83 LSB. The power splits into VDDA 330.8 uW, VREFP 17.6 uW and logic 27.8 uW.
+
+conversion_corners is not met and stands in signoff/pending with its best figure. The bank is MIM and follows the capacitor corner, but 182 fF of the 5.4 pF on A does not (the INP wiring and devices seen through C2, the wiring on A and the sample switch), so the full-scale gain moves by about -0.3 % at the wcs corners and +0.35 % at the bcs corner, and code 3150 moves by -10.0 and +11.0 LSB. Against the 10 % of the capacitor corner, 3 LSB at code 3150 leave that share about 50 fF. The repair is a full-scale trim of VREFP once per chip, at 27 C and 3.3 V on the chip's own process and passives, with a compact core that keeps the share small. Neither is built yet (Crossings, in the Design review).
+
+dnl and inl are met over 200 mismatch columns, each column with its own bank, ladder, bends and step residuals simulated at the sample's seed. The INL is met by 0.03 LSB. Each coarse step leaves about 0.0014 of its 256 LSB at the strobe, so the DNL and INL spike at every multiple of 256 LSB (M-3 in the Design review). The nominal column alone has a DNL of 0.359 LSB and an INL of 1.021 LSB. model_agreement differs by one code at 21 and 2630 and agrees at the other six.
 
 Curves
 ------
 
-The eight conversions at every corner, from ``make plot-conversion`` (extracted core, other blocks schematic). CONVERSION_PLOT_NOTE
+The eight conversions at every corner, from ``make plot-conversion`` (extracted core, other blocks schematic). Its codes at tt, and codes 1075 and 3150 at the other corners, are those of the CI run.
 
 .. image:: conversion_error.png
    :alt: Code error of the eight conversions at every corner
@@ -250,7 +254,7 @@ The parameters at tt, from the model_parameters run of ``make model-convert`` on
    * - Coarse and tap residual
      - 0.0014 and 0.0063 of the step (preamplifier gain 16.5)
 
-AGREEMENT_TEXT
+``model_agreement`` in the CI run (model against the extracted core, tt) gave the same code at 555, 1075, 1590, 2110, 3150 and 4070, and one code apart at 21 (model 21, transistors 20) and at 2630 (model 2629, transistors 2630). The model's trip run, after the conversion's sampling order, puts the trip 79 uV above A_az, while the comparator_offset bench gives +228 uV for the same core with its own SH injection and ramp step. The difference has not been traced (M-4 in the Design review). A model_agreement run takes about 28 CPU-s in its block runs (the sweep 8.3 s, the trip 15.5 s, the column run 3.8 s, the bank and ladder 0.3 s) and the rest in its transistor conversion.
 
 The 200 samples of ``make plot-linearity`` (run with ``-j 4`` into build/work/model/linearity) took 1,223 CPU-s (1,195 s user and 27 s system, with the plot) and 312 s of wall time, so 6.1 CPU-s per sample. They gave a worst DNL of 0.703 LSB (sample 101, code 2303) and a worst INL of 1.971 LSB (sample 72, transition 1280). Both rows are met, the INL by 0.03 LSB. Before each column carried its own bends and residuals, the worst figures were 0.337 and 1.409 LSB. Five samples (``/usr/bin/time`` on ``signoff sim signoff/kisrampcolumn.toml linearity --corner tt --samples 5``) took 26.4 CPU-s, 5.3 per sample, of which the column run takes about 3.8 s, the bank and ladder run 0.3 s and the transition search 1.1 s. A sample stays within its 10 CPU-s, but the 400 samples of a CI run now cost about 41 CPU-minutes instead of 12. The sweep run of the block runs alone costs 8.3 CPU-s in ngspice at tt.
 
@@ -343,4 +347,10 @@ The noise is an estimate from .noise of the preamplifier output, integrated from
 Not run
 -------
 
-NOT_RUN
+- The model rows run at tt only, as the specification asks. Neither the model nor the linearity was run at another corner.
+- The crossings of the specification's ranges (``make crossings``) were last run on the widened core before the model, the flow and the bench run-time changes, and not again since (Crossings, in the Design review).
+- Power was judged at tt only.
+- The gate-level simulation of the routed adc_ctrl carries no delays, because the kit's cell models have none, and no SDF was back-annotated.
+- No block other than the comparator core is drawn, so their wiring is the schematic's estimate.
+- The full-scale trim is not built, so VREFP is one value at every corner and conversion_corners is missed.
+- ngspice has no periodic noise analysis, so the noise is an estimate from .noise of the preamplifier in its hold state.

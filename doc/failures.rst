@@ -272,3 +272,7 @@ The tap step at the preamplifier output left 0.746 LSB at the strobe at ss_hot (
 Linearity without the column's own bends
 ----------------------------------------
 The first linearity bench took each sample's bank and ladder from the kit's mismatch but held the bends and the step residuals of the model at zero, because their block runs cost about 16 CPU-s a sample. The nominal column alone has an INL of 0.837 LSB of the same sign as the worst sample's, so the worst of 200 columns (1.409 LSB) understated the column. Each sample now runs one column transient of its own (benches/column_linearity.sp) and the model carries that column's bends and residuals. The worst INL rose to 1.971 LSB and the worst DNL from 0.337 to 0.703 LSB (``make plot-linearity``, 200 samples, model), and a sample takes 5.3 to 6.1 CPU-s. The residuals of the coarse steps make most of the difference (Model, linearity and conversion control, in the Design review).
+
+Singular starting point of the column run
+-----------------------------------------
+In the first clean-clone run with the column run in every linearity sample, the planted fault bank_unit_missing was not caught, because three of its 200 samples (26, 113 and 153) gave no value. One bank unit fewer shifts every later mismatch draw, and for those three draws KLU found the starting point singular at an inner node of a ladder segment ("Timestep too small; initial timepoint"), after gmin and source stepping had failed. The same decks converge with ngspice's sparse solver (4.3 CPU-s against about 3.8 with KLU), and with ``rshunt=1e12`` as well. A run that fails is now repeated once with the sparse solver, which leaves every sample that converges with KLU as it was. In a copy of the tree with the fault applied, all of the first 160 samples ran and each gave a DNL of 1 LSB (``signoff sim signoff/kisrampcolumn.toml linearity --corner tt --samples 160``, model).

@@ -26,13 +26,89 @@ While the pixel drives A up from the column discharge, a PMOS follower in the co
 Every row of signoff/kisrampcolumn.toml runs on the drawn comparator core, extracted from its layout, with the other analog blocks on their schematics, unless the source column says otherwise. The figures come from `.ci/run` on a clean clone of this tree with the shared folder beside it and an empty HOME, whose `make test` runs `signoff run signoff/kisrampcolumn.toml` and `signoff run signoff/comparator_core.toml`. `make datasheet-table` writes the table from that run (signoff's spec/values.csv and spec/table.md, and the signed code errors from the conversion logs). The last row is the drawn core alone, from the second configuration.
 
 <!-- performance table: written by scripts/datasheet_table.py, do not edit -->
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|---|
+| conversion_typ | at most 4 LSB | 21: -1.00, 555: +0.00, 1075: +0.01, 1590: -0.02, 2110: -0.01, 2630: -0.00, 3150: -1.00, 4070: -1.00 |  |  |  | extracted core, other blocks schematic | met |
+| conversion_corners | at most 4 LSB | 1075: +0.01, 3150: -1.00 | 1075: -2.99, 3150: -10.00 | 1075: -2.99, 3150: -10.00 | 1075: +5.01, 3150: +11.00 | extracted core, other blocks schematic | missed |
+| power | at most 0.4 mW | 0.376 |  |  |  | extracted core, other blocks schematic, logic on the kit's cell netlists | met |
+| ramp_settling | at most 0.5 LSB | 0.091 | 0.129 | 0.107 | 0.071 | extracted core, other blocks schematic | met |
+| comparator_noise | at most 120 uV |  | 82.66 |  |  | extracted core (.noise estimate) | met |
+| comparator_noise_stretch (stretch) | at most 90 uV |  | 82.66 |  |  | extracted core (.noise estimate) | met (stretch) |
+| comparator_offset | at most 400 uV | 236.6 (sigma of 30 samples) |  |  |  | extracted core | met |
+| decision_time | at most 40 ns | 4.125 | 5.017 | 4.530 | 3.816 | extracted core | met |
+| autozero_stability | at least 60 deg | 91.52 | 91.03 | 91.82 | 91.49 | extracted core | met |
+| dnl | at most 0.8 LSB | 0.703 (worst of 200 samples, sample 101) |  |  |  | model, blocks at each sample's seed | met |
+| inl | at most 2 LSB | 1.971 (worst of 200 samples, sample 72) |  |  |  | model, blocks at each sample's seed | met |
+| model_agreement | at most 2 LSB | 21: 1, 555: 0, 1075: 0, 1590: 0, 2110: 0, 2630: 1, 3150: 0, 4070: 0 |  |  |  | model against the extracted core | met |
+| logic_bench_verilator | at most 0 failures | 0 |  |  |  | RTL | met |
+| logic_bench_icarus | at most 0 failures | 0 |  |  |  | RTL | met |
+| logic_reset | at most 0 outputs | 0 |  |  |  | RTL | met |
+| flow_violations | at most 0 violations | 0 |  |  |  | routed adc_ctrl | met |
+| flow_setup_slow | at least 0 ns | 3.316 |  |  |  | routed adc_ctrl | met |
+| flow_hold_slow | at least 0 ns | 0.390 |  |  |  | routed adc_ctrl | met |
+| flow_setup_fast | at least 0 ns | 3.922 |  |  |  | routed adc_ctrl | met |
+| flow_hold_fast | at least 0 ns | 0.133 |  |  |  | routed adc_ctrl | met |
+| autozero_settling | at most 0.5 LSB | 0.00205 | 0.109 | 0.040 | 0.039 | extracted core | met |
+| cm_loop_stability | at least 60 deg | 76.38 | 79.76 | 77.52 | 75.38 | extracted core | met |
+| strobe_gate_margin_slow | at least 0 ns | 0.552 |  |  |  | routed adc_ctrl | met |
+| strobe_gate_margin_fast | at least 0 ns | 0.235 |  |  |  | routed adc_ctrl | met |
+| comparator_core: decision_time | at most 40 ns | 4.260 | 5.098 | 4.615 | 3.991 | extracted core | met |
 <!-- end of performance table -->
 
-RESULTS_NOTES
+The same run prints figures of the project's own beside the rows. With the auto-zero term frozen on C1 and C2, the comparator noise is 116.9 uV at ss_hot (auto-zero term 82.7 uV), within the 120 uV aim. A tap step leaves 0.146, 0.427, 0.232 and 0.045 LSB at the preamplifier output at the strobe (tt, ss_hot, ss_cold, ff_cold), within the 0.5 LSB aim, with an output time constant of 8.28 ns at ss_hot. The INP bend is 0.64, 0.27, 0.79 and 0.83 LSB. The power splits into VDDA 330.8 uW, VREFP 17.6 uW and logic 27.8 uW.
+
+conversion_corners is not met and stands in signoff/pending with its best figure. The bank is MIM and follows the capacitor corner, but 182 fF of the 5.4 pF on A does not (the INP wiring and devices seen through C2, the wiring on A and the sample switch), so the full-scale gain moves by about -0.3 % at the wcs corners and +0.35 % at the bcs corner, and code 3150 moves by -10.0 and +11.0 LSB. Against the 10 % of the capacitor corner, 3 LSB at code 3150 leave that share about 50 fF. The repair is a full-scale trim of VREFP once per chip, at 27 C and 3.3 V on the chip's own process and passives, with a compact core that keeps the share small. Neither is built yet (Crossings, in the Design review).
+
+dnl and inl are met over 200 mismatch columns, each column with its own bank, ladder, bends and step residuals simulated at the sample's seed. The INL is met by 0.03 LSB. Each coarse step leaves about 0.0014 of its 256 LSB at the strobe, so the DNL and INL spike at every multiple of 256 LSB (M-3 in the Design review). The nominal column alone has a DNL of 0.359 LSB and an INL of 1.021 LSB. model_agreement differs by one code at 21 and 2630 and agrees at the other six.
+
+The flow rows and the strobe gate margins come from the logic_flow bench in the same run. It takes rtl/adc_ctrl.sv through the stock ORFS flow for ihp-sg13g2 with the design files in flow/adc_ctrl, and reads each figure from the routed design with its extracted wiring. The strobe gate margins are the time by which search moves after clk has risen at the gate that makes the strobe (Conversion control, in the datasheet). `make logic-routed` simulated the routed netlist once in Icarus with the kit's cell models, which carry no delays, and tb/adc_ctrl_tb.sv. It passed with 226 codes checked, 14 late decisions, 0 failures and 0 unknown outputs.
+
+The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS in the same run. The core covers 79,259 um2 and adds 1,412 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group. The nominal offset of the extracted core is +228 uV at tt (`signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0`), which shifts every code by up to 1 LSB (R6-1 in the Design review).
+
+Each planted fault was caught in the same run: ladder_segments_long (ladder segments ten times long) by ramp_settling, code_clamp_dropped (the 4095 clamp of the output register removed) by logic_bench_icarus, bank_unit_missing (one unit of group 9 missing from the bank) by dnl, and c1_unit_on_c2_nets (one C1 unit wired as a C2 unit) by LVS.
+
+![Code error of the eight conversions at every corner, extracted core](doc/conversion_error.png)
+
+The plot comes from `make plot-conversion`, which converts the eight codes at every corner on the same tree. Its codes at tt and its codes 1075 and 3150 at the other corners are those of the CI run.
+
+![DNL and INL of the worst of 200 mismatch columns at tt, from the model](doc/linearity_tt.png)
+
+![Comparator core layout, drawn by layout/comparator_core.tcl](doc/comparator_core_layout.png)
 
 ## Run times
 
-RUNTIMES
+The whole `.ci/run` on a clean clone of this tree, with the shared folder beside it and an empty HOME (so `make test` and every configuration's whole signoff run), took 124.9 CPU-minutes (7,419 s user and 77 s system) and 23.4 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`. That is within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 63 minutes there at full use of both). CPU time grows with the load on the machine and differs between machines of one kind (one conversion at tt took 172 CPU-seconds alone, and the conversions of two CI runs here averaged 131 and 178 s of wall time among seven other runs), so the margin of about 17 % is kept for that. The wall time of each run of the rows in that CI run, summed by bench, shows where the time goes. The three planted faults ran for another 490 s of wall time on top, mostly the 200 linearity samples and the four ramp_settling runs again.
+
+| Bench | Runs | Minutes, summed |
+|---|---|---|
+| conversion | 14 | 30.7 |
+| model_agreement | 8 | 19.6 |
+| linearity | 200 | 16.0 |
+| power | 1 | 10.2 |
+| comparator_offset | 30 | 10.0 |
+| ramp_settling | 4 | 5.3 |
+| comparator_decision | 4 (and 4 more in signoff/comparator_core.toml, 48 s of wall time in all) | 3.3 |
+| logic_flow | 1 | 2.5 |
+| autozero_settling, autozero_loop, comparator_noise, logic_bench | 13 | 2.3 |
+
+The table below gives the CPU time (user and system, measured with `/usr/bin/time`) of single runs of `signoff sim signoff/kisrampcolumn.toml BENCH`, on the extracted core with the other blocks on their schematics, before and after each change for run time. Each change was measured against a reference run on the same day, side by side where the table says so. The Design failures document gives the figures before and after each change (Offset search repeated the sampling sequence, Decision search repeated the sampling sequence, Ramp settling run held to 0.5 ns steps, Conversion run held to a trtol of 1, Slow logic power run).
+
+| Bench | Run | CPU-seconds now | CPU-seconds before | What changed |
+|---|---|---|---|---|
+| conversion | code 1075 at tt | 166 | 219, side by side | trtol 3 in place of the 1 that ngspice sets for XSPICE devices |
+| conversion | code 3150 at tt | 197 | | trtol 3 |
+| power | tt | 696 | 768 | trtol 3 in its conversion |
+| power | tt | 768 | 877, on a busier machine | logic run: clock from the conversion's first edge, steps up to 50 ns, source stepping, each decision move as one straight edge |
+| ramp_settling | tt, ss_hot | 59, 58 | 116, 114 | 1 ns step limit in place of 0.5 ns |
+| comparator_offset | nominal, tt | 24 | 69 | sampling sequence run once, each trial resumed from a snapshot |
+| comparator_offset | 3 samples, tt | 70 | 209 | as above |
+| comparator_decision | tt, ss_hot | 53, 53 | 105, 103 | sampling sequence run once for both directions, each trial and timed run resumed from a snapshot |
+| comparator_decision of `signoff/comparator_core.toml` | tt, ss_hot | 45, 44 | 84, 92 | as above, on the extracted core alone |
+| linearity | 5 samples, tt | 26 | | each sample's own column run (3.8 s), bank and ladder run (0.3 s) and transition search (1.1 s) |
+| model_agreement | one code, tt | 237 to 311 | | about 28 s of block runs, then one conversion |
+| logic_flow | | 166 | | the stock ORFS flow on one thread, 2.8 minutes of wall time |
+
+One conversion run converts once (56 cycles from a set previous state, about 720 PSP devices in the converter, KLU). The logic of the power run on the kit's cell netlists (499 cells, 5,776 PSP devices, damped trapezoids) costs most of the power run, and its cost is set by Newton iterations at the clock edges.
 
 ## Conversion sequence
 
@@ -101,7 +177,7 @@ No parameter is typed in. The model reads them from a file that a bench writes f
 |---|---|---|
 | C_1 .. C_16, C_u | benches/bank_ladder.sp | one AC point with A driven and every bottom plate on its own source |
 | R_1 .. R_16 | benches/bank_ladder.sp | the operating point of the ladder between VREFP and VREFN, each drop over the current |
-| VREFP | benches/vrefp.inc | the full-scale trim of the transistor benches |
+| VREFP | benches/vrefp.inc | the value that every transistor bench uses, from `make vrefp` |
 | e_sh | benches/column_sweep.sp | the step of A when SH opens, with the column at 1.6 V through 2.9 kOhm |
 | C_p, g, a(), b() | benches/column_sweep.sp | every group's plates fall from VREFP to VREFN in 1 us with A and INP floating, and end-point lines over the sweep |
 | V_os | benches/column_trip.sp | after the conversion's sampling order (COLRST, CLAMP, AZ, SH), 16 steps of 65 uV at A through the trip, one every 100 ns with the strobe 50 ns after each |
