@@ -149,11 +149,11 @@ The table is written by ``make datasheet-table`` from the run of ``.ci/run`` on 
 
 .. include:: performance.rst
 
-The same run prints figures of the project's own beside the rows. With the auto-zero term frozen on C1 and C2, the comparator noise is 116.9 uV at ss_hot (auto-zero term 82.7 uV), within the 120 uV aim. A tap step leaves 0.146, 0.427, 0.232 and 0.045 LSB at the preamplifier output at the strobe (tt, ss_hot, ss_cold, ff_cold), within the 0.5 LSB aim, with an output time constant of 8.28 ns at ss_hot. The INP bend is 0.64, 0.27, 0.79 and 0.83 LSB. The power splits into VDDA 330.8 uW, VREFP 17.6 uW and logic 27.8 uW.
+The CI run prints figures of the project's own beside the rows, all on the extracted core. With the auto-zero term frozen on C1 and C2, the comparator noise is 116.9 uV at ss_hot (auto-zero term 82.7 uV), within the 120 uV aim. A tap step leaves 0.146, 0.427, 0.232 and 0.045 LSB at the preamplifier output at the strobe (tt, ss_hot, ss_cold, ff_cold), within the 0.5 LSB aim, with an output time constant of 8.28 ns at ss_hot. The INP bend is 0.64, 0.27, 0.79 and 0.83 LSB. The power splits into VDDA 330.8 uW, VREFP 17.6 uW and logic 27.8 uW.
 
-conversion_corners is not met and stands in signoff/pending with its best figure. The bank is MIM and follows the capacitor corner, but 182 fF of the 5.4 pF on A does not (the INP wiring and devices seen through C2, the wiring on A and the sample switch), so the full-scale gain moves by about -0.3 % at the wcs corners and +0.35 % at the bcs corner, and code 3150 moves by -10.0 and +11.0 LSB. Against the 10 % of the capacitor corner, 3 LSB at code 3150 leave that share about 50 fF. The repair is a full-scale trim of VREFP once per chip, at 27 C and 3.3 V on the chip's own process and passives, with a compact core that keeps the share small. Neither is built yet (Crossings, in the Design review).
+conversion_corners is not met and stands in signoff/pending with its best figure. In the CI run (extracted core) code 3150 moves by -10.0 LSB at ss_hot and ss_cold and +11.0 LSB at ff_cold, a full-scale gain of -0.32 % and +0.35 %. The bank is MIM and follows the capacitor corner, but the INP wiring and devices seen through C2, the wiring on A and the sample switch do not. Against the 10 % of the capacitor corner, those gain moves mean that about 3.4 % of the 5.39 pF on A (C_A of the model_parameters run at tt), about 180 fF, stays put. 3 LSB at code 3150 would leave that share about 50 fF. The repair is a full-scale trim of VREFP once per chip, at 27 C and 3.3 V on the chip's own process and passives, with a compact core that keeps the share small. Neither is built yet (Crossings, in the Design review).
 
-dnl and inl are met over 200 mismatch columns, each column with its own bank, ladder, bends and step residuals simulated at the sample's seed. The INL is met by 0.03 LSB. Each coarse step leaves about 0.0014 of its 256 LSB at the strobe, so the DNL and INL spike at every multiple of 256 LSB (M-3 in the Design review). The nominal column alone has a DNL of 0.359 LSB and an INL of 1.021 LSB. model_agreement differs by one code at 21 and 2630 and agrees at the other six.
+dnl and inl are met in the CI run over 200 mismatch columns of the model, each column with its own bank, ladder, bends and step residuals simulated at the sample's seed. The INL is met by 0.03 LSB. Each coarse step leaves about 0.0014 of its 256 LSB at the strobe, so the DNL and INL spike at every multiple of 256 LSB (M-3 in the Design review). The nominal column alone has a DNL of 0.359 LSB and an INL of 1.021 LSB (model_harness on the parameters of ``linearity --samples 0``, model). model_agreement differs by one code at 21 and 2630 and agrees at the other six.
 
 Curves
 ------
@@ -338,7 +338,7 @@ The slacks are reported with both corners loaded in one OpenSTA session, in whic
 Comparator core layout
 ----------------------
 
-The comparator core is drawn by layout/comparator_core.tcl in Magic with the kit's device generators: the input pair and the StrongARM pair common-centroid with dummies, the load units interleaved, and C1 and C2 in a common-centroid array inside a ring of dummy units. ``signoff run signoff/comparator_core.toml`` finds no DRC violation, matches it in LVS and gives 79,259 um2 and 1,412 fF of extracted wiring. Each differential pair is drawn as mirror images between VSSA shields.
+The comparator core is drawn by layout/comparator_core.tcl in Magic with the kit's device generators: the input pair and the StrongARM pair common-centroid with dummies, the load units interleaved, and C1 and C2 in a common-centroid array inside a ring of dummy units. In the CI run, ``signoff run signoff/comparator_core.toml`` finds no DRC violation and matches it in LVS. The extracted layout covers 79,259 um2 and adds 1,412 fF of wiring. Each differential pair is drawn as mirror images between VSSA shields.
 
 .. image:: comparator_core_layout.png
 

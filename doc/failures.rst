@@ -276,3 +276,11 @@ The first linearity bench took each sample's bank and ladder from the kit's mism
 Singular starting point of the column run
 -----------------------------------------
 In the first clean-clone run with the column run in every linearity sample, the planted fault bank_unit_missing was not caught, because three of its 200 samples (26, 113 and 153) gave no value. One bank unit fewer shifts every later mismatch draw, and for those three draws KLU found the starting point singular at an inner node of a ladder segment ("Timestep too small; initial timepoint"), after gmin and source stepping had failed. The same decks converge with ngspice's sparse solver (4.3 CPU-s against about 3.8 with KLU), and with ``rshunt=1e12`` as well. A run that fails is now repeated once with the sparse solver, which leaves every sample that converges with KLU as it was. In a copy of the tree with the fault applied, all of the first 160 samples ran and each gave a DNL of 1 LSB (``signoff sim signoff/kisrampcolumn.toml linearity --corner tt --samples 160``, model).
+
+Falling-edge budgets lost in the flow's constraints
+---------------------------------------------------
+The first constraints of adc_ctrl set the switch lines' budget against the falling edge and then a rising-edge minimum output delay without ``-add_delay``, which replaced the falling-edge budgets, so the half-cycle lines were timed against the rising edge only. Each line now carries both edges' maximum and minimum with ``-add_delay`` (flow/adc_ctrl/constraint.sdc). The slacks barely moved (setup 3.33 against 3.316 ns at the slow corner, hold 0.133 ns at the fast corner, logic_flow on the routed layout), because the lines are launched well inside their budgets, but the earlier figures had not covered the falling-edge paths.
+
+Model trip without the sampling sequence
+----------------------------------------
+The first trip run of the model stepped A through the trip without the conversion's sampling sequence (COLRST, CLAMP, AZ, SH), and put the trip about 0 uV from A_az. The model then gave no error at the eight codes, while the transistors gave 1 LSB at 21 and 4070, which hid the offset that the sampling leaves. The trip run now follows the sampling order and puts the trip 79 uV above A_az, and the model gives the transistor codes at six of the eight codes (model_agreement in the CI run, model against the extracted core). The comparator_offset bench gives +228 uV for the same core, and that difference is open (M-4 in the Design review).

@@ -19,7 +19,7 @@ The search is a multi-slope thermometer code search on a capacitor bank, after t
 
 The bank is both the hold capacitor of the reset sample and the ramp generator. C2 stores the signal level and the comparator offset during auto-zero (double-delta sampling), and C1 is its matched twin on the reference input. Both have their bottom plates on the comparator inputs, so the bottom plate's substrate capacitance stays off A.
 
-While the pixel drives A up from the column discharge, a PMOS follower in the comparator core holds INP near the auto-zero level and an NMOS switch ties INN to INP (CLAMP high), so the rise of A does not kick INP through C2 and both inputs are released at one level. The holder lets go at 150 ns and the auto-zero loop settles the inputs for the last 100 ns before AZ opens. The holder is biased from VDDA through an rhigh resistor, 15 to 34 uA over the corners (about 24 uA at tt), and only while CLAMP is high. Every switch pair that samples (SH and SHB, AZ and AZB, CLAMP and CLAMPB) comes from a switch_driver, which derives both polarities from one node, so the two edges are within 0.04 ns of each other.
+While the pixel drives A up from the column discharge, a PMOS follower in the comparator core holds INP near the auto-zero level and an NMOS switch ties INN to INP (CLAMP high), so the rise of A does not kick INP through C2 and both inputs are released at one level. The holder lets go at 150 ns and the auto-zero loop settles the inputs for the last 100 ns before AZ opens. The holder is biased from VDDA through an rhigh resistor, and only while CLAMP is high. Every switch pair that samples (SH and SHB, AZ and AZB, CLAMP and CLAMPB) comes from a switch_driver, which derives both polarities from one node, so the two edges are within 0.04 ns of each other (`make injection`, driver skew at the four corners, schematic drivers).
 
 ## Results
 
@@ -55,15 +55,15 @@ Every row of signoff/kisrampcolumn.toml runs on the drawn comparator core, extra
 | comparator_core: decision_time | at most 40 ns | 4.260 | 5.098 | 4.615 | 3.991 | extracted core | met |
 <!-- end of performance table -->
 
-The same run prints figures of the project's own beside the rows. With the auto-zero term frozen on C1 and C2, the comparator noise is 116.9 uV at ss_hot (auto-zero term 82.7 uV), within the 120 uV aim. A tap step leaves 0.146, 0.427, 0.232 and 0.045 LSB at the preamplifier output at the strobe (tt, ss_hot, ss_cold, ff_cold), within the 0.5 LSB aim, with an output time constant of 8.28 ns at ss_hot. The INP bend is 0.64, 0.27, 0.79 and 0.83 LSB. The power splits into VDDA 330.8 uW, VREFP 17.6 uW and logic 27.8 uW.
+The CI run prints figures of the project's own beside the rows, all on the extracted core. With the auto-zero term frozen on C1 and C2, the comparator noise is 116.9 uV at ss_hot (auto-zero term 82.7 uV), within the 120 uV aim. A tap step leaves 0.146, 0.427, 0.232 and 0.045 LSB at the preamplifier output at the strobe (tt, ss_hot, ss_cold, ff_cold), within the 0.5 LSB aim, with an output time constant of 8.28 ns at ss_hot. The INP bend is 0.64, 0.27, 0.79 and 0.83 LSB. The power splits into VDDA 330.8 uW, VREFP 17.6 uW and logic 27.8 uW.
 
-conversion_corners is not met and stands in signoff/pending with its best figure. The bank is MIM and follows the capacitor corner, but 182 fF of the 5.4 pF on A does not (the INP wiring and devices seen through C2, the wiring on A and the sample switch), so the full-scale gain moves by about -0.3 % at the wcs corners and +0.35 % at the bcs corner, and code 3150 moves by -10.0 and +11.0 LSB. Against the 10 % of the capacitor corner, 3 LSB at code 3150 leave that share about 50 fF. The repair is a full-scale trim of VREFP once per chip, at 27 C and 3.3 V on the chip's own process and passives, with a compact core that keeps the share small. Neither is built yet (Crossings, in the Design review).
+conversion_corners is not met and stands in signoff/pending with its best figure. In the CI run (extracted core) code 3150 moves by -10.0 LSB at ss_hot and ss_cold and +11.0 LSB at ff_cold, a full-scale gain of -0.32 % and +0.35 %. The bank is MIM and follows the capacitor corner, but the INP wiring and devices seen through C2, the wiring on A and the sample switch do not. Against the 10 % of the capacitor corner, those gain moves mean that about 3.4 % of the 5.39 pF on A (C_A of the model_parameters run at tt), about 180 fF, stays put. 3 LSB at code 3150 would leave that share about 50 fF. The repair is a full-scale trim of VREFP once per chip, at 27 C and 3.3 V on the chip's own process and passives, with a compact core that keeps the share small. Neither is built yet (Crossings, in the Design review).
 
-dnl and inl are met over 200 mismatch columns, each column with its own bank, ladder, bends and step residuals simulated at the sample's seed. The INL is met by 0.03 LSB. Each coarse step leaves about 0.0014 of its 256 LSB at the strobe, so the DNL and INL spike at every multiple of 256 LSB (M-3 in the Design review). The nominal column alone has a DNL of 0.359 LSB and an INL of 1.021 LSB. model_agreement differs by one code at 21 and 2630 and agrees at the other six.
+dnl and inl are met in the CI run over 200 mismatch columns of the model, each column with its own bank, ladder, bends and step residuals simulated at the sample's seed. The INL is met by 0.03 LSB. Each coarse step leaves about 0.0014 of its 256 LSB at the strobe, so the DNL and INL spike at every multiple of 256 LSB (M-3 in the Design review). The nominal column alone has a DNL of 0.359 LSB and an INL of 1.021 LSB (model_harness on the parameters of `linearity --samples 0`, model). model_agreement differs by one code at 21 and 2630 and agrees at the other six.
 
 The flow rows and the strobe gate margins come from the logic_flow bench in the same run. It takes rtl/adc_ctrl.sv through the stock ORFS flow for ihp-sg13g2 with the design files in flow/adc_ctrl, and reads each figure from the routed design with its extracted wiring. The strobe gate margins are the time by which search moves after clk has risen at the gate that makes the strobe (Conversion control, in the datasheet). `make logic-routed` simulated the routed netlist once in Icarus with the kit's cell models, which carry no delays, and tb/adc_ctrl_tb.sv. It passed with 226 codes checked, 14 late decisions, 0 failures and 0 unknown outputs.
 
-The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS in the same run. The core covers 79,259 um2 and adds 1,412 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group. The nominal offset of the extracted core is +228 uV at tt (`signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0`), which shifts every code by up to 1 LSB (R6-1 in the Design review).
+The drawn core passes DRC with no violation and matches in LVS, and `signoff run signoff/comparator_core.toml` ends with SIGNOFF PASS in the CI run. The extracted layout covers 79,259 um2 and adds 1,412 fF of wiring. Each differential pair is drawn as mirror images with a VSSA shield at both ends of its track group. The nominal offset of the extracted core is +228 uV at tt (`signoff sim signoff/kisrampcolumn.toml comparator_offset --corner tt --samples 0`), which shifts every code by up to 1 LSB (R6-1 in the Design review).
 
 Each planted fault was caught in the same run: ladder_segments_long (ladder segments ten times long) by ramp_settling, code_clamp_dropped (the 4095 clamp of the output register removed) by logic_bench_icarus, bank_unit_missing (one unit of group 9 missing from the bank) by dnl, and c1_unit_on_c2_nets (one C1 unit wired as a C2 unit) by LVS.
 
@@ -183,7 +183,7 @@ No parameter is typed in. The model reads them from a file that a bench writes f
 | V_os | benches/column_trip.sp | after the conversion's sampling order (COLRST, CLAMP, AZ, SH), 16 steps of 65 uV at A through the trip, one every 100 ns with the strobe 50 ns after each |
 | r (coarse, tap) | benches/column_linearity.sp | the preamplifier output 50 ns after a group step and after a tap step of one column, each ending at the comparator's balance |
 
-V_os includes the latch's offset and its kickback, which the preamplifier's zero crossing alone misses by 220 to 280 uV at tt. The trip run is one transient with KLU and Gear integration, because with reltol=1e-4 it took 41 CPU-s instead of 13. The linearity bench takes C_p, g, a(), b() and r from the same column run at each sample's seed (Real-number model, in the datasheet).
+V_os includes the latch's offset and its kickback, which the preamplifier's zero crossing alone misses by 220 to 280 uV at tt (runs of benches/column_trip.sp while the model was built, extracted core). The trip run is one transient with KLU and Gear integration, because with reltol=1e-4 it took 41 CPU-s instead of 13. The linearity bench takes C_p, g, a(), b() and r from the same column run at each sample's seed (Real-number model, in the datasheet).
 
 The testbench model/model_harness.sv puts adc_ctrl and the model together with the bench pixel's two levels. With `+difference=V` it converts one difference, and with `+transitions=FILE` it finds every transition k (the difference at which the code first reaches k) by bracketing above the previous one and bisecting to 0.01 LSB. `make model` builds it with Verilator into build/model/model_harness, and `make all` includes it.
 
