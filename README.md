@@ -77,7 +77,7 @@ The plot comes from `make plot-conversion`, which converts the eight codes at ev
 
 ## Run times
 
-The whole `.ci/run` on a clean clone of this tree, with the shared folder beside it and an empty HOME (so `make test` and every configuration's whole signoff run), took 124.9 CPU-minutes (7,419 s user and 77 s system) and 23.4 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`. A second clean-clone run, of the tree with these documents, gave every figure the same in 117.6 CPU-minutes (6,983 s user and 72 s system) and 22.4 minutes. That is within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 63 minutes there at full use of both). CPU time grows with the load on the machine and differs between machines of one kind (one conversion at tt took 172 CPU-seconds alone, and the conversions of two CI runs here averaged 131 and 178 s of wall time among seven other runs), so the margin of about 17 % is kept for that. The wall time of each run of the rows in that CI run, summed by bench, shows where the time goes. The three planted faults ran for another 490 s of wall time on top, mostly the 200 linearity samples and the four ramp_settling runs again.
+The whole `.ci/run` on a clean clone of this tree, with the shared folder beside it and an empty HOME (so `make test` and every configuration's whole signoff run), took 124.9 CPU-minutes (7,419 s user and 77 s system) and 23.4 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`. Two more clean-clone runs of later trees, which differ from it only in documents, a table generator and a pending reason, gave every figure the same in 117.6 and 115.6 CPU-minutes (the last, on commit 01983f5: 6,864 s user and 74 s system, 22.1 minutes of wall time, with `make test` inside `.ci/run` under `/usr/bin/time -v`). That is within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 63 minutes there at full use of both). CPU time grows with the load on the machine and differs between machines of one kind (one conversion at tt took 172 CPU-seconds alone, and the conversions of two CI runs here averaged 131 and 178 s of wall time among seven other runs), so the margin of about 17 % is kept for that. The wall time of each run of the rows in that CI run, summed by bench, shows where the time goes. The three planted faults ran for another 490 s of wall time on top, mostly the 200 linearity samples and the four ramp_settling runs again.
 
 | Bench | Runs | Minutes, summed |
 |---|---|---|
