@@ -395,3 +395,8 @@ Findings made while the real-number model, its benches and the flow of adc_ctrl 
      - Minor
      - Kept, because it cuts a conversion run by about a quarter, the other seven codes at tt gave the same codes as before, and codes 1075 and 3150 gave the same codes at ss_hot, ss_cold and ff_cold.
      - ``make plot-conversion`` (eight codes at every corner, extracted core) against the CI run before the change.
+   * - M-8
+     - ramp_settling has no step-back of two taps, which adc_ctrl makes after every fine crossing, so its figures may not be the worst step.
+     - Minor
+     - None in the bench. The README and datasheet name its steps.
+     - Not run.

@@ -55,6 +55,8 @@ Every row of signoff/kisrampcolumn.toml runs on the drawn comparator core, extra
 | comparator_core: decision_time | at most 40 ns | 4.260 | 5.098 | 4.615 | 3.991 | extracted core | met |
 <!-- end of performance table -->
 
+Each ramp_settling figure is the worst of five steps in one run (a group step, a return of two groups, a first, a mid and a unit tap at INP, read 50 ns after each clock edge); the step-back of two taps that adc_ctrl makes after each fine crossing is not among them.
+
 The CI run prints figures of the project's own beside the rows, all on the extracted core. With the auto-zero term frozen on C1 and C2, the comparator noise is 116.9 uV at ss_hot (auto-zero term 82.7 uV), within the 120 uV aim. A tap step leaves 0.146, 0.427, 0.232 and 0.045 LSB at the preamplifier output at the strobe (tt, ss_hot, ss_cold, ff_cold), within the 0.5 LSB aim, with an output time constant of 8.28 ns at ss_hot. The INP bend is 0.64, 0.27, 0.79 and 0.83 LSB. The power splits into VDDA 330.8 uW, VREFP 17.6 uW and logic 27.8 uW.
 
 conversion_corners is not met and stands in signoff/pending with its best figure. In the CI run (extracted core) code 3150 moves by -10.0 LSB at ss_hot and ss_cold and +11.0 LSB at ff_cold, a full-scale gain of -0.32 % and +0.35 %. The bank is MIM and follows the capacitor corner, but the INP wiring and devices seen through C2, the wiring on A and the sample switch do not. Against the 10 % of the capacitor corner, those gain moves mean that about 3.4 % of the 5.39 pF on A (C_A of the model_parameters run at tt), about 180 fF, stays put. 3 LSB at code 3150 would leave that share about 50 fF. The repair is a full-scale trim of VREFP once per chip, at 27 C and 3.3 V on the chip's own process and passives, with a compact core that keeps the share small. Neither is built yet (Crossings, in the Design review).
