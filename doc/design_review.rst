@@ -399,4 +399,4 @@ Findings made while the real-number model, its benches and the flow of adc_ctrl 
      - ramp_settling has no step-back of two taps, which adc_ctrl makes after every fine crossing, so its figures may not be the worst step.
      - Minor
      - None in the bench. The README and datasheet name its steps.
-     - Not run.
+     - None: no run of the project takes the step-back.

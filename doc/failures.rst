@@ -284,3 +284,7 @@ The first constraints of adc_ctrl set the switch lines' budget against the falli
 Model trip without the sampling sequence
 ----------------------------------------
 The first trip run of the model stepped A through the trip without the conversion's sampling sequence (COLRST, CLAMP, AZ, SH), and put the trip about 0 uV from A_az. The model then gave no error at the eight codes, while the transistors gave 1 LSB at 21 and 4070, which hid the offset that the sampling leaves. The trip run now follows the sampling order and puts the trip 79 uV above A_az, and the model gives the transistor codes at six of the eight codes (model_agreement in the CI run, model against the extracted core). The comparator_offset bench gives +228 uV for the same core, and that difference is open (M-4 in the Design review).
+
+CI over its CPU budget on a slower machine
+------------------------------------------
+Three clean-clone runs of ``.ci/run`` on this machine, of trees whose figures equal those of earlier runs at 115.6 to 124.9 CPU-minutes, took 145.4, 167.9 and 179.1 CPU-minutes, one run at a time with nothing else running. The trees and figures being the same, the difference lies in the machine's speed, which also varied from run to run, against a fixed amount of simulation: the 14 conversions, the 200 linearity samples and their rerun under the planted fault bank_unit_missing, model_agreement's eight conversions and the power run make most of it. No fix is made yet, and ci_cpu_time stands open in signoff/pending (Run times, in the README).
