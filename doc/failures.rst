@@ -287,4 +287,4 @@ The first trip run of the model stepped A through the trip without the conversio
 
 CI over its CPU budget on a slower machine
 ------------------------------------------
-Three clean-clone runs of ``.ci/run`` on this machine, of trees whose figures equal those of earlier runs at 115.6 to 124.9 CPU-minutes, took 145.4, 167.9 and 179.1 CPU-minutes, one run at a time with nothing else running. The trees and figures being the same, the difference lies in the machine's speed, which also varied from run to run, against a fixed amount of simulation: the 14 conversions, the 200 linearity samples and their rerun under the planted fault bank_unit_missing, model_agreement's eight conversions and the power run make most of it. No fix is made yet, and ci_cpu_time stands open in signoff/pending (Run times, in the README).
+Four clean-clone runs of ``.ci/run`` on this machine, of trees whose figures equal those of earlier runs at 115.6 to 124.9 CPU-minutes, took 145.4, 167.9, 179.1 and 176.3 CPU-minutes, one run at a time with nothing else running. The trees and figures being the same, the difference lies in the machine's speed, which also varied from run to run, against a fixed amount of simulation: the 14 conversions, the 200 linearity samples and their rerun under the planted fault bank_unit_missing, model_agreement's eight conversions and the power run make most of it. No fix is made yet, and ci_cpu_time stands open in signoff/pending (Run times, in the README).

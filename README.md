@@ -79,7 +79,7 @@ The plot comes from `make plot-conversion`, which converts the eight codes at ev
 
 ## Run times
 
-The whole `.ci/run` on a clean clone of commit 2a81541, with the shared folder beside it and an empty HOME (so `make test` and every configuration's whole signoff run), took 124.9 CPU-minutes (7,419 s user and 77 s system) and 23.4 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`. Two more clean-clone runs of later trees, which differ from it only in documents, a table generator and a pending reason, gave every figure the same in 117.6 and 115.6 CPU-minutes (the last, on commit 01983f5: 6,864 s user and 74 s system, 22.1 minutes of wall time, with `make test` inside `.ci/run` under `/usr/bin/time -v`). That is within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 63 minutes there at full use of both). CPU time grows with the load on the machine and differs between machines of one kind (one conversion at tt took 172 CPU-seconds alone, and the conversions of two CI runs here averaged 131 and 178 s of wall time among seven other runs). Three clean-clone runs on a later machine, of commits 2f118eb, 0cc1896 and e926e13, which differ from 01983f5 only in documents and a pending row, gave every figure the same but took 145.4, 167.9 and 179.1 CPU-minutes (user 8,628, 9,969 and 10,629 s; system 99, 105 and 120 s; 28.7, 32.9 and 34.4 minutes of wall time on 8 cores; `.ci/run`, and so `make test`, under `/usr/bin/time -v`, one run at a time with nothing else running). So runs of trees with the same figures spread from 115.6 to 179.1 CPU-minutes, and the last two are over the 150 CPU-minutes (179.1 is about 90 minutes of wall time on 2 cores, still inside CI's 120). In the last run, summed from the start and end of each run's log, the 14 conversions took about 42 minutes of wall time, the 200 linearity samples 25 and their rerun under bank_unit_missing 26, model_agreement 31, power 14 and comparator_offset 12. This stands open as ci_cpu_time in signoff/pending. The wall time of each run of the rows in the run of 2a81541, summed by bench, shows where the time goes. The three planted faults ran for another 490 s of wall time on top, mostly the 200 linearity samples and the four ramp_settling runs again.
+The whole `.ci/run` on a clean clone of commit 2a81541, with the shared folder beside it and an empty HOME (so `make test` and every configuration's whole signoff run), took 124.9 CPU-minutes (7,419 s user and 77 s system) and 23.4 minutes of wall time on 8 cores, measured with `/usr/bin/time -v`. Two more clean-clone runs of later trees, which differ from it only in documents, a table generator and a pending reason, gave every figure the same in 117.6 and 115.6 CPU-minutes (the last, on commit 01983f5: 6,864 s user and 74 s system, 22.1 minutes of wall time, with `make test` inside `.ci/run` under `/usr/bin/time -v`). That is within the 150 CPU-minutes that fit CI into 120 minutes on a machine with 2 cores (about 63 minutes there at full use of both). CPU time grows with the load on the machine and differs between machines of one kind (one conversion at tt took 172 CPU-seconds alone, and the conversions of two CI runs here averaged 131 and 178 s of wall time among seven other runs). Four clean-clone runs on a later machine, of commits 2f118eb, 0cc1896, e926e13 and 027a84e, which differ from 01983f5 only in documents and a pending row, gave every figure the same but took 145.4, 167.9, 179.1 and 176.3 CPU-minutes (user 8,628, 9,969, 10,629 and 10,468 s; system 99, 105, 120 and 112 s; 28.7, 32.9, 34.4 and 32.5 minutes of wall time on 8 cores; `.ci/run`, and so `make test`, under `/usr/bin/time -v`, one run at a time with nothing else running). So runs of trees with the same figures spread from 115.6 to 179.1 CPU-minutes, and the last three are over the 150 CPU-minutes (179.1 is about 90 minutes of wall time on 2 cores, still inside CI's 120). In the run of e926e13, summed from the start and end of each run's log, the 14 conversions took about 42 minutes of wall time, the 200 linearity samples 25 and their rerun under bank_unit_missing 26, model_agreement 31, power 14 and comparator_offset 12. This stands open as ci_cpu_time in signoff/pending. The wall time of each run of the rows in the run of 2a81541, summed by bench, shows where the time goes. The three planted faults ran for another 490 s of wall time on top, mostly the 200 linearity samples and the four ramp_settling runs again.
 
 | Bench | Runs | Minutes, summed |
 |---|---|---|
